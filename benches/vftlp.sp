@@ -1,0 +1,22 @@
+vftlp: 1 A very-fast TLP, 1.8 ns rise, on the unpowered clamp
+.include spice/fatfet_clamp.spice
+.option method=gear reltol=1e-4
+
+* 52.6 V open circuit into 50 ohm drives at least 1 A into 2.6 V
+vtlp source 0 pwl(0 0 1.8n 52.6 6.8n 52.6 8.6n 0)
+rtlp source rail 50
+vport rail vdd 0
+xdut vdd 0 fatfet_clamp
+
+.tran 10p 30n uic
+.save v(vdd) v(xdut.gate) i(vport)
+
+.control
+run
+meas tran vpeak max v(vdd)
+meas tran t_1v when v(vdd)=1 rise=1
+meas tran gate_at_1v find v(xdut.gate) at=t_1v
+meas tran iflat avg i(vport) from=4n to=6.8n
+print vpeak gate_at_1v iflat
+.endc
+.end
