@@ -58,6 +58,9 @@ if relb_lag_max gt 0.3
   let errors = errors + 1
 end
 
+* rail left where the keeper let go, just before the supply closes
+meas tran vdd_letgo find v(vdd) at=4.99u
+
 * a power-up after the event must not find the latch set
 meas tran ipowerup max i(vport) from=5u to=40u
 let ipowerup_ma = ipowerup*1e3
@@ -85,7 +88,7 @@ if kb_40u lt kb_floor
   let errors = errors + 1
 end
 
-print vpeak vdd_1u5 iport_1u5 gate_drop_1u5 kb_1u5 relb_lag_max ipowerup_ma gate_40u iport_40u_ua relb_40u kb_40u
+print vpeak vdd_1u5 iport_1u5 gate_drop_1u5 kb_1u5 relb_lag_max vdd_letgo ipowerup_ma gate_40u iport_40u_ua relb_40u kb_40u
 print errors
 .endc
 .end

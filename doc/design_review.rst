@@ -21,7 +21,7 @@ plan added the model case at the end of the table.
      - Off-current budget of 50 uA for the array at ff_hot. The unit is sized from a DC
        run of one 60 um device over L at ss_hot and ff_hot.
      - powerup_settle, disturb_pos_current and disturb_neg_current at ff_hot; the unit_dc
-       bench (BigFET sizing note)
+       bench (BigFET array sizing, Unit figures)
    * - At ff_hot the trigger leaks 1 to 3 uA with the detector lag of a 10 us ramp. Below
        the pull-down threshold nothing sinks it, GATE follows VDD, the keeper sets and the
        array draws tens of mA until the release fires.
@@ -66,7 +66,8 @@ plan added the model case at the end of the table.
        of crowbar current inside the power-up settle window.
      - medium
      - fc_release is held to 10 uA at any POR voltage, with stacks of L 1 um or more.
-     - powerup_settle at ss_cold; the release block run (Release stage note)
+     - powerup_settle at ss_cold; the fc_release supply-current run (design description,
+       Block figures from design runs)
    * - The model's GATE has no feedback PMOS. After the 1.6 us stress the bleed empties
        the modelled GATE and the rail climbs, or, read as a held state, the keeper clears
        only at the release, so a wake after an ESD event and sleep shows the BigFET on.

@@ -1,6 +1,6 @@
 # BigFET array sizing
 
-The BigFET (fc_bigfet_array) is 40 repeated sg13_lv_nmos units between VDD and VSS, 2.4 mm of gate width in all. Each unit is 60 um wide in 12 fingers of 5 um with a channel length of 0.13 um. The drain is on VDD, the gate on GATE, and source and bulk on VSS. The layout places the 40 units in 8 x 5.
+The BigFET (fc_bigfet_array) is 40 repeated sg13_lv_nmos units between VDD and VSS, 2.4 mm of gate width in all. Each unit is 60 um wide in 12 fingers of 5 um with a channel length of 0.13 um. The drain is on VDD, the gate on GATE, and source and bulk on VSS. The planned layout places the 40 units in 8 x 5.
 
 | Port | Connection |
 |---|---|
