@@ -51,11 +51,12 @@ UNPOWERED_BENCHES := hbm vftlp tlp powerup
 CORNERS := tt ss_hot ss_cold ff_hot
 
 corners: netlists
+	@mkdir -p build/corners
 	@printf '%s\n' $(foreach bench,$(UNPOWERED_BENCHES),$(foreach corner,$(CORNERS),$(bench):$(corner))) | \
 	  xargs -P $(JOBS) -I{} bash -c 'bench=$${1%%:*}; corner=$${1##*:}; \
 	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 -j 1 --out build/corners/$$bench.$$corner \
-	      > build/corners.$$bench.$$corner.log 2>&1; status=$$?; \
-	    grep "^row " build/corners.$$bench.$$corner.log || echo "$$bench $$corner: no row judged"; exit $$status' _ {}
+	      > build/corners/$$bench.$$corner.log 2>&1; status=$$?; \
+	    grep "^row " build/corners/$$bench.$$corner.log || echo "$$bench $$corner: no row judged"; exit $$status' _ {}
 
 check: netlists test
 	@for config in $(CONFIGS); do \

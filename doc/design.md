@@ -98,3 +98,14 @@ The figures below come from transient and DC runs of each block's schematic netl
 | POR at the end of a 1.6 us event at 2 V, against the rising trip | 0.55, 1.48 V | 0.89, 1.47 V | 0.37, 1.46 V | 0.51, 1.50 V |
 
 At ss_hot the release time constant is shorter than the 10 us ramp, so RELB falls during the power-up, near VDD = 0.7 V. The coupling capacitor on RELB lifts it by 0.6 to 0.8 V on a 10 ns bump of a powered rail to 2.0 V. VDD - RELB never falls below vdd there, so the clear PMOS is not weakened, and RELB is back under 0.1 V about 1 ns after the bump.
+
+## Bench sensitivity
+
+Two cases of the design review were rerun on patched copies of the schematics, outside CI, to show that the whole-clamp benches see them.
+
+| Patch | Bench and corner | Result |
+|---|---|---|
+| feedback PMOS narrowed from 6 um to 0.15 um | function at tt, ss_hot, ff_hot | VDD - GATE at 1.5 us of 0.62, 0.85 and 0.27 V, one error each |
+| bleed lengthened from 30 kOhm to 3 MOhm | powerup at ff_hot | 447 mA peak clamp current, GATE up to 0.85 V |
+
+The planted faults of the sign-off configuration (the detector rppd typed as 2 MOhm, the release rhigh typed as 200 kOhm) sit in the two blocks that stay schematic, so they keep moving a figure once the other blocks are extracted.
