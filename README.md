@@ -31,7 +31,7 @@ The leaf cells are xschem schematics in cells/. The top level fatfet_clamp (spic
 
 ## Results at typical
 
-Schematic figures at tt (1.2 V, 25 C, typical passives) from `make typ` on the schematic netlists. No layout is drawn yet, so no figure here is extracted.
+Schematic figures at tt (1.2 V, 25 C, typical passives) from `make typ`, which the tt runs of the clean-clone CI run of revision 1505fcc repeat. No layout is drawn yet, so no figure here is extracted.
 
 | Row | Figure | Limit | Source |
 |---|---|---|---|
@@ -69,4 +69,4 @@ The benches are hbm, vftlp, tlp, powerup, dist_pos, dist_neg, standby, detector 
 
 signoff will not judge a row at corners that set vdd when the bench deck never uses {vdd}, unless the row's reason says that the circuit has no such supply there. The ESD decks run unpowered and the power-up ramp ends at 1.32 V at every corner, as the specification sets, and the locked rows have no reason. Those five rows (hbm_peak, vftlp_peak, tlp_mean, powerup_peak and powerup_settle) are therefore listed as tool rows, and `make corners` stands in for them. It runs `signoff sim` on each of the four benches at one corner at a time, where signoff judges the rows, and fails on any miss. Note that signoff sim also applies the stretch row hbm_peak_typ at every corner there.
 
-The whole `signoff run` took RUN_TIME on 8 cores, and `make check` as a whole took CHECK_TIME (the CI run of the commit that added this line).
+On 8 cores the whole `signoff run` took about 17 s and `.ci/run` as a whole 27 s, in a run of `.ci/run` on a clean clone of revision 1505fcc with an empty HOME. CI aims at 30 minutes, so there is room for the extracted benches and the model.
