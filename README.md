@@ -27,7 +27,7 @@ The main figure is the VDD-VSS peak under a 2 kV HBM discharge.
 | fc_release | VDD RELB VSS | rhigh 2 MOhm and cap_cmim 2.5 pF (tau 5 us at tt) into a six-transistor Schmitt inverter |
 | fc_bigfet_array | VDD GATE VSS | 40 repeated sg13_lv_nmos of 60 um (12 x 5 um), L 0.13 um |
 
-The leaf cells are xschem schematics in cells/. The top level fatfet_clamp (spice/fatfet_clamp.spice) joins them and adds the estimated wire loads: 30 mOhm a rail at 25 C with 3500 ppm/K, 300 fF on GATE and 10 fF on DET and RELB. The design is described in doc/design.md, the array sizing in doc/bigfet_sizing.md and the plan's review in doc/design_review.rst.
+The leaf cells are xschem schematics in cells/. The top level fatfet_clamp (spice/fatfet_clamp.spice) joins them and adds the estimated wire loads: 30 mOhm a rail at 25 C with 3500 ppm/K, 300 fF on GATE and 10 fF on DET and RELB. The documents in doc/ are the design description (fatfet-clamp design), BigFET array sizing, Design review and Design failures.
 
 ## Results at typical
 
@@ -48,7 +48,7 @@ Schematic figures at tt (1.2 V, 25 C, typical passives) from `make typ`, which t
 | Detector time constant | 0.50 us | 0.3 to 1 us | schematic, make typ |
 | Function sequence, errors | 0 | 0 | schematic, make typ |
 
-The worst corner of each row is given in doc/design.md, from `make check`.
+The figures at every corner are in the design description, section Results over the corners.
 
 ## Use
 

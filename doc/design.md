@@ -56,7 +56,7 @@ The Schmitt inverter has input POR and output RELB. M1 to M3 are the NMOS side (
 
 ### fc_bigfet_array (VDD GATE VSS)
 
-40 repeated sg13_lv_nmos of 60 um (12 fingers of 5 um), L 0.13 um, sources and bulks on VSS. The length and count come from a DC run of one unit over L, described in doc/bigfet_sizing.md. At 0.15 um the array would leak more than its 50 uA budget at ff_hot with GATE at 20 mV. The kit's threshold falls with length, so 0.13 um gives both the most drive and the least leakage.
+40 repeated sg13_lv_nmos of 60 um (12 fingers of 5 um), L 0.13 um, sources and bulks on VSS. The length and count come from a DC run of one unit over L, described in BigFET array sizing. At 0.15 um the array would leak more than its 50 uA budget at ff_hot with GATE at 20 mV. The kit's threshold falls with length, so 0.13 um gives both the most drive and the least leakage.
 
 ## Results over the corners
 
