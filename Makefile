@@ -6,15 +6,20 @@ CONFIG := signoff/fatfet_clamp.toml
 LIMITS := signoff/fatfet_clamp.limits.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := fc_rc_detector fc_trigger fc_gate_driver fc_release fc_bigfet_array
-BENCHES := hbm vftlp tlp powerup dist_pos dist_neg standby detector function
+BENCHES := hbm vftlp tlp powerup dist_pos dist_neg standby detector function hbm_powered hbm_floating
 EXTRA_BENCHES := unit_dc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/fc_*.tcl))
+PYTHON_EXE ?= python3
 CORNER ?= tt
 TEMP ?=
 JOBS ?= $(shell nproc)
+RAMPS_OUT ?= build/ramps
+CROSSINGS_OUT ?= build/crossings
 
-.PHONY: typ check corners netlists tools test clean $(BENCHES) $(EXTRA_BENCHES)
+.PHONY: typ check netlists layout layout-png tools test clean blocks ramps crossings $(BENCHES) $(EXTRA_BENCHES)
 
 tools:
 	@[ -n "$${PDK_ROOT:-}" ] || { echo "error: PDK_ROOT is not set" >&2; exit 1; }
@@ -33,37 +38,48 @@ build/xschem/%.spice: cells/%.sch | tools
 	@grep -q '^\.subckt $* ' $@ 2>/dev/null || { echo "error: xschem wrote no subcircuit $* (see build/xschem/$*.log)" >&2; exit 1; }
 	@echo "netlist $@"
 
+# magic layouts, one script a block
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl $(filter-out layout/fc_%,$(wildcard layout/*.tcl)) | tools
+	@command -v magic >/dev/null || { echo "error: magic is not on PATH" >&2; exit 1; }
+	@mkdir -p build/gds build/magic
+	@rm -f $@
+	@magic -dnull -noconsole -rcfile "$(MAGICRC)" $< < /dev/null > build/magic/$*.log 2>&1 || true
+	@! grep -n "^Error\|invalid command\|can't read\|wrong # args" build/magic/$*.log >&2 || { echo "error: magic stopped in $< (see build/magic/$*.log)" >&2; rm -f $@; exit 1; }
+	@[ -s $@ ] || { echo "error: $< wrote no $@ (see build/magic/$*.log)" >&2; exit 1; }
+	@echo "layout $@"
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py doc/layout.png $(foreach cell,$(LAYOUTS),build/gds/$(cell).gds:$(cell))
+
 # one bench at one corner: make hbm CORNER=ss TEMP=125
-$(BENCHES) $(EXTRA_BENCHES): netlists
+$(BENCHES) $(EXTRA_BENCHES): netlists layout
 	@args=$$(python3 scripts/corner_args.py $(LIMITS) "$(CORNER)" "$(TEMP)") || exit 1; \
 	signoff sim $(CONFIG) $@ $$args -j 1 --out build/sim/$@
 
-typ: netlists
+typ: netlists layout
 	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) --out build/sim/typ
 	@cat build/sim/typ/spec/table.md
 
 test:
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
-# stand-in for the rows whose decks leave {vdd} unused, which signoff run will not judge
-# each corner alone; sim applies every row of a bench there, the stretch hbm_peak_typ too
-UNPOWERED_BENCHES := hbm vftlp tlp powerup
-CORNERS := tt ss_hot ss_cold ff_hot
-
-corners: netlists
-	@mkdir -p build/corners
-	@printf '%s\n' $(foreach bench,$(UNPOWERED_BENCHES),$(foreach corner,$(CORNERS),$(bench):$(corner))) | \
-	  xargs -P $(JOBS) -I{} bash -c 'bench=$${1%%:*}; corner=$${1##*:}; \
-	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 -j 1 --out build/corners/$$bench.$$corner \
-	      > build/corners/$$bench.$$corner.log 2>&1; status=$$?; \
-	    grep "^row " build/corners/$$bench.$$corner.log || echo "$$bench $$corner: no row judged"; exit $$status' _ {}
-
-check: netlists test
+check: netlists layout test
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit $$?; \
 	done
-	@$(MAKE) --no-print-directory corners
+
+# outside CI: block decks, power-up ramp map and corner crossings, each into doc/
+blocks: netlists layout
+	python3 scripts/blocks.py --jobs 2
+
+ramps: netlists layout
+	python3 scripts/ramps.py --jobs 2 --out $(RAMPS_OUT)
+
+crossings: netlists layout
+	python3 scripts/crossings.py --jobs 2 --out $(CROSSINGS_OUT)
 
 clean:
 	rm -rf build

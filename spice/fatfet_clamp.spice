@@ -8,9 +8,9 @@ rvss VSS vssi fc_rail_wire r=30m
 .model fc_rail_wire r tnom=25 tc1=3.5e-3
 
 xdet vddi det vssi fc_rc_detector
-xtrig vddi det gate fc_trigger
+xtrig vddi det mem relb gate fc_trigger
 xdrv vddi gate relb vssi fc_gate_driver
-xrel vddi relb vssi fc_release
+xrel vddi det relb mem vssi fc_release
 xbig vddi gate vssi fc_bigfet_array
 
 * wire loads
@@ -18,5 +18,6 @@ xbig vddi gate vssi fc_bigfet_array
 cgate gate vssi 300f
 cdet det vssi 10f
 crelb relb vssi 10f
+cmem mem vssi 10f
 
 .ends fatfet_clamp
