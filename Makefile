@@ -7,7 +7,7 @@ LIMITS := signoff/fatfet_clamp.limits.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := fc_rc_detector fc_trigger fc_gate_driver fc_release fc_bigfet_array
 BENCHES := hbm vftlp tlp powerup dist_pos dist_neg standby detector function hbm_powered hbm_floating
-EXTRA_BENCHES := unit_dc
+EXTRA_BENCHES := unit_dc sleep_wake
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -19,7 +19,7 @@ JOBS ?= $(shell nproc)
 RAMPS_OUT ?= build/ramps
 CROSSINGS_OUT ?= build/crossings
 
-.PHONY: typ check netlists layout layout-png tools test clean blocks ramps crossings $(BENCHES) $(EXTRA_BENCHES)
+.PHONY: typ post check netlists layout layout-png tools test clean blocks ramps crossings $(BENCHES) $(EXTRA_BENCHES)
 
 tools:
 	@[ -n "$${PDK_ROOT:-}" ] || { echo "error: PDK_ROOT is not set" >&2; exit 1; }
@@ -41,13 +41,14 @@ build/xschem/%.spice: cells/%.sch | tools
 # magic layouts, one script a block
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl $(filter-out layout/fc_%,$(wildcard layout/*.tcl)) | tools
+build/gds/%.gds: layout/%.tcl $(filter-out layout/fc_%,$(wildcard layout/*.tcl)) scripts/rppd_extblock.py | tools
 	@command -v magic >/dev/null || { echo "error: magic is not on PATH" >&2; exit 1; }
 	@mkdir -p build/gds build/magic
 	@rm -f $@
 	@magic -dnull -noconsole -rcfile "$(MAGICRC)" $< < /dev/null > build/magic/$*.log 2>&1 || true
 	@! grep -n "^Error\|invalid command\|can't read\|wrong # args" build/magic/$*.log >&2 || { echo "error: magic stopped in $< (see build/magic/$*.log)" >&2; rm -f $@; exit 1; }
 	@[ -s $@ ] || { echo "error: $< wrote no $@ (see build/magic/$*.log)" >&2; exit 1; }
+	@$(PYTHON_EXE) scripts/rppd_extblock.py $@ || { rm -f $@; exit 1; }
 	@echo "layout $@"
 
 layout-png: layout
@@ -61,6 +62,12 @@ $(BENCHES) $(EXTRA_BENCHES): netlists layout
 typ: netlists layout
 	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) --out build/sim/typ
 	@cat build/sim/typ/spec/table.md
+
+# every bench of the whole clamp on the extracted core; powerup runs at its rows' own corners and ramps
+post: netlists layout
+	signoff sim $(CONFIG) $(filter-out powerup,$(BENCHES)) --corner tt,ss_hot,ss_cold,ff_hot -j $(JOBS) --out build/sim/post
+	signoff sim $(CONFIG) powerup -j $(JOBS) --out build/sim/post-powerup
+	@cat build/sim/post/spec/table.md build/sim/post-powerup/spec/table.md
 
 test:
 	python3 -m unittest discover -s tests -p 'test_*.py'

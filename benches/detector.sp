@@ -4,7 +4,7 @@ detector: rc detector loaded by the trigger, vdd step with a 1 ns edge
 vsupply supply 0 pwl(0 0 10n 0 11n {vdd})
 rsupply supply vdd 1
 xdet vdd det 0 fc_rc_detector
-xtrigger vdd det vdd vdd gate fc_trigger
+xtrigger vdd det gate fc_trigger
 
 * array gate and bus, as the trigger sees them
 cgate gate 0 3p

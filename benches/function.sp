@@ -151,12 +151,13 @@ if gate_wake gt 0.02
 end
 meas tran iport_wake find i(vport) at=65.9u
 let iport_wake_ua = iport_wake*1e6
+let iport_wake_mag_ua = abs(iport_wake)*1e6
 if abs(iport_wake) gt 100e-6
   let errors = errors + 1
 end
 
 print vpeak_powered ipowered_ma gate_after iport_after_ua
-print vpeak_floating vdd_sleep kb_sleep_drop gate_wake iport_wake_ua
+print vpeak_floating vdd_sleep kb_sleep_drop gate_wake iport_wake_ua iport_wake_mag_ua
 print errors
 .endc
 .end

@@ -13,11 +13,12 @@ xdut vdd 0 fatfet_clamp
 vnominal nominal 0 {vdd}
 
 * tester network, switched onto the rail at 40 us
+* the switch control ramps over 10 ns: a 1 ns ramp stalls the timestep on the extracted core at the switching instant
 chbm charge 0 100p ic=2000
 shbm charge charge_on zap 0 fc_bench_switch
 lhbm charge_on series 7.5u
 rhbm series rail 1.5k
-vzap zap 0 pwl(0 0 40u 0 40.001u 1)
+vzap zap 0 pwl(0 0 40u 0 40.01u 1)
 .model fc_bench_switch sw vt=0.5 vh=0 ron=0.1 roff=1e12
 
 .tran 1n 45.5u uic

@@ -4,8 +4,8 @@ trigger_edge: trigger alone on a 1 A very-fast TLP edge, DET at VSS, array gate 
 * 52.6 V open circuit into 50 ohm, edge starts at time zero
 vtlp source 0 pwl(0 0 1.8n 52.6 6.8n 52.6 8.6n 0)
 rtlp source vdd 50
-* unpowered: the release holds MEM on VDD and RELB follows VDD
-xtrigger vdd 0 vdd vdd gate fc_trigger
+* unpowered, so DET stays at VSS through the edge
+xtrigger vdd 0 gate fc_trigger
 xarray vdd gate 0 fc_bigfet_array
 
 .tran 5p 10n uic

@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l1 lab=GATE}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=KB}
 C {lab_pin.sym} 20 230 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l4 lab=VSS}
-T {standing pull-down, weak so trigger and path win on a powered edge} 100 180 0 0 0.2 0.2 {}
+T {standing pull-down, weak so the trigger wins on a powered edge} 100 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M4
 l=0.25u
 w=6u

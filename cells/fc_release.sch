@@ -5,10 +5,8 @@ V {}
 S {}
 E {}
 C {iopin.sym} -400 -300 0 1 {name=p1 lab=VDD}
-C {iopin.sym} -400 -260 0 1 {name=p2 lab=DET}
-C {iopin.sym} -400 -220 0 1 {name=p3 lab=RELB}
-C {iopin.sym} -400 -180 0 1 {name=p4 lab=MEM}
-C {iopin.sym} -400 -140 0 1 {name=p5 lab=VSS}
+C {iopin.sym} -400 -260 0 1 {name=p2 lab=RELB}
+C {iopin.sym} -400 -220 0 1 {name=p3 lab=VSS}
 C {sg13g2_pr/rhigh.sym} 0 -200 0 0 {name=R1
 w=0.5e-6
 l=615e-6
@@ -117,76 +115,6 @@ spiceprefix=X}
 C {lab_pin.sym} 900 250 0 0 {name=l32 lab=RELB}
 C {lab_pin.sym} 900 310 0 0 {name=l33 lab=VDD}
 T {0.18 pF: RELB follows a 1.8 ns edge that the long pmos stack cannot} 920 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -240 0 0 {name=M7
-l=1u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1420 -270 0 1 {name=l34 lab=VDD}
-C {lab_pin.sym} 1380 -240 0 0 {name=l35 lab=RELB}
-C {lab_pin.sym} 1420 -210 0 1 {name=l36 lab=RELBB}
-C {lab_pin.sym} 1420 -240 0 1 {name=l37 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -100 0 0 {name=M8
-l=1u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1420 -130 0 1 {name=l38 lab=RELBB}
-C {lab_pin.sym} 1380 -100 0 0 {name=l39 lab=RELB}
-C {lab_pin.sym} 1420 -70 0 1 {name=l40 lab=VSS}
-C {lab_pin.sym} 1420 -100 0 1 {name=l41 lab=VSS}
-T {RELB inverted for the memory reset} 1480 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -240 0 0 {name=M9
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1820 -270 0 1 {name=l42 lab=VDD}
-C {lab_pin.sym} 1780 -240 0 0 {name=l43 lab=RELBB}
-C {lab_pin.sym} 1820 -210 0 1 {name=l44 lab=RESET}
-C {lab_pin.sym} 1820 -240 0 1 {name=l45 lab=VDD}
-T {holds MEM at vdd until the release, so MEM has no lag when the path is enabled} 1900 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1800 -100 0 0 {name=R3
-w=0.5e-6
-l=30e-6
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 1800 -130 0 0 {name=l46 lab=RESET}
-C {lab_pin.sym} 1800 -70 0 0 {name=l47 lab=MEM}
-T {100 kohm: a negative rail dip cannot empty MEM through the drain junction of M9} 1820 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2200 -200 0 0 {name=R2
-w=0.5e-6
-l=615e-6
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 2200 -230 0 0 {name=l48 lab=VDD}
-C {lab_pin.sym} 2200 -170 0 0 {name=l49 lab=MEM}
-C {sg13g2_pr/cap_cmim.sym} 2200 0 0 0 {name=C3
-model=cap_cmim
-w=40.8e-6
-l=40.8e-6
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 2200 -30 0 0 {name=l50 lab=MEM}
-C {lab_pin.sym} 2200 30 0 0 {name=l51 lab=VSS}
-T {rail memory, 5 us like the release, so both track the same passive corner} 2220 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=M10
 l=0.5u
 w=0.5u
@@ -195,12 +123,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 170 0 1 {name=l52 lab=DET}
+C {lab_pin.sym} 1420 170 0 1 {name=l52 lab=POR}
 C {lab_pin.sym} 1380 200 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} 1420 230 0 1 {name=l54 lab=LOSS}
-C {lab_pin.sym} 1420 200 0 1 {name=l55 lab=DET}
-T {supply collapse: on once vdd falls a threshold below DET, powered by the detector charge
-well on DET, so the source junction never forward-biases} 1480 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 200 0 1 {name=l55 lab=POR}
+T {supply collapse: on once vdd falls a threshold below POR, powered by the POR charge itself,
+so a rail that sags slowly is reset as surely as one that is shorted; well on POR} 1480 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 350 0 0 {name=M11
 l=4u
 w=0.15u

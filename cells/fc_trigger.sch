@@ -6,9 +6,7 @@ S {}
 E {}
 C {iopin.sym} -300 -300 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -300 -260 0 1 {name=p2 lab=DET}
-C {iopin.sym} -300 -220 0 1 {name=p3 lab=MEM}
-C {iopin.sym} -300 -180 0 1 {name=p4 lab=RELB}
-C {iopin.sym} -300 -140 0 1 {name=p5 lab=GATE}
+C {iopin.sym} -300 -220 0 1 {name=p3 lab=GATE}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1
 l=0.18u
 w=24u
@@ -23,32 +21,6 @@ C {lab_pin.sym} 20 30 0 1 {name=l3 lab=GATE}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {initial-on trigger, 24/0.18 um: gate within 0.3 V of vdd 2 ns into a 1.8 ns edge
 longer than minimum, so the detector lag of a 2 us ramp leaks less} 100 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=M2
-l=0.13u
-w=24u
-ng=6
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=VDD}
-C {lab_pin.sym} 480 0 0 0 {name=l6 lab=MEM}
-C {lab_pin.sym} 520 30 0 1 {name=l7 lab=PATH}
-C {lab_pin.sym} 520 0 0 1 {name=l8 lab=VDD}
-T {powered path: conducts while the rail sits above the level held on MEM} 600 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 200 0 0 {name=M3
-l=0.13u
-w=24u
-ng=6
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 520 170 0 1 {name=l9 lab=PATH}
-C {lab_pin.sym} 480 200 0 0 {name=l10 lab=RELB}
-C {lab_pin.sym} 520 230 0 1 {name=l11 lab=GATE}
-C {lab_pin.sym} 520 200 0 1 {name=l12 lab=VDD}
-T {enable: RELB follows vdd until the release, so no supply ramp reaches GATE here} 600 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C1
 model=cap_cmim
 w=26e-6

@@ -78,3 +78,74 @@ plan added the model case at the end of the table.
        drop-out voltage, and be compared with the transistors through the function
        sequence on GATE and port current.
      - not built yet; listed under the model in the pending list
+
+Review of the first clamp
+-------------------------
+
+The first whole clamp was read and rerun at every corner before its core was drawn.
+The cases below were simulated on its schematic netlists with its own benches or short
+variants of them. The last two rows were found afterwards, in runs of the repaired
+clamp through a sleep and a wake of its rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A 7 us power-up ramp at ff_hot sets the keeper (434 mA until the release clears
+       it), and a 1 us ramp does at the other corners. DET lags by tau times dV/dt, and
+       the trigger's subthreshold current at that lag outruns the bleed.
+     - high
+     - Trigger 24/0.18 um, keeper skewed so that it sets only with GATE near VDD, and an
+       NMOS stack gated by RELB and KB that sinks the lag current until the release.
+     - powerup_2us at every corner; the ramp map (make ramps, Power-up ramps)
+   * - The function bench drains the rail through its own stress source, so vdd_letgo
+       reads charge flowing back from the detector and release capacitors.
+     - medium
+     - The stress switch opens with the source high, 1 nF of decoupling is on VDD, and
+       the let-go voltage is read where GATE falls through 0.3 V.
+     - function_typ, function
+   * - The block figures of the design description come from decks that are not in the
+       project.
+     - low
+     - The decks are in benches/blocks/ and `make blocks` regenerates the table.
+     - make blocks (Block figures)
+   * - The clear PMOS is never exercised. With its gate on VDD every bench still passes,
+       and a 2 kV zap on a rail fed through 1 Ohm and 5 nH leaves the clamp latched.
+     - high
+     - The function bench adds a 1 A stress on the powered rail, and a sleep, a 2 kV zap
+       and a wake of the rail on its decoupling, with checks of GATE and clamp current
+       afterwards.
+     - function_typ; fault driver_clear_disabled
+   * - Zaps on a powered rail. Through 1 Ohm and 5 nH the peak is 2.1 to 2.3 V. On a rail
+       floating on 1 nF the clamp lets go while the discharge flows, and the rail stays
+       at 2.0 to 2.74 V 5 us later.
+     - high
+     - hbm_powered and hbm_floating benches with rows of the project's own. 1 pF from
+       VDD to GATE lifts GATE in the first nanosecond. Three powered paths that met the
+       floating rows were dropped (Design failures, Powered path against wake and
+       supply recovery).
+     - hbm_powered_peak (met); hbm_floating_peak, hbm_floating_recovery and the
+       sleeping-rail zap of the function bench (open, pending list)
+   * - An unpowered negative zap drives much of its current through the array's drain
+       junctions into the substrate, which simulation does not resolve.
+     - medium
+     - VSS taps in every array unit and a ptap ring round the array, an n-well ring
+       between the array and the other blocks, and the trigger PMOS in its own ring.
+     - DRC and LVS of fc_bigfet_array and fc_trigger; the negative sweep waits for the
+       datasheet (pending list)
+   * - The collapse detector, referenced to DET, misses a rail that decays over
+       microseconds. POR keeps 0.8 V through a 3 us sleep, and the next wake starts
+       with the release read as done.
+     - medium
+     - The collapse detector is referenced to POR itself.
+     - sleep_wake bench (outside CI, Design description, Sleep and wake)
+   * - A powered path with a slow rail memory conducts whenever the supply comes back
+       within a few microseconds: up to 410 mA through a 2 us wake at ff_hot after a
+       partial sag.
+     - high
+     - The path was removed.
+     - sleep_wake bench (outside CI, Design description, Sleep and wake)

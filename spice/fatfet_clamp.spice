@@ -1,23 +1,23 @@
 * fatfet-clamp top level
 .subckt fatfet_clamp VDD VSS
 
-* rails from the ports to the array
-* metal5 and topmetal1 straps plus via1 to topvia1 cuts, hand estimate from the floorplan
-rvdd VDD vddi fc_rail_wire r=30m
-rvss VSS vssi fc_rail_wire r=30m
+* array wiring from the pins to the devices, from the drawn squares and cut counts
+* vdd side: cont 4.3 + via1 2.9 + strips and via2 6.7 + via3 3.5 + metal4 0.5 + via4 5.5 + fingers 7.0 + topvia1 3.3 + rail 1.2 = 35 mohm
+* vss side: cont 5.1 + via1 3.4 + strips and via2 7.9 + via3 3.5 + metal4 0.5 + via4 5.5 + fingers 7.0 + topvia1 3.3 + rail 1.2 = 37 mohm
+* the array's topmetal1 rails are the macro's pins, so the other blocks tap VDD and VSS directly
+rvdd VDD vdd_array fc_rail_wire r=35m
+rvss vss_array VSS fc_rail_wire r=37m
 .model fc_rail_wire r tnom=25 tc1=3.5e-3
 
-xdet vddi det vssi fc_rc_detector
-xtrig vddi det mem relb gate fc_trigger
-xdrv vddi gate relb vssi fc_gate_driver
-xrel vddi det relb mem vssi fc_release
-xbig vddi gate vssi fc_bigfet_array
+xdet VDD det VSS fc_rc_detector
+xtrig VDD det gate fc_trigger
+xdrv VDD gate relb VSS fc_gate_driver
+xrel VDD relb VSS fc_release
+xbig vdd_array gate vss_array fc_bigfet_array
 
-* wire loads
-* gate bus across the array until extraction replaces it
-cgate gate vssi 300f
-cdet det vssi 10f
-crelb relb vssi 10f
-cmem mem vssi 10f
+* wiring between blocks; the gate bus across the array is in its extraction
+cgate gate VSS 10f
+cdet det VSS 10f
+crelb relb VSS 10f
 
 .ends fatfet_clamp

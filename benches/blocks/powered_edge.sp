@@ -15,9 +15,8 @@ rgate gate_source gate 1
 vtrigger_sense trigger_gate gate 0
 vdriver_sense gate driver_gate 0
 
-* released, and the rail memory still at vdd
-vmem mem 0 {vdd}
-xtrigger vdd det mem 0 trigger_gate fc_trigger
+* released
+xtrigger vdd det trigger_gate fc_trigger
 xdriver vdd driver_gate 0 0 fc_gate_driver
 
 * array gate as the load; its drain has its own feed so that its current leaves the rail alone

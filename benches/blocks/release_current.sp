@@ -4,8 +4,7 @@ release_current: release supply current with POR forced from 0 to VDD and back, 
 vsupply supply 0 dc 1.2
 rsupply supply rail 1
 vsense rail vdd 0
-xrel vdd vdd relb mem 0 fc_release
-cmem mem 0 10f
+xrel vdd relb 0 fc_release
 
 * POR forced through 1 kohm; xrel.por is the flattened inner node
 vforce force 0 dc 0

@@ -4,17 +4,16 @@ release_event: POR after a 1.6 us unpowered event at 2 V, against the rising tri
 * event: 0 to 2 V in 10 ns through 1 ohm, held for 1.6 us
 vevent event_source 0 pwl(0 0 10n 2)
 revent event_source event 1
-xevent event 0 event_relb event_mem 0 fc_release
+xevent event event_relb 0 fc_release
 cevent_relb event_relb 0 10f
-xevent_trigger event 0 event_mem event_relb event_gate fc_trigger
+xevent_trigger event 0 event_gate fc_trigger
 xevent_driver event event_gate event_relb 0 fc_gate_driver
 cevent_gate event_gate 0 300f
 
 * rising trip on a steady 2 V rail, POR forced up through 1 kohm in 100 us
 vtrip trip_source 0 2
 rtrip trip_source trip 1
-xtrip trip trip trip_relb trip_mem 0 fc_release
-ctrip_mem trip_mem 0 10f
+xtrip trip trip_relb 0 fc_release
 ctrip_relb trip_relb 0 10f
 xtrip_driver trip 0 trip_relb 0 fc_gate_driver
 vforce force 0 pwl(0 0 2u 0 102u 2)

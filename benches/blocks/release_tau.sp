@@ -3,8 +3,7 @@ release_tau: release time constant, VDD stepped to vdd with a 1 ns edge through 
 
 vsupply supply 0 pwl(0 0 10n 0 11n {vdd})
 rsupply supply vdd 1
-xrel vdd vdd relb mem 0 fc_release
-cmem mem 0 10f
+xrel vdd relb 0 fc_release
 vnominal nominal 0 {vdd}
 
 * next stage on RELB, the clamp off

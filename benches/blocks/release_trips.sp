@@ -3,8 +3,7 @@ release_trips: Schmitt trips of the release at vdd, POR forced up and then down
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
-xrel vdd vdd relb mem 0 fc_release
-cmem mem 0 10f
+xrel vdd relb 0 fc_release
 vnominal nominal 0 {vdd}
 
 * POR forced through 1 kohm, 100 us each way; xrel.por is the flattened inner node

@@ -14,7 +14,7 @@ In this kit the NMOS threshold falls with channel length, so the shortest channe
 
 At the first-cut length of 0.15 um the 40 units would meet the drive rows and would leak 36.9 uA at ff_hot with GATE at 0 V. In standby the gate driver may leave GATE at up to 20 mV, and with GATE there the same array leaks 56.9 uA, above the array's 50 uA budget at ff_hot. At 0.13 um the array leaks 38.3 uA in that case.
 
-The width stays at 40 units of 60 um. It carries 2.52 A at 2.25 V at ss_hot against the 1.33 A budget. The excess is kept because the straps inside the array carry no resistance in any simulated netlist (extraction is capacitance only), and because the ESD rows take priority over leakage. If the settle rows at ff_hot later need less leakage, the unit count is the knob, since off-current and drive both scale with it.
+The width is 40 units of 60 um. It carries 2.52 A at 2.25 V at ss_hot against the 1.33 A budget. The excess covers the strap and rail resistance of the drawn array, which the top level carries as two resistors (fatfet-clamp layout, Strap and rail resistance), and the count is chosen in Unit count below.
 
 ## Unit figures
 
@@ -45,6 +45,19 @@ These come from the schematic, by a DC run of the netlisted fc_bigfet_array at t
 | Off-current, GATE at 20 mV, VDD 1.2 V | tt | 0.170 uA | at most 0.5 uA |
 | VDD at 1.33 A, GATE on VDD | ss_hot | 1.53 V | at most 2.25 V |
 | VDD at 1 A, GATE on VDD | ss_hot | 1.33 V | at most 2.05 V |
+
+## Unit count
+
+Off-current and drive both scale with the count, so the count trades the stretch row standby_hot (at most 20 uA at ff_hot) against the HBM peak at ss_hot. The table comes from schematic runs of the hbm, tlp and standby benches on variants of this design's netlists with the array cut to N units and the top level's strap resistors scaled by 40/N (the drawn array's 35 and 37 mOhm). The variants were made for this trade and are not committed. The design itself is judged on its extracted 40-unit array in the sign-off runs.
+
+| Units | Standby at ff_hot (uA) | HBM peak at ss_hot (V) | TLP mean at ss_hot (V) |
+|---|---|---|---|
+| 28 | 19.6 | 1.86 | 1.68 |
+| 32 | 22.3 | 1.73 | |
+| 36 | 25.1 | 1.62 | |
+| 40 | 27.8 | 1.535 | 1.41 |
+
+28 units would meet the stretch row, but their HBM peak at ss_hot sits 0.14 V under the process's 2.0 V minimum drain-source breakdown, and with every cut of the straps at the process specification's maximum resistance it reaches about 1.97 V. The peak is a binding row and breakdown cannot be simulated, while standby_hot gates nothing, so the array keeps 40 units. standby_hot stays in the pending list with its figure.
 
 ## Breakdown
 

@@ -49,3 +49,40 @@ With the 2 MOhm detector fault the time constant is about 5 us, and the 4 us det
 ## Sizing deck read leakage at the wrong drain voltage
 
 The first unit sizing deck set the drain with `alter vdrain $&vdd`. A .param is not visible in a control block, so the source kept its previous 2.05 V. The drain source is now `{vdd}` in the netlist and the leakage is read first after each reset.
+
+## Keeper set by a fast power-up ramp
+
+On the first clamp a 7 us ramp at ff_hot set the keeper (434 mA through the 1 Ohm supply until the release cleared it), and at the other corners a 1 us ramp did. DET lags VDD by about tau times dV/dt, and the 48 um trigger's subthreshold current at that lag outran the 30 kOhm bleed until GATE reached the keeper's trip. Narrowing the trigger alone was not enough, because at VDD near 0.3 V the keeper inverter sits in weak inversion and tipped into the set state from a few millivolts on GATE. Three changes fix it together. The trigger is 24/0.18 um. The keeper is skewed (2/0.13 um PMOS, 0.15/2 um NMOS), so it sets only with GATE close to VDD. A stack of two 2/0.13 um NMOS from GATE to VSS, gated by RELB and KB, sinks the lag current until the release, and it opens by itself once the keeper has set, so it never fights an ESD event. The standing pull-down stays weak, so the trigger still wins by more than 4 on a powered edge.
+
+## Function bench drained the rail itself
+
+The stress source fell to 0 V while its switch was still closed, so the bench pulled VDD to 0 V through 50 Ohm, and vdd_letgo read the charge flowing back from the detector and release capacitors (0.45 V at tt), not the keeper's let-go voltage. The switch now opens with the source still high, 1 nF of decoupling sits on VDD as a bench element, and the let-go voltage is VDD where GATE falls through 0.3 V.
+
+## Release read as done after a stress
+
+After the function bench's stress the clamp drains the rail within nanoseconds, while POR keeps its charge on the release capacitor. The next power-up then found RELB already low, so the keeper was cleared and the pull-down stack off through the whole ramp. A collapse detector now empties POR once VDD falls a threshold below it (M10 to M12 in the release). It was first referenced to DET. A rail that decays over microseconds drags DET with it, so POR kept 0.8 V through a 3 us sleep at tt and the release stayed low on the next wake. With the detector referenced to POR itself, the same sleep leaves POR at 0.26 V and the wake starts unreleased.
+
+## Clear path never exercised
+
+With the clear PMOS's gate tied to VDD the function bench still passed, because no bench set the keeper on a powered rail. The skewed keeper does not set on the bench's 1 A powered stress either, so that stress alone still cannot see the fault. The function bench therefore also puts the rail to sleep on its decoupling, zaps it with 2 kV HBM and wakes it. Without the clear, the keeper set by the zap stays set through the wake and the bench counts an error.
+
+## Powered path against wake and supply recovery
+
+A zap on a released rail that floats on its decoupling (a sleeping domain) left the rail above the array's 2.0 V minimum breakdown, because the trigger lets go once DET has followed VDD while the discharge still flows. Three circuits were tried, each a PMOS path from VDD to GATE enabled only after the release.
+1. Two 4/0.13 um PMOS in series, gated by RELB and by the release's POR node. The floating rail returned to 2.00 to 2.12 V after 5 us at tt, ss_hot and ss_cold, and the settle current at ff_hot doubled to 53.7 uA, because POR comes close to VDD only some microseconds after the release (figures of the design review of the first clamp).
+2. A rail memory MEM (rhigh 2 MOhm, 2.5 pF, reset to VDD until the release) and two 24/0.13 um PMOS gated by MEM and RELB. Every row was met, with the floating rail at 2.17 V peak and 1.84 V after 5 us, worst over the corners (schematic). A sleep and wake broke it. Through a 2 us wake after a 3 us sleep the path drew 264 mA at tt, because MEM had followed the rail down while the release still read done.
+3. The same path with the collapse detector referenced to POR. Full sleeps were then clean at tt, ss_hot and ss_cold, but a rail that sags part of the way and comes back still drew 24 to 34 mA at tt and ss_hot and up to 410 mA at ff_hot through a 2 us wake, and 24 mA at ff_hot even when a 10 us wake lifted the rail by only 0.3 V. A path that must stay on for a microsecond after a zap needs a memory slower than that, and such a memory cannot tell a zap from a supply that recovers within a few microseconds.
+
+The path was removed. A wake or a supply recovery is normal operation of a power-gated domain, while a zap on a floating, already released rail is not. The floating-rail rows stay open with their figures in the pending list.
+
+## Extracted driver netlist had no KB node
+
+The driver_hold testbench probes the keeper node, and the flat extraction named it after a position. KB is labelled on its Metal3 track in the layout, so the net keeps its name.
+
+## Magic writes rppd without EXTBlock
+
+Without EXTBlock (111/0) the kit's DRC deck and Magic's extraction see the bleed resistor as plain poly, and LVS found no resistor. The layout rule runs scripts/rppd_extblock.py after Magic, which draws EXTBlock over each rppd as its GatPoly and PolyRes grown by 0.18 um (Rppd.d).
+
+## Driver metal rules at the generated cells
+
+The gate contact of the generated 0.15/2 um NMOS came within 0.16 um of its own diffusion contacts on Metal1 (M1.b). Those two devices take a poly contact offset of 0.28 um. Contacts that are tied to the ring on Metal1 carried lone Via1 pads below the Metal2 minimum area (M2.d), and they are now drawn without Via1.
