@@ -63,11 +63,14 @@ typ: netlists layout
 	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) --out build/sim/typ
 	@cat build/sim/typ/spec/table.md
 
-# every bench of the whole clamp on the extracted core; powerup runs at its rows' own corners and ramps
+# every bench of the whole clamp on the extracted core; powerup and standby run at their rows' own corners
+# a missed row still prints both tables, and the target fails afterwards
 post: netlists layout
-	signoff sim $(CONFIG) $(filter-out powerup,$(BENCHES)) --corner tt,ss_hot,ss_cold,ff_hot -j $(JOBS) --out build/sim/post
-	signoff sim $(CONFIG) powerup -j $(JOBS) --out build/sim/post-powerup
-	@cat build/sim/post/spec/table.md build/sim/post-powerup/spec/table.md
+	@status=0; \
+	signoff sim $(CONFIG) $(filter-out powerup standby,$(BENCHES)) --corner tt,ss_hot,ss_cold,ff_hot -j $(JOBS) --out build/sim/post || status=$$?; \
+	signoff sim $(CONFIG) powerup standby -j $(JOBS) --out build/sim/post-own || status=$$?; \
+	cat build/sim/post/spec/table.md build/sim/post-own/spec/table.md; \
+	exit $$status
 
 test:
 	python3 -m unittest discover -s tests -p 'test_*.py'

@@ -83,6 +83,11 @@ def load_limits(path=ROOT / LIMITS):
         raise RunError(f"{path}: {error}") from None
 
 
+def load_config(path=ROOT / CONFIG):
+    """The project's own configuration, whose rows values.csv also names."""
+    return load_limits(path)
+
+
 def limit_for(rows, figure):
     """Tightest bound over the binding rows that hold one figure at every corner."""
     chosen = [row for row in rows
@@ -165,6 +170,23 @@ def run_signoff(arguments, out, log, command=("signoff", "sim")):
     if not netlists:
         raise RunError(f"{shown} named no netlists (see {log})")
     return netlists
+
+
+def view_words(netlists):
+    """Long and short words for the views that signoff reported, e.g. 'Schematic of A, B'."""
+    match = re.fullmatch(r"Schematic of (.+)", netlists)
+    if not match:
+        raise RunError(f"cannot read the views from '{netlists}'")
+    schematic = [cell.strip() for cell in match.group(1).split(",")]
+    try:
+        with open(ROOT / CONFIG, "rb") as handle:
+            cells = tomllib.load(handle)["library"]["cells"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise RunError(f"cannot read the cells of {CONFIG}: {error}") from None
+    if set(cells) <= set(schematic):
+        return "schematic netlists", "Schematic"
+    listed = " and ".join(schematic) if len(schematic) < 3 else ", ".join(schematic[:-1]) + " and " + schematic[-1]
+    return f"extracted core, with {listed} as schematics", "Extracted core"
 
 
 ASSIGNMENT = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")

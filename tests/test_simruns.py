@@ -7,7 +7,7 @@ import unittest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from simruns import (Limit, RunError, check_values, fmt, limit_for, meets, read_conditions,  # noqa: E402
+from simruns import (Limit, RunError, check_values, fmt, limit_for, meets, read_conditions, view_words,  # noqa: E402
                      read_figures, read_runs, read_values, run_signoff, spread)
 
 LOG = """Circuit: * run at ff, 1.32 v, 125 c, res wcs, cap wcs, hbt bcs
@@ -227,6 +227,22 @@ class Signoff(unittest.TestCase):
         stdout = "Not a sign-off. Schematic of fc_trigger; runs in x/spec"
         run_signoff([], self.out, self.log, command=(sys.executable, "-c", f"print({stdout!r})"))
         self.assertFalse(stale.exists())
+
+
+
+class Views(unittest.TestCase):
+    def test_every_cell_schematic(self):
+        summary = "Schematic of fc_rc_detector, fc_trigger, fc_gate_driver, fc_release, fc_bigfet_array"
+        self.assertEqual(view_words(summary), ("schematic netlists", "Schematic"))
+
+    def test_drawn_cells_extracted(self):
+        long, short = view_words("Schematic of fc_rc_detector, fc_release")
+        self.assertEqual(short, "Extracted core")
+        self.assertEqual(long, "extracted core, with fc_rc_detector and fc_release as schematics")
+
+    def test_garbled_summary_fails(self):
+        with self.assertRaises(RunError):
+            view_words("Extraction of everything")
 
 
 if __name__ == "__main__":
