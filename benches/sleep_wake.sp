@@ -10,12 +10,11 @@ cdecouple rail 0 1n
 rload rail 0 {rload}
 vport rail vdd 0
 xdut vdd 0 fatfet_clamp
-vnominal nominal 0 {vdd}
 vtwake twake 0 {40+toff_us}
 vtend tend 0 {40+toff_us+ramp_us+19.9}
 
 .tran 10n {40u+(toff_us+ramp_us+20)*1u} uic
-.save v(twake) v(tend) v(vdd) v(supply) v(xdut.gate) v(xdut.relb) v(xdut.det) i(vport)
+.save v(twake) v(tend) v(vdd) v(xdut.gate) i(vport)
 
 .control
 run

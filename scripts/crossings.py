@@ -176,7 +176,7 @@ def write_page(path, crossings, corners, table, limits, spreads, tag, netlists, 
              "from the deck that ran.",
              "",
              f"The target makes {len(crossings) * len(BENCHES) + len(MISMATCH) * (SAMPLES + 1)} runs, "
-             "at most two at a time.",
+             f"at most {jobs} at a time.",
              "",
              "## Crossings",
              "",
@@ -243,7 +243,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--page", default="doc/corners.md")
-    parser.add_argument("--jobs", type=int, default=2, choices=[1, 2])
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
     args = parser.parse_args(argv)
     out = ROOT / args.out
     try:

@@ -119,7 +119,7 @@ def write_page(path, corners, maps, mismatch, limit, tag, netlists, head, change
              "100 uA (none when it never exceeds 100 uA).",
              "",
              f"The target makes {len(corners) * len(RAMPS_US) + len(MISMATCH_RAMPS_US) * (SAMPLES + 1)} "
-             "runs of the powerup bench, at most two at a time.",
+             f"runs of the powerup bench, at most {jobs} at a time.",
              "",
              "## Fastest safe ramp",
              "",
@@ -170,7 +170,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/ramps")
     parser.add_argument("--page", default="doc/ramps.md")
-    parser.add_argument("--jobs", type=int, default=2, choices=[1, 2])
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
     args = parser.parse_args(argv)
     out = ROOT / args.out
     try:

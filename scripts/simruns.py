@@ -123,7 +123,7 @@ def spread(values):
 
 def revision(benches):
     """Short commit and the design files of these benches that differ from it."""
-    paths = ["cells", "spice", *(f"benches/{bench}.sp" for bench in benches), CONFIG, LIMITS]
+    paths = ["cells", "layout", "spice", *(f"benches/{bench}.sp" for bench in benches), CONFIG, LIMITS]
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                               capture_output=True, text=True, check=True).stdout.strip()
@@ -178,11 +178,9 @@ def view_words(netlists):
     if not match:
         raise RunError(f"cannot read the views from '{netlists}'")
     schematic = [cell.strip() for cell in match.group(1).split(",")]
-    try:
-        with open(ROOT / CONFIG, "rb") as handle:
-            cells = tomllib.load(handle)["library"]["cells"]
-    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
-        raise RunError(f"cannot read the cells of {CONFIG}: {error}") from None
+    cells = load_config().get("library", {}).get("cells")
+    if not cells:
+        raise RunError(f"{CONFIG} lists no cells")
     if set(cells) <= set(schematic):
         return "schematic netlists", "Schematic"
     listed = " and ".join(schematic) if len(schematic) < 3 else ", ".join(schematic[:-1]) + " and " + schematic[-1]
