@@ -54,20 +54,20 @@ plan added the model case at the end of the table.
      - medium
      - fc_bigfet_array is the leaf cell with its devices repeated in the schematic. The
        unit exists only as a layout subcell.
-     - hbm_peak after layout; LVS and extraction of fc_bigfet_array (not built yet)
+     - hbm_peak on the extracted array; LVS and extraction of fc_bigfet_array
    * - The rail estimate left out the temperature coefficient and the via stacks. Both
        rails drop 90 mV at 1.33 A and 125 C, not 70 mV, and the via cuts add about
        40 mOhm more.
      - medium
-     - 30 mOhm a rail at 25 C with 3500 ppm/K, to be recomputed from the drawn squares
-       and cut counts. The BigFET is held to 2.25 V at 1.33 A.
+     - 30 mOhm a rail at 25 C with 3500 ppm/K, recomputed from the drawn squares and
+       cut counts as 35 and 37 mOhm (fatfet-clamp layout, Strap and rail resistance). The
+       BigFET is held to 2.25 V at 1.33 A.
      - hbm_peak and tlp_mean at ss_hot
    * - At ss_cold the release is slowest and a minimum-length Schmitt draws about 100 uA
        of crowbar current inside the power-up settle window.
      - medium
      - fc_release is held to 10 uA at any POR voltage, with stacks of L 1 um or more.
-     - powerup_settle at ss_cold; the fc_release supply-current run (design description,
-       Block figures from design runs)
+     - powerup_settle at ss_cold; the release_current deck (make blocks, Block figures)
    * - The model's GATE has no feedback PMOS. After the 1.6 us stress the bleed empties
        the modelled GATE and the rail climbs, or, read as a held state, the keeper clears
        only at the release, so a wake after an ESD event and sleep shows the BigFET on.
@@ -101,7 +101,7 @@ clamp through a sleep and a wake of its rail.
      - high
      - Trigger 24/0.18 um, keeper skewed so that it sets only with GATE near VDD, and an
        NMOS stack gated by RELB and KB that sinks the lag current until the release.
-     - powerup_2us at every corner; the ramp map (make ramps, Power-up ramps)
+     - powerup_2us at every corner; the ramp map (make ramps, Power-up ramp map)
    * - The function bench drains the rail through its own stress source, so vdd_letgo
        reads charge flowing back from the detector and release capacitors.
      - medium
@@ -142,10 +142,10 @@ clamp through a sleep and a wake of its rail.
        with the release read as done.
      - medium
      - The collapse detector is referenced to POR itself.
-     - sleep_wake bench (outside CI, Design description, Sleep and wake)
+     - sleep_wake bench (outside CI, fatfet-clamp design, Sleep and wake)
    * - A powered path with a slow rail memory conducts whenever the supply comes back
        within a few microseconds: up to 410 mA through a 2 us wake at ff_hot after a
        partial sag.
      - high
      - The path was removed.
-     - sleep_wake bench (outside CI, Design description, Sleep and wake)
+     - sleep_wake bench (outside CI, fatfet-clamp design, Sleep and wake)

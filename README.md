@@ -10,63 +10,79 @@ The main figure is the VDD-VSS peak under a 2 kV HBM discharge.
  VDD ──┬───────────────┬──────────────────┬─────────────────────┬──────────────┐
        │               │                  │                     │              │
   fc_rc_detector   fc_trigger        fc_gate_driver         fc_release    fc_bigfet_array
-  rppd 200 kOhm    PMOS 48/0.13     pull-down, keeper,     rhigh 2 MOhm,   40 x NMOS
-  cmim 2.5 pF      gate on DET      feedback and clear     cmim 2.5 pF,    60/0.13
-       │               │            PMOS, 30 kOhm bleed    Schmitt          │
-       └── DET ────────┘                  │    ▲                │           │
+  rppd 200 kOhm    PMOS 24/0.18,    pull-down, stack,      rhigh 2 MOhm,   40 x NMOS
+  cmim 2.5 pF      1 pF to VDD      keeper, feedback,      cmim 2.5 pF,    60/0.13
+       │           gate on DET      clear, 30 kOhm bleed   Schmitt,         │
+       │               │                  │    ▲           collapse reset   │
+       └── DET ────────┘                  │    │                │           │
                        └──── GATE ────────┴────┼────────────────┼───────────┘
                                                └──── RELB ──────┘
  VSS ──────────────────────────────────────────────────────────────────────────
 ```
 
-| Cell | Ports | Contents |
-|---|---|---|
-| fc_rc_detector | VDD DET VSS | rppd 200 kOhm over cap_cmim 2.5 pF (tau 0.5 us at tt) |
-| fc_trigger | VDD DET GATE | sg13_lv_pmos 48 um, L 0.13 um, gate on DET |
-| fc_gate_driver | VDD GATE RELB VSS | pull-down on KB, keeper inverter GATE to KB, feedback PMOS, clear PMOS on RELB, 30 kOhm bleed, 50 fF from KB to VDD |
-| fc_release | VDD RELB VSS | rhigh 2 MOhm and cap_cmim 2.5 pF (tau 5 us at tt) into a six-transistor Schmitt inverter |
-| fc_bigfet_array | VDD GATE VSS | 40 repeated sg13_lv_nmos of 60 um (12 x 5 um), L 0.13 um |
-
-The leaf cells are xschem schematics in cells/. The top level fatfet_clamp (spice/fatfet_clamp.spice) joins them and adds the estimated wire loads: 30 mOhm a rail at 25 C with 3500 ppm/K, 300 fF on GATE and 10 fF on DET and RELB. The documents in doc/ are the design description (fatfet-clamp design), BigFET array sizing, Design review and Design failures.
-
-## Results at typical
-
-Schematic figures at tt (1.2 V, 25 C, typical passives) from `make typ`, which the tt runs of the clean-clone CI run of revision 1505fcc repeat. No layout is drawn yet, so no figure here is extracted.
-
-| Row | Figure | Limit | Source |
+| Cell | Ports | Contents | View in the sign-off |
 |---|---|---|---|
-| HBM 2 kV, peak VDD-VSS | 1.33 V | at most 2.4 V (stretch 2.0 V) | schematic, make typ |
-| HBM rise into a short | 8.6 ns | at most 10 ns | schematic, make typ |
-| VF-TLP 1 A, 1.8 ns rise, peak | 1.26 V | at most 2.6 V | schematic, make typ |
-| TLP 1 A, mean from 40 to 90 ns | 1.24 V | at most 2.2 V | schematic, make typ |
-| Power-up to 1.32 V in 10 us, peak clamp current | 6.4 uA | at most 20 mA | schematic, make typ |
-| Power-up, largest current from 14 us | 0.25 uA | at most 100 uA | schematic, make typ |
-| Power-up on 16 mismatch samples, worst peak and settle | 7.0 uA, 0.25 uA | 20 mA, 100 uA | schematic, make typ |
-| Disturbance +10 V, rail error and clamp current after 2 us | 8.5e-6 %, 0.10 uA | 2 %, 100 uA | schematic, make typ |
-| Disturbance -10 V, rail error and clamp current after 2 us | 8.5e-6 %, 0.10 uA | 2 %, 100 uA | schematic, make typ |
-| Standby current at 1.2 V | 0.10 uA | at most 2 uA | schematic, make typ |
-| Detector time constant | 0.50 us | 0.3 to 1 us | schematic, make typ |
-| Function sequence, errors | 0 | 0 | schematic, make typ |
+| fc_rc_detector | VDD DET VSS | rppd 200 kOhm over cap_cmim 2.5 pF (tau 0.5 us at tt) | schematic |
+| fc_trigger | VDD DET GATE | sg13_lv_pmos 24 um, L 0.18 um, gate on DET, and 1 pF from GATE to VDD | drawn, extracted |
+| fc_gate_driver | VDD GATE RELB VSS | standing pull-down, pull-down stack gated by RELB and KB, skewed keeper inverter, feedback PMOS, clear PMOS on RELB, 30 kOhm bleed, 50 fF from KB to VDD | drawn, extracted |
+| fc_release | VDD RELB VSS | rhigh 2 MOhm and cap_cmim 2.5 pF (tau 5 us at tt) into a six-transistor Schmitt inverter, and a collapse detector that empties POR when VDD falls below it | schematic |
+| fc_bigfet_array | VDD GATE VSS | 40 repeated sg13_lv_nmos of 60 um (12 x 5 um), L 0.13 um, drawn as 8 x 5 units | drawn, extracted |
 
-The figures at every corner are in the design description, section Results over the corners.
+The leaf cells are xschem schematics in cells/, and the drawn blocks are Magic Tcl scripts in layout/. The top level fatfet_clamp (spice/fatfet_clamp.spice) joins them, carries the strap and rail resistance of the drawn array (35 and 37 mOhm at 25 C with 3500 ppm/K) and 10 fF of wiring on GATE, DET and RELB.
+
+The documents in doc/ are the design description (fatfet-clamp design), fatfet-clamp layout, BigFET array sizing, Design review, Design failures, and three generated pages: Block figures (`make blocks`), Power-up ramp map (`make ramps`) and Corner crossings (`make crossings`).
+
+## Results
+
+The schematic column is from `signoff sim signoff/fatfet_clamp.toml ... --corner tt --schematic` on revision 03ff58d (every cell as its schematic netlist). The extracted columns are from `make post` on revision 03ff58d (array, trigger and gate driver extracted from their layouts, detector and release as schematics). The worst case is taken over tt, ss_hot, ss_cold and ff_hot. Rows marked as the project's own are not in the specification.
+
+| Row | Schematic, tt | Extracted, tt | Extracted, worst corner | Limit |
+|---|---|---|---|---|
+| HBM 2 kV, peak VDD-VSS | 1.30 V | 1.30 V | 1.53 V (ss_hot) | at most 2.4 V (stretch 2.0 V at tt) |
+| VF-TLP 1 A, 1.8 ns rise, peak | 1.35 V | 1.34 V | 1.59 V (ss_hot) | at most 2.6 V |
+| TLP 1 A, mean from 40 to 90 ns | 1.22 V | 1.22 V | 1.41 V (ss_hot) | at most 2.2 V |
+| Power-up to 1.32 V in 10 us, peak clamp current | 6.4 uA | 6.4 uA | 31 uA (ff_hot) | at most 20 mA |
+| Power-up, largest current from 5 us after 90% VDD | 0.25 uA | 0.25 uA | 26.5 uA (ff_hot) | at most 100 uA |
+| Power-up on 16 mismatch samples at tt, worst peak and settle | 7.1 uA, 0.25 uA | 6.7 uA, 0.25 uA | | 20 mA, 100 uA |
+| Power-up to 1.32 V in 2 us, peak clamp current (own) | 6.7 uA | 7.6 uA | 0.52 mA (ff_hot) | at most 20 mA |
+| Disturbance +10 V, rail error and clamp current after 2 us | 8.4e-6 %, 0.10 uA | 8.3e-6 %, 0.10 uA | 0.0020 %, 26.0 uA (ff_hot) | 2 %, 100 uA |
+| Disturbance -10 V, rail error and clamp current after 2 us | 9.3e-6 %, 0.11 uA | 9.3e-6 %, 0.11 uA | 0.0020 %, 26.0 uA (ff_hot) | 2 %, 100 uA |
+| Standby current at 1.2 V (tt only) | 0.10 uA | 0.10 uA | | at most 2 uA |
+| Standby current at 1.32 V, 125 C (ff_hot only, stretch) | | | 26.0 uA | at most 20 uA |
+| Detector time constant | 0.50 us | 0.50 us | 0.41 to 0.62 us | 0.3 to 1 us |
+| Function sequence, errors | 1 | 1 | 1 (tt, ss_hot, ss_cold) | 0 |
+| Function, VDD - GATE 1.5 us into the stress (own) | 26 mV | 26 mV | 36 mV (ss_hot) | at most 0.1 V |
+| Function, clamp current after the wake (own) | 0.024 uA | 0.024 uA | 25.9 uA (ff_hot) | at most 100 uA |
+| 2 kV HBM on a rail fed through 1 Ohm and 5 nH, peak (own) | 2.00 V | 2.04 V | 2.06 V (ss_cold) | at most 2.4 V |
+| 2 kV HBM on a rail floating on 1 nF, peak (own) | 2.70 V | 2.70 V | 2.71 V (ss_cold) | at most 2.4 V |
+| Floating rail 5 us after that zap (own) | 2.65 V | 2.66 V | 2.66 V (tt) | at most 2.0 V |
+
+The function sequence's one error is its zap on the sleeping rail, the case of the floating-rail rows. The figures at every corner, and the sleep and wake runs, are in the design description, sections Results and Sleep and wake.
 
 ## Use
 
-The project needs the IHP SG13G2 kit under $PDK_ROOT, xschem, ngspice, Python 3.11 or newer, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off.
+The project needs the IHP SG13G2 kit under $PDK_ROOT, xschem, ngspice, Magic, KLayout's Python module, Python 3.11 or newer, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
-| `make typ` | netlists the schematics and runs every bench of the whole clamp at tt, then prints the table of figures against limits |
-| `make check` | builds everything from source, runs the script tests, then `signoff run` on each configuration in signoff/ and `make corners` |
+| `make typ` | netlists the schematics, draws the layouts and runs every bench of the whole clamp at tt, then prints the table of figures against limits |
+| `make post` | every bench of the whole clamp on the extracted core at every corner, then the tables |
 | `make hbm CORNER=ss TEMP=125` | one bench at one corner; CORNER is a corner name (tt, ss_hot, ss_cold, ff_hot) or a process (tt, ss, ff) with TEMP |
-| `make corners` | the unpowered benches (hbm, vftlp, tlp, powerup) at each corner alone, see below |
+| `make layout` | the GDS of fc_bigfet_array, fc_trigger and fc_gate_driver into build/gds/; `make layout-png` draws doc/layout.png from them |
+| `make check` | builds everything from source, runs the script tests, then `signoff run` on each configuration in signoff/ |
+| `make blocks`, `make ramps`, `make crossings` | runs outside CI that regenerate Block figures, Power-up ramp map and Corner crossings in doc/ |
 
-The benches are hbm, vftlp, tlp, powerup, dist_pos, dist_neg, standby, detector and function, plus unit_dc for the array sizing. CI runs `.ci/run`, which calls `make check` and prints signoff/pending.
+The benches of the whole clamp are hbm, vftlp, tlp, powerup, dist_pos, dist_neg, standby, detector, function, hbm_powered and hbm_floating, plus unit_dc for the array sizing and sleep_wake for sleep and wake of a power-gated rail. The drawn blocks have their own benches: array_iv, trigger_edge and driver_hold. CI runs `.ci/run`, which calls `make check` and prints signoff/pending.
 
 ## Sign-off status
 
-`signoff run signoff/fatfet_clamp.toml` ends in SIGNOFF OPEN. Everything that is not met or not built stands in signoff/pending with its reason. The largest open parts are the real-number model, the layout of the array, trigger and gate driver, and the datasheet.
+| Configuration | Verdict | Open items |
+|---|---|---|
+| signoff/fc_bigfet_array.toml | SIGNOFF PASS | none |
+| signoff/fc_trigger.toml | SIGNOFF PASS | none |
+| signoff/fc_gate_driver.toml | SIGNOFF PASS | none |
+| signoff/fatfet_clamp.toml | SIGNOFF OPEN | the model agreement row, the two floating-rail rows and the two function rows |
 
-signoff will not judge a row at corners that set vdd when the bench deck never uses {vdd}, unless the row's reason says that the circuit has no such supply there. The ESD decks run unpowered and the power-up ramp ends at 1.32 V at every corner, as the specification sets, and the locked rows have no reason. Those five rows (hbm_peak, vftlp_peak, tlp_mean, powerup_peak and powerup_settle) are therefore listed as tool rows, and `make corners` stands in for them. It runs `signoff sim` on each of the four benches at one corner at a time, where signoff judges the rows, and fails on any miss. Note that signoff sim also applies the stretch row hbm_peak_typ at every corner there.
+Everything that is not met or not built stands in signoff/pending with its reason. The largest open parts are the real-number model, the datasheet and the sweeps. The floating-rail rows are unmet after three recorded attempts (Design failures, Powered path against wake and supply recovery), and the function sequence fails only on its zap of a sleeping rail, the same case.
 
-On 8 cores the whole `signoff run` took about 17 s and `.ci/run` as a whole 27 s, in a run of `.ci/run` on a clean clone of revision 1505fcc with an empty HOME. CI aims at 30 minutes, so there is room for the extracted benches and the model.
+@@CI_TIME@@

@@ -6,11 +6,13 @@ The clamp is an sg13_lv NMOS array between VDD and VSS whose gate (GATE) is driv
 
 Unpowered, every node is at VSS. An ESD edge lifts VDD while DET stays low, and the trigger pulls GATE up with VDD. The keeper inverter sees GATE high and pulls KB low, which turns the pull-down off and the feedback PMOS on. The feedback PMOS then holds GATE at VDD after DET has recharged, so the clamp stays on for the rest of the event. The release output RELB follows VDD during the event because its input (POR) sits on the release capacitor, so the clear PMOS stays off.
 
-The keeper lets go by itself once the clamp has drained the rail to the point where the feedback PMOS can no longer hold GATE against the bleed. The function bench reads that voltage just before the supply is switched in (vdd_letgo): 0.45 V at tt, 0.31 V at ss_hot and 0.56 V at ss_cold, while at ff_hot the array leakage drains the rail to 0 V. A power-up that follows an event therefore starts with the latch cleared. The function bench holds that by counting an error for any clamp current above 20 mA during its power-up.
+The keeper lets go by itself once the clamp has drained the rail to the point where the feedback PMOS can no longer hold GATE against the bleed. The function bench drains 1 nF of decoupling through the clamp after its unpowered stress and reads VDD where GATE falls through 0.3 V (vdd_letgo, Results). A power-up that follows an event therefore starts with the latch cleared.
 
-At a normal power-up (10 us ramp) DET lags VDD by less than 0.1 V and the trigger stays in weak inversion. The 30 kOhm bleed sinks its off-current while the pull-down is below threshold, and KB rises with VDD through its 50 fF to VDD and the keeper PMOS, so the latch powers up cleared. About 5 us after VDD is up POR crosses the Schmitt threshold, RELB falls, and the clear PMOS holds KB at VDD from then on.
+At a power-up DET lags VDD by tau times dV/dt, and the trigger conducts in weak inversion. The 30 kOhm bleed and a pull-down stack of two NMOS, gated by RELB and KB, sink that current until the release. The keeper is skewed, with a strong PMOS and a weak NMOS, so it sets only with GATE close to VDD, and KB rises with VDD through 50 fF to VDD. About 5 us after VDD is up POR crosses the Schmitt threshold, RELB falls, and the clear PMOS holds KB at VDD from then on. The stack is then off, and only the weak standing pull-down and the bleed hold GATE low.
 
-On a powered rail a fast edge still fires the trigger, which overpowers the pull-down. The keeper cannot hold because KB is held high, so GATE falls once DET recovers, within one to two detector time constants.
+On a powered rail DET sits at VDD, so the trigger conducts only once a fast edge has lifted VDD a threshold above DET. A 1 pF capacitor from VDD to GATE couples the first nanosecond of the edge onto GATE before that. The trigger then overpowers the standing pull-down. The keeper cannot hold because KB is held high, so GATE falls once DET recovers, within one to two detector time constants.
+
+When VDD falls a threshold below POR, the collapse detector in the release empties POR. A rail that is shorted by the clamp after an event, and a rail that decays within a few microseconds when its domain is put to sleep, both leave the release unreleased, so the next power-up or wake starts with the keeper armed and the stack on. A rail that sags more slowly drags POR along through the release resistor, so the release stays done and the clear PMOS keeps the keeper cleared through the wake.
 
 ## Blocks
 
@@ -27,22 +29,25 @@ All devices are kit devices. MOS junction areas are left to the kit's subcircuit
 
 | Device | Size | Reason |
 |---|---|---|
-| sg13_lv_pmos | 48 um in 8 fingers, L 0.13 um, n-well on VDD | GATE within 5 mV of VDD 2 ns into a 1.8 ns edge at ss_hot; minimum length for drive, since the bleed sinks its leakage |
+| sg13_lv_pmos, VDD to GATE, gate DET | 24 um in 6 fingers, L 0.18 um | GATE within 64 mV of VDD 2 ns into a 1.8 ns edge at every corner with the array as load; longer than minimum, so the detector lag of a 2 us ramp leaks less |
+| cap_cmim, GATE to VDD | 26 x 26 um (1 pF) | lifts GATE in the first nanosecond of a powered zap |
 
 ### fc_gate_driver (VDD GATE RELB VSS)
 
 | Device | Size | Reason |
 |---|---|---|
-| pull-down NMOS, GATE to VSS, gate KB | 1 / 0.5 um | weak, so the trigger wins by at least 4 on a powered edge (5.4 at ss_cold) |
-| keeper inverter PMOS and NMOS, GATE to KB | 0.5 / 1 um each | light load on GATE; the long NMOS always loses to the clear PMOS |
+| standing pull-down NMOS, GATE to VSS, gate KB | 0.3 / 1 um | weak, so the trigger wins by at least 4 on a powered edge |
+| pull-down stack, GATE to VSS, gates RELB and KB | two NMOS of 2 / 0.13 um in series | strong until the release, and off once the keeper has set, so it sinks the lag current of a fast ramp and never fights an ESD event |
+| keeper inverter PMOS, GATE to KB | 2 / 0.13 um | strong, so the latch sets only with GATE near VDD, even in weak inversion |
+| keeper inverter NMOS, GATE to KB | 0.15 / 2 um | weak, so the clear PMOS always wins |
 | feedback PMOS, VDD to GATE, gate KB | 6 / 0.25 um | holds GATE near VDD against the bleed at 1 A and ss_hot |
 | clear PMOS, VDD to KB, gate RELB | 2 / 0.13 um | short, so it holds KB high against the keeper NMOS |
-| bleed rppd, GATE to VSS | w 0.5 um, l 58 um (30 kOhm) | sinks the trigger's off-current at ff_hot power-up |
+| bleed rppd, GATE to VSS | w 0.5 um, l 58 um (30 kOhm) | holds GATE below the pull-down threshold at power-up |
 | cap_cmim, KB to VDD | 5.7 x 5.7 um (50 fF) | KB rises with VDD at power-up |
 
 ### fc_release (VDD RELB VSS)
 
-The Schmitt inverter has input POR and output RELB. M1 to M3 are the NMOS side (M3 the feedback device to VDD), M4 to M6 the PMOS side (M6 the feedback device to VSS).
+The Schmitt inverter has input POR and output RELB. M1 to M3 are the NMOS side (M3 the feedback device to VDD), M4 to M6 the PMOS side (M6 the feedback device to VSS). M10 to M12 form the collapse detector.
 
 | Device | Size | Reason |
 |---|---|---|
@@ -53,59 +58,68 @@ The Schmitt inverter has input POR and output RELB. M1 to M3 are the NMOS side (
 | M4, M5 | 1 / 1.2 um, 0.5 / 1 um | crowbar under 7 uA at the falling trip; M5 narrow because its channel to POR loads RELB |
 | M6 | 0.15 / 0.36 um | falling trip near 0.4 VDD |
 | cap_cmim, RELB to VDD | 11 x 11 um (0.18 pF), top plate on RELB | RELB follows a 1.8 ns edge, which the long-channel stack cannot |
+| M10, PMOS, source and well on POR, gate VDD | 0.5 / 0.5 um | on once VDD falls a threshold below POR, powered by the POR charge itself |
+| M11, NMOS, LOSS to VSS, gate VDD | 0.15 / 4 um | holds LOSS low while powered |
+| M12, NMOS, POR to VSS, gate LOSS | 0.3 / 1 um | empties POR after a collapse |
 
 ### fc_bigfet_array (VDD GATE VSS)
 
-40 repeated sg13_lv_nmos of 60 um (12 fingers of 5 um), L 0.13 um, sources and bulks on VSS. The length and count come from a DC run of one unit over L, described in BigFET array sizing. At 0.15 um the array would leak more than its 50 uA budget at ff_hot with GATE at 20 mV. The kit's threshold falls with length, so 0.13 um gives both the most drive and the least leakage.
+40 repeated sg13_lv_nmos of 60 um (12 fingers of 5 um), L 0.13 um, sources and bulks on VSS. The length and count come from a DC run of one unit over L and from the trade of HBM peak against standby leakage, both in BigFET array sizing.
 
-## Results over the corners
+## Top level
 
-Schematic figures, each from `signoff sim` of one bench at one corner on the netlists of this revision (the same runs that `make check` makes). The corners are those of the limits file: tt (1.2 V, 25 C, typical passives), ss_hot (1.08 V, 125 C, bcs), ss_cold (1.08 V, -40 C, wcs) and ff_hot (1.32 V, 125 C, wcs).
+spice/fatfet_clamp.spice joins the blocks. The array's TopMetal1 rails are the macro's VDD and VSS pins, so the other blocks tap the pins directly and only the array sees the wiring resistance of its own straps and rails. That resistance is two resistors, 35 mOhm on the VDD side and 37 mOhm on the VSS side at 25 C with 3500 ppm/K, summed from the drawn squares and cut counts in fatfet-clamp layout, section Strap and rail resistance, because the extraction holds capacitance only. The gate bus across the array is in the array's extraction, and 10 fF each on GATE, DET and RELB stand for the wires between the blocks.
+
+## Results
+
+Figures from `make post` on revision 03ff58d: every bench of the whole clamp with the array, the trigger and the gate driver extracted (capacitance only, with the strap resistors of the top level) and the detector and release stage as schematics. The corners are those of the limits file: tt (1.2 V, 25 C, typical passives), ss_hot (1.08 V, 125 C, bcs), ss_cold (1.08 V, -40 C, wcs) and ff_hot (1.32 V, 125 C, wcs). Rows marked as the project's own are not in the specification.
 
 | Row | tt | ss_hot | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| hbm_peak (V) | 1.33 | 1.57 | 1.39 | 1.32 | 2.4 |
-| vftlp_peak (V) | 1.26 | 1.47 | 1.35 | 1.24 | 2.6 |
-| tlp_mean (V) | 1.24 | 1.43 | 1.30 | 1.22 | 2.2 |
-| powerup_peak (mA) | 0.0064 | 0.0033 | 0.0056 | 0.036 | 20 |
-| powerup_settle (uA) | 0.25 | 0.96 | 5.6 | 26.9 | 100 |
-| disturb_pos_rail, disturb_neg_rail (%) | 8.5e-6 | 7.2e-5 | 4.7e-7 | 0.0020 | 2 |
-| disturb_pos_current, disturb_neg_current (uA) | 0.10 | 0.78 | 0.005 | 26.4 | 100 |
+| hbm_peak (V) | 1.30 | 1.53 | 1.37 | 1.29 | 2.4 |
+| vftlp_peak (V) | 1.34 | 1.59 | 1.40 | 1.33 | 2.6 |
+| tlp_mean (V) | 1.22 | 1.41 | 1.28 | 1.19 | 2.2 |
+| powerup_peak (mA) | 0.0064 | 0.0036 | 0.0056 | 0.031 | 20 |
+| powerup_settle (uA) | 0.25 | 0.95 | 5.6 | 26.5 | 100 |
+| powerup_2us, own (mA) | 0.0076 | 0.0082 | 0.0056 | 0.52 | 20 |
+| disturb_pos_rail, disturb_neg_rail (%) | 9.3e-6 | 7.1e-5 | 1.1e-6 | 0.0020 | 2 |
+| disturb_pos_current, disturb_neg_current (uA) | 0.11 | 0.78 | 0.012 | 26.0 | 100 |
 | detector_tau (us) | 0.50 | 0.41 | 0.60 | 0.62 | 0.3 to 1 |
-| function (errors) | 0 | 0 | 0 | 0 | 0 |
-| largest GATE during power-up (mV, powerup gate_max) | 4.1 | 4.0 | 4.3 | 35.8 | |
-| VDD - GATE at 1.5 us of the function stress (mV) | 57 | 77 | 46 | 65 | 100 |
+| function (errors) | 1 | 1 | 1 | 0 | 0 |
+| function_hold, own (V) | 0.026 | 0.036 | 0.022 | 0.024 | 0.1 |
+| function_wake, own (uA) | 0.024 | 0.71 | 0.092 | 25.9 | 100 |
+| hbm_powered_peak, own (V) | 2.04 | 1.94 | 2.06 | 2.02 | 2.4 |
+| hbm_floating_peak, own (V) | 2.70 | 2.68 | 2.71 | 2.29 | 2.4 |
+| hbm_floating_recovery, own (V) | 2.66 | 2.65 | 2.63 | 2.00 | 2.0 |
 | standby (uA, tt only) | 0.10 | | | | 2 |
-| standby_hot (uA, ff_hot only, stretch) | | | | 26.4 | 20 |
+| standby_hot (uA, ff_hot only, stretch) | | | | 26.0 | 20 |
 
-The 16 fixed-seed mismatch samples of the power-up bench at tt give at most 7.0 uA of peak current and 0.25 uA settled.
+The one error of the function sequence at tt, ss_hot and ss_cold is its zap on the sleeping rail, which peaks at 2.70, 2.68 and 2.71 V against the 2.4 V check of the bench, the case of hbm_floating_peak. Every other check of the sequence passes at every corner. The let-go voltage of the keeper (vdd_letgo) is 0.30, 0.28, 0.40 and 0.21 V at tt, ss_hot, ss_cold and ff_hot, and the 1 A stress on the powered rail peaks at 2.30, 2.19, 2.19 and 2.42 V. The 16 fixed-seed mismatch samples of the power-up bench at tt give at most 6.7 uA of peak current and 0.25 uA settled.
 
-The array sets the clamp voltage. At ss_hot it holds 1.33 A at 1.53 V in a DC run, against the 2.25 V budget, and the rails add about 0.1 V at 125 C. The peak stays below the 2.0 V minimum drain-source breakdown of the process at 0.13 um. The compact model has no avalanche or snapback, so breakdown itself is left to silicon.
+The array sets the clamp voltage. At ss_hot it holds 1.33 A at 1.53 V in its own extracted run (array_iv), and the strap resistors add about 0.13 V at 125 C. The peak stays below the 2.0 V minimum drain-source breakdown of the process at 0.13 um. The compact model has no avalanche or snapback, so breakdown itself is left to silicon.
 
-At ff_hot the settle, disturbance and standby currents are the array's off-current (25 uA at 1.32 V), with about 1.3 uA from the rest. The stretch standby row at ff_hot (20 uA) is missed by 6.4 uA. About 28 units would meet it, at the cost of drive margin that now covers the strap resistance inside the array, which no simulated netlist holds because extraction is capacitance only. The 40 units are kept until the layout gives that resistance.
+At ff_hot the settle, disturbance and standby currents are the array's off-current (about 25 uA at 1.32 V), with about 1 uA from the rest. The stretch standby row is missed by 6 uA, and BigFET array sizing, section Unit count, gives the trade that keeps 40 units.
 
-## Block figures from design runs
+On a floating rail a 2 kV zap leaves VDD at 2.63 to 2.66 V 5 us later at tt, ss_hot and ss_cold, above the array's minimum breakdown. The trigger lets go once DET has followed VDD while the discharge still flows, and the keeper is held clear on a released rail. The three powered paths that met this row conducted through the wake of a power-gated rail and were removed (Design failures, Powered path against wake and supply recovery). The two floating-rail rows and the function rows stay open in the pending list.
 
-The figures below come from transient and DC runs of each block's schematic netlist made while the blocks were sized, with stand-in loads (the array gate for the trigger and driver, the clear PMOS gate and 10 fF for RELB). Those decks are not part of the project, and the whole-clamp benches above are what CI holds. The driver runs used a 4 um feedback PMOS, which is off in every case of this table.
+## Sleep and wake
 
-| Figure | tt | ss_hot | ss_cold | ff_hot |
+A power-gated domain is put to sleep by opening its header switch, and its rail then decays through the domain's own load. The sleep_wake bench powers the clamp up, opens the supply at 40 us with 1 nF of decoupling and a load resistor on the rail, and wakes it after a sleep time through a 2 us ramp. The header is modelled as 1 Ohm that can only source current, so the rail rises from wherever it decayed to. The table gives the rail at the end of the sleep and the peak clamp current during and after the wake. The runs are `signoff sim signoff/fatfet_clamp.toml sleep_wake --corner tt,ss_hot,ss_cold,ff_hot --at toff_us=3,10,30 --at rload=1k,10k,100k -j 2` on revision 03ff58d, on the extracted core. CI does not run this bench.
+
+| Load, sleep | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| trigger to pull-down current ratio on a powered edge | 7.1 | 8.6 | 5.4 | 12.0 |
-| fc_release supply current, worst over POR and 1.08 to 1.32 V | 6.8 uA | 4.6 uA | 6.7 uA | 6.7 uA |
-| release time constant | 5.1 us | 2.7 us | 8.1 us | 5.5 us |
-| Schmitt rising and falling trip at vdd | 0.82, 0.47 V | 0.72, 0.44 V | 0.71, 0.40 V | 0.94, 0.56 V |
-| largest VDD - RELB on a 1.8 ns edge to 2.6 V | 0.19 V | 0.21 V | 0.17 V | 0.19 V |
-| POR at the end of a 1.6 us event at 2 V, against the rising trip | 0.55, 1.48 V | 0.89, 1.47 V | 0.37, 1.46 V | 0.51, 1.50 V |
+| 1 kOhm, 3 us | 0.06 V, 0.006 mA | 0.06 V, 0.006 mA | 0.06 V, 0.004 mA | 0.06 V, 5.5 mA |
+| 1 kOhm, 10 us | 0.05 V, 0.006 mA | 0.05 V, 0.006 mA | 0.05 V, 0.004 mA | 0.05 V, 0.22 mA |
+| 1 kOhm, 30 us | 0.05 V, 0.005 mA | 0.05 V, 0.006 mA | 0.05 V, 0.004 mA | 0.05 V, 0.22 mA |
+| 10 kOhm, 3 us | 0.92 V, 0.004 mA | 0.83 V, 0.005 mA | 0.84 V, 0.003 mA | 0.96 V, 1.4 mA |
+| 10 kOhm, 10 us | 0.46 V, 0.006 mA | 0.41 V, 0.006 mA | 0.42 V, 0.004 mA | 0.41 V, 58.7 mA |
+| 10 kOhm, 30 us | 0.07 V, 0.006 mA | 0.07 V, 0.006 mA | 0.07 V, 0.004 mA | 0.07 V, 0.23 mA |
+| 100 kOhm, 3 us | 1.23 V, 0.002 mA | 1.11 V, 0.003 mA | 1.11 V, 0.002 mA | 1.26 V, 0.044 mA |
+| 100 kOhm, 10 us | 1.15 V, 0.003 mA | 1.03 V, 0.004 mA | 1.04 V, 0.003 mA | 1.02 V, 0.26 mA |
+| 100 kOhm, 30 us | 0.94 V, 0.004 mA | 0.83 V, 0.004 mA | 0.85 V, 0.003 mA | 0.53 V, 38.1 mA |
 
-At ss_hot the release time constant is shorter than the 10 us ramp, so RELB falls during the power-up, near VDD = 0.7 V. The coupling capacitor on RELB lifts it by 0.6 to 0.8 V on a 10 ns bump of a powered rail to 2.0 V. VDD - RELB never falls below vdd there, so the clear PMOS is not weakened, and RELB is back under 0.1 V about 1 ns after the bump.
+No wake sets the keeper, and the clamp current falls back to its standby value within the run at every point. At ff_hot a rail that sagged to 0.4 to 0.5 V draws 38 to 59 mA during a 2 us wake, because DET starts from the sagged rail and lags the steep part of the wake. The ramp map gives the wake-time limit from 0 V only, and a limit for wakes from a partial sag is not set yet (pending list).
 
-## Bench sensitivity
+## Block figures
 
-Two cases of the design review were rerun on patched copies of the schematics, outside CI, to show that the whole-clamp benches see them.
-
-| Patch | Bench and corner | Result |
-|---|---|---|
-| feedback PMOS narrowed from 6 um to 0.15 um | function at tt, ss_hot, ff_hot | VDD - GATE at 1.5 us of 0.62, 0.85 and 0.27 V, one error each |
-| bleed lengthened from 30 kOhm to 3 MOhm | powerup at ff_hot | 447 mA peak clamp current, GATE up to 0.85 V |
-
-The planted faults of the sign-off configuration (the detector rppd typed as 2 MOhm, the release rhigh typed as 200 kOhm) sit in the two blocks that stay schematic, so they keep moving a figure once the other blocks are extracted.
+The figures of the trigger, gate driver and release decks that sized those blocks are in Block figures, regenerated by `make blocks`. The power-up ramp map is in Power-up ramp map (`make ramps`), and the runs at the crossings of the specification's ranges with their mismatch spreads are in Corner crossings (`make crossings`).

@@ -86,3 +86,11 @@ Without EXTBlock (111/0) the kit's DRC deck and Magic's extraction see the bleed
 ## Driver metal rules at the generated cells
 
 The gate contact of the generated 0.15/2 um NMOS came within 0.16 um of its own diffusion contacts on Metal1 (M1.b). Those two devices take a poly contact offset of 0.28 um. Contacts that are tied to the ring on Metal1 carried lone Via1 pads below the Metal2 minimum area (M2.d), and they are now drawn without Via1.
+
+## Floating-rail zap stalled on the extracted core
+
+With the trigger and driver extracted, the hbm_floating bench stopped at the instant its tester switch closed ("timestep too small" on the port current) at tt, ss_hot and ss_cold. A roff of 1 GOhm instead of 1 TOhm and a shunt resistance option did not help. The switch control now ramps over 10 ns instead of 1 ns, which moves the closing by 4.5 ns and lets the run through. The tester network's own 7.5 uH still sets the current's rise.
+
+## Generated pages called the extracted core schematic
+
+signoff tags every value with the netlist of the whole run, which reads schematic as long as one cell (the detector and the release here) is a schematic. The ramp map and corner crossings pages took that tag as the view of every cell. They now read the views from signoff's summary line, which names the schematic cells, and call the rest extracted.

@@ -1,0 +1,153 @@
+# fatfet-clamp layout
+
+The drawn blocks are built by short Magic Tcl scripts in layout/, one a block, which place the kit's device generators and draw the wiring around them. `make layout` runs every script in batch and writes build/gds/BLOCK.gds. Each drawn block is signed off on its own by `signoff run signoff/BLOCK.toml` (kind analog: DRC in the kit's KLayout deck, LVS by Magic and netgen against the xschem netlist, capacitance extraction and the block's own testbench on the extracted netlist).
+
+![drawn blocks](layout.png)
+
+The picture is drawn from the GDS by `make layout-png` (scripts/layout_png.py).
+
+| Block | Size (um) | Area (CELL.area_um2) |
+|---|---|---|
+| fc_bigfet_array | 67.4 x 41.2 | 2777.7 um2 |
+| fc_trigger | 35.2 x 27.2 | 957.4 um2 |
+| fc_gate_driver | 61.1 x 22.1 | 1350.1 um2 |
+
+The areas are printed by the sign-off runs of the three block configurations. The detector and the release stage are not drawn.
+
+## BigFET array (fc_bigfet_array)
+
+The array is drawn by layout/fc_bigfet_array.tcl. It places 40 units of its Magic subcell fc_bigfet_unit in 5 rows of 8. The unit count and the number of columns are the first two lines of the script, and a partly filled last row is allowed. A change of the count also needs the same count in cells/fc_bigfet_array.sch, or LVS fails.
+
+| Port | Layer at the cell edge | Width | Side |
+|---|---|---|---|
+| VDD | Metal5 and TopMetal1 | 67.4 um | top |
+| VSS | Metal5 and TopMetal1 | 67.4 um | bottom |
+| GATE | Metal2 | 1.0 um | left |
+
+The cell is 67.4 x 41.2 um.
+
+### Unit
+
+The unit is one sg13_lv_nmos of 12 fingers of 5 um at L 0.13 um, drawn by `magic::gencell sg13g2::sg13_lv_nmos` with its own ptap ring (guard 1) and the gates joined on Metal1 and Metal2 at both ends (conn_gates 1). The generator puts a Metal1 and a Metal2 strip with Via1 on each of the 13 source and drain contacts, at a pitch of 0.51 um. The drains are the seven even strips and the sources the six odd ones.
+
+Units are placed at a pitch of 7.14 x 6.18 um, so the 0.3 um rings of neighbouring units lie on each other and every unit is surrounded by VSS taps. Odd rows are flipped, which puts the straps of one net of two neighbouring rows next to each other.
+
+### Straps and rails
+
+Each unit carries two Metal3 straps of 6.4 x 2.48 um over its own fingers: the drain strap over one half of the fingers and the source strap over the other half. Via2 cuts join each strap to the Metal2 strips of its own net only.
+
+| Layer | Shape | Net |
+|---|---|---|
+| Metal1, Metal2 | one strip a source or drain contact (generator) | drain or source |
+| Metal3 | two straps a unit | drain or source |
+| Metal4 | horizontal bands across the array, one between two rows of units | VSS and VDD in turn |
+| Metal5 | vertical fingers 6.9 um wide, one a column | VDD on even columns, VSS on odd ones |
+| TopMetal1 | vertical fingers 5.26 um wide over the Metal5 fingers | as Metal5 |
+| Metal5 and TopMetal1 | rails 5.3 um high along the top (VDD) and bottom (VSS) edges | VDD, VSS |
+
+Each strap reaches its Metal4 band through a Via3 array of its own, and no other path joins a unit's source to VSS. Via4 arrays join a band to every finger of its net, and TopVia1 joins the TopMetal1 fingers and rails to the Metal5 below them along their whole length. No piece of metal is wider than 30 um, so the rails need no slits (Slt.c).
+
+The gate lines of the units are joined on Metal2 along each row, and a Metal2 spine on the left joins the rows to the GATE pin.
+
+### Guard rings
+
+A ptap ring 1.8 um wide runs around the whole array on VSS. It overlaps the outer rings of the units and is joined to them by short Metal1 links, because a wide Metal1 ring drawn onto the unit rings breaks M1.e against the gate lines. It reaches the VSS rail through a Via1 to Via4 stack of its own along the bottom side. An ntap ring in a 2 um NWell ring lies 1 um outside it on VDD and reaches the VDD rail through its own stack along the top side. The ntap ring separates the array from the blocks beside it.
+
+### Via arrays and current
+
+The process specification gives current limits for DC only (Maximum Current Densities, 11 years at 105 C): 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 15 mA/um on TopMetal1, 0.3 mA a contact, 0.4 mA a cut of Via1 to Via4 and 1.4 mA a TopVia1 cut. The arrays are counted against these figures for the HBM peak of 1.33 A, which is 33 mA a unit. The counts below are taken from build/gds/fc_bigfet_array.gds.
+
+| Cut | Drain (VDD) | Source (VSS) | Current at the DC limit, a unit |
+|---|---|---|---|
+| Cont | 98 a unit | 84 a unit | 25 mA (source) |
+| Via1 | 77 a unit | 66 a unit | 26 mA (source) |
+| Via2 | 35 a unit | 30 a unit | 12 mA (source) |
+| Via3 | 65 a unit | 65 a unit | 26 mA |
+| Via4 | 1624 | 1624 | 16 mA |
+| TopVia1 | 660 in the fingers, 395 in the rail | as VDD | 23 mA |
+
+Contacts, Via1 and Via2 sit on 0.2 um strips at the generator's finger pitch, and Via2 can only use the half of each strip that lies under the strap of its net. No arrangement of this unit can carry the 33 mA peak at the DC figures, and the kit gives no figure for a pulse. The HBM current falls with a time constant of 150 ns, so the DC figures are far from the failure current of the cuts, but no kit figure covers that margin.
+
+### Strap and rail resistance
+
+Extraction gives capacitance only, so the resistance of the array's own wiring is computed by hand from the drawn layout (build/gds/fc_bigfet_array.gds from `make layout`): the squares of each strap and rail and the cut counts above, with the typical sheet and cut resistances of the process specification (Resistances, Line Width Deltas, Temperature Coefficients; Contact & Via Resistances). Current along the finger strips and along the Metal5 and TopMetal1 fingers is weighted by where it enters, and the Metal4 bands are an estimate for the units that lie under a finger of the other net. The specification gives no temperature coefficient for contacts and vias, and they are taken with the metals' 3500 ppm/K. Metal1 is 110 mOhm/sq (3400 ppm/K), Metal2 to Metal5 are 88 mOhm/sq (3500 ppm/K) and TopMetal1 is 18 mOhm/sq (3700 ppm/K). A contact is 17 Ohm, Via1 to Via4 are 9 Ohm and TopVia1 is 2.2 Ohm.
+
+| Element | VDD side, 25 C | VSS side, 25 C | VDD side, 125 C | VSS side, 125 C |
+|---|---|---|---|---|
+| Cont | 4.3 | 5.1 | 5.9 | 6.8 |
+| Via1 | 2.9 | 3.4 | 3.9 | 4.6 |
+| Metal1 and Metal2 strips with Via2 | 6.7 | 7.9 | 9.1 | 10.6 |
+| Via3 | 3.5 | 3.5 | 4.7 | 4.7 |
+| Metal4 bands | 0.5 | 0.5 | 0.7 | 0.7 |
+| Via4 | 5.5 | 5.5 | 7.5 | 7.5 |
+| Metal5 and TopMetal1 fingers | 7.0 | 7.0 | 9.5 | 9.5 |
+| TopVia1 | 3.3 | 3.3 | 4.5 | 4.5 |
+| Rail to the cell edge | 1.2 | 1.2 | 1.6 | 1.6 |
+| Sum (mOhm) | 35.0 | 37.3 | 47.4 | 50.5 |
+
+From the VDD edge through the drains and sources to the VSS edge the array's wiring is 72 mOhm at 25 C and 98 mOhm at 125 C, which drops 96 mV and 130 mV at 1.33 A. With every cut at the specification's maximum resistance it is 127 mOhm at 25 C and 172 mOhm at 125 C (0.23 V). Contacts and vias carry about three quarters of it. The top level spice/fatfet_clamp.spice carries the two typical sums as resistors, 35 mOhm between the VDD pin and the array and 37 mOhm between the array and the VSS pin, with 3500 ppm/K, and its comments show the sums. Every bench of the whole clamp therefore sees them on top of the extracted capacitance. The array's own testbench array_iv below runs the extraction alone, without them.
+
+### Sign-off figures
+
+The figures below are from `signoff run signoff/fc_bigfet_array.toml`, which ended in SIGNOFF PASS in 16 to 21 s over three runs on 8 shared cores. The testbench benches/array_iv.sp forces 1.33 A into VDD from a current source with 10 kOhm across it, with GATE on VDD, and simulates the extracted netlist (capacitance only).
+
+| Check or row | Result | Limit |
+|---|---|---|
+| DRC (kit KLayout deck, main and extra rules) | 0 errors | 0 |
+| LVS | 40 devices and 3 ports match | match |
+| Area (fc_bigfet_array.area_um2) | 2778 um2 | reported |
+| Wiring capacitance (fc_bigfet_array.wiring_fF) | 1439 fF (VDD to VSS 1071 fF, GATE to VSS 275 fF, GATE to VDD 93 fF) | reported |
+| array_clamp at tt | 1.299 V | at most 2.25 V |
+| array_clamp at ss_hot | 1.531 V | at most 2.25 V |
+| array_clamp at ss_cold | 1.381 V | at most 2.25 V |
+| array_clamp at ff_hot | 1.265 V | at most 2.25 V |
+| Fault array_missing_source_via | caught by LVS | caught |
+
+At ss_hot the extracted array holds 1.531 V, and the wiring above adds 0.13 V at 125 C (0.23 V with every cut at its maximum). The planted fault (tests/faults/array_missing_source_via.patch) leaves out the Via3 array of one unit's source strap. LVS then finds that unit's source on a net of its own, joined to VSS only through the substrate.
+
+## Trigger (fc_trigger)
+
+The trigger is drawn by layout/fc_trigger.tcl. The PMOS (six fingers of 4/0.18 um) sits in its own NWell inside a full ntap ring on VDD, apart from the array, so no array drain faces its well. The 1 pF cap_cmim lies to its right, with its top plate on GATE and its bottom plate on VDD.
+
+| Port | Layer at the cell edge | Edge |
+|---|---|---|
+| VDD | Metal5 rail, 3.0 um high, across the full width | top |
+| DET | Metal2 | left |
+| GATE | TopMetal1 strap, 4.94 um wide | right |
+
+The Metal3 over the PMOS is split at its centre line. The sources rise to the VDD half, which also picks up the ntap ring and reaches the rail through 55 Via3 and 55 Via4 cuts. The drains fall to the GATE half, which rises through 70 Via3 and 70 Via4 cuts to a TopMetal1 strap that crosses the capacitor's top plate (15 TopVia1 cuts) and runs on to the GATE pin. In a copy of the extracted trigger_edge deck at tt with a 0 V source in series with the array's gate, the GATE current peaks at 5.9 mA, 88 ps into the edge, so these straps carry it with a wide margin.
+
+| Check or row | Result | Limit |
+|---|---|---|
+| DRC (kit KLayout deck, main and extra rules) | 0 errors | 0 |
+| LVS | 2 devices and 3 ports match | match |
+| Wiring capacitance (fc_trigger.wiring_fF) | 30.9 fF | reported |
+| trigger_lag at tt, ss_hot, ss_cold, ff_hot | 0.043, 0.064, 0.037, 0.049 V | at most 0.3 V |
+
+The figures are from `signoff run signoff/fc_trigger.toml` on the extracted trigger, with the array's own extraction as the GATE load.
+
+## Gate driver (fc_gate_driver)
+
+The driver is drawn by layout/fc_gate_driver.tcl. The NMOS row (a dummy, the keeper NMOS, the standing pull-down, the two stack devices and a dummy) sits in a ptap ring on VSS. The PMOS row (a dummy, the keeper PMOS, the feedback PMOS, the clear PMOS and a dummy) sits in an ntap ring round its NWell on VDD. The keeper's devices are side by side in one orientation, with a dummy at each row end. The 30 kOhm bleed runs along the bottom in its own guard ring, tied to the ptap ring, and the 50 fF capacitor sits beside the PMOS row with its bottom plate in the VDD rail.
+
+| Port | Layer at the cell edge | Edge |
+|---|---|---|
+| VDD | Metal5 rail, 3.0 um high, across the full width | top |
+| VSS | Metal5 rail, 3.75 um high, across the full width | bottom |
+| GATE | Metal3 | left |
+| RELB | Metal3 | left |
+
+Each ring reaches its rail through a Via1 to Via4 stack (30 cuts a level on VSS, 24 on VDD). KB carries an internal label, so the extracted net keeps its name for the driver_hold testbench. Magic writes the rppd without its EXTBlock layer, so the layout rule of the Makefile runs scripts/rppd_extblock.py on the GDS after Magic, which draws EXTBlock over each rppd body.
+
+| Check or row | Result | Limit |
+|---|---|---|
+| DRC (kit KLayout deck, main and extra rules) | 0 errors | 0 |
+| LVS | 9 devices and 4 ports match | match |
+| Wiring capacitance (fc_gate_driver.wiring_fF) | 33.7 fF | reported |
+| driver_hold at tt, ss_hot, ss_cold, ff_hot | 0.028, 0.038, 0.025, 0.025 V | at most 0.1 V |
+
+The figures are from `signoff run signoff/fc_gate_driver.toml` on the extracted driver, with the array's own extraction as the GATE load.
+
+## Planted layout faults
+
+tests/faults/array_missing_source_via.patch leaves out the Via3 array of one array unit's source strap and must fail LVS of fc_bigfet_array. tests/faults/driver_clear_disabled.patch ties the clear PMOS's gate to VDD in both the driver's schematic and its layout script, so LVS still matches and the fault must show in the whole clamp's function_wake row.
