@@ -125,9 +125,9 @@ clamp through a sleep and a wake of its rail.
        at 2.0 to 2.74 V 5 us later.
      - high
      - hbm_powered and hbm_floating benches with rows of the project's own. 1 pF from
-       VDD to GATE lifts GATE in the first nanosecond. Three powered paths that met the
-       floating rows were dropped (Design failures, Powered path against wake and
-       supply recovery).
+       VDD to GATE lifts GATE in the first nanosecond. Three powered paths were tried
+       for the floating rail and dropped (Design failures, Powered path against wake
+       and supply recovery).
      - hbm_powered_peak (met); hbm_floating_peak, hbm_floating_recovery and the
        sleeping-rail zap of the function bench (open, pending list)
    * - An unpowered negative zap drives much of its current through the array's drain
