@@ -30,7 +30,7 @@ The main figure is the VDD-VSS peak under a 2 kV HBM discharge.
 
 The leaf cells are xschem schematics in cells/, and the drawn blocks are Magic Tcl scripts in layout/. The top level fatfet_clamp (spice/fatfet_clamp.spice) joins them, carries the strap and rail resistance of the drawn array (35 and 37 mOhm at 25 C with 3500 ppm/K) and 10 fF of wiring on GATE, DET and RELB.
 
-The documents in doc/ are the design description (fatfet-clamp design), fatfet-clamp layout, BigFET array sizing, Design review, Design failures, and three generated pages: Block figures (`make blocks`), Power-up ramp map (`make ramps`) and Corner crossings (`make crossings`).
+The documents in doc/ are the design description (fatfet-clamp design), fatfet-clamp layout, BigFET array sizing, Design review, Design failures, and three generated pages: Block figures (`make blocks`), Power-up ramp map (`make ramps`) and Corner crossings (`make crossings`). doc/attempts/ holds the records of the three attempts at the floating-rail rows.
 
 ## Results
 
