@@ -19,7 +19,7 @@ JOBS ?= $(shell nproc)
 RAMPS_OUT ?= build/ramps
 CROSSINGS_OUT ?= build/crossings
 
-.PHONY: typ post check netlists layout layout-png tools test clean blocks ramps crossings $(BENCHES) $(EXTRA_BENCHES)
+.PHONY: model model-corners typ post check netlists layout layout-png tools test clean blocks ramps crossings $(BENCHES) $(EXTRA_BENCHES)
 
 tools:
 	@[ -n "$${PDK_ROOT:-}" ] || { echo "error: PDK_ROOT is not set" >&2; exit 1; }
@@ -72,6 +72,23 @@ post: netlists layout
 	cat build/sim/post/spec/table.md build/sim/post-own/spec/table.md; \
 	exit $$status
 
+# real-number model: fitted from block runs at one corner, checked against the extracted transistors,
+# and run in the power-gating testbench; model-corners does every corner and refreshes model/params/
+model: netlists layout
+	@command -v iverilog >/dev/null || { echo "error: iverilog is not on PATH" >&2; exit 1; }
+	@args=$$(python3 scripts/corner_args.py $(LIMITS) "$(CORNER)" "$(TEMP)") || exit 1; \
+	signoff sim $(CONFIG) model model_testbench $$args -j 2 --out build/sim/model-$(CORNER)$(TEMP)
+
+model-corners: netlists layout
+	@command -v iverilog >/dev/null || { echo "error: iverilog is not on PATH" >&2; exit 1; }
+	@status=0; \
+	signoff sim $(CONFIG) model model_testbench --corner tt,ss_hot,ss_cold,ff_hot -j $(JOBS) --out build/sim/model || status=$$?; \
+	cat build/sim/model/spec/table.md; \
+	for corner in tt ss_hot ss_cold ff_hot; do \
+	  cp build/sim/model/spec/model/$$corner/params.txt model/params/$$corner.txt || status=1; \
+	done; \
+	exit $$status
+
 test:
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
@@ -90,6 +107,40 @@ ramps: netlists layout
 
 crossings: netlists layout
 	python3 scripts/crossings.py --jobs 2 --out $(CROSSINGS_OUT)
+
+.PHONY: plots
+
+# outside CI: datasheet plots into doc/plots/; the TLP and ramp plots read doc/sweeps/ from make sweeps
+plots: netlists layout
+	python3 scripts/plots.py --out build/plots
+
+.PHONY: kit-clamp
+
+# outside CI: the clamp against the kit's core-supply clamp at tt, into doc/kit_clamp.md
+kit-clamp: netlists layout
+	python3 scripts/kit_clamp.py --out build/kitclamp
+
+.PHONY: sweeps
+
+# outside CI: level and rise sweeps of the ESD benches and the ramp map, as tables in doc/sweeps/
+# the ramp page is written under build/, so doc/ramps.md stays that of make ramps
+sweeps: netlists layout
+	python3 scripts/sweeps.py --jobs 3 --out build/sweeps
+	python3 scripts/ramps.py --jobs 3 --out $(RAMPS_OUT) --page $(RAMPS_OUT)/ramps.md --csv doc/sweeps/ramp_map.csv
+
+.PHONY: schematic datasheet
+
+# every bench of the whole clamp with every cell as its schematic, the same split as post
+schematic: netlists layout
+	@status=0; \
+	signoff sim $(CONFIG) $(filter-out powerup standby,$(BENCHES)) --corner tt,ss_hot,ss_cold,ff_hot --schematic -j $(JOBS) --out build/sim/sch || status=$$?; \
+	signoff sim $(CONFIG) powerup standby --schematic -j $(JOBS) --out build/sim/sch-own || status=$$?; \
+	cat build/sim/sch/spec/table.md build/sim/sch-own/spec/table.md; \
+	exit $$status
+
+# doc/datasheet.md from the runs of post, schematic and model-corners, which it does not rerun
+datasheet:
+	$(PYTHON_EXE) scripts/datasheet.py --out doc/datasheet.md
 
 clean:
 	rm -rf build

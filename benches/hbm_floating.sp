@@ -1,6 +1,7 @@
 hbm_floating: 2 kV HBM on a powered rail left floating on 1 nF of decoupling
 .include spice/fatfet_clamp.spice
 .option method=gear reltol=1e-4
+.param hbm_kv=2
 
 * supply ramped to vdd in 10 us, then disconnected 50 ns before the zap
 vsupply supply 0 pwl(0 0 10u {vdd})
@@ -14,7 +15,7 @@ vnominal nominal 0 {vdd}
 
 * tester network, switched onto the rail at 40 us
 * the switch control ramps over 10 ns: a 1 ns ramp stalls the timestep on the extracted core at the switching instant
-chbm charge 0 100p ic=2000
+chbm charge 0 100p ic={hbm_kv*1000}
 shbm charge charge_on zap 0 fc_bench_switch
 lhbm charge_on series 7.5u
 rhbm series rail 1.5k

@@ -1,6 +1,7 @@
 hbm_powered: 2 kV HBM on the powered rail, supply through 1 ohm and 5 nH
 .include spice/fatfet_clamp.spice
 .option method=gear reltol=1e-4
+.param hbm_kv=2
 
 * supply ramped to vdd in 10 us, released long before the zap
 vsupply supply 0 pwl(0 0 10u {vdd})
@@ -11,7 +12,7 @@ xdut vdd 0 fatfet_clamp
 vnominal nominal 0 {vdd}
 
 * tester network, switched onto the rail at 40 us
-chbm charge 0 100p ic=2000
+chbm charge 0 100p ic={hbm_kv*1000}
 shbm charge charge_on zap 0 fc_bench_switch
 lhbm charge_on series 7.5u
 rhbm series rail 1.5k

@@ -2,7 +2,10 @@ tlp: 1 A, 100 ns TLP, 10 ns rise, on the unpowered clamp
 .include spice/fatfet_clamp.spice
 .option method=gear reltol=1e-4
 
-vtlp source 0 pwl(0 0 10n 52.6 110n 52.6 120n 0)
+* the level is the current into 2.6 V, 52.6 V open circuit for 1 A
+.param tlp_a=1
+
+vtlp source 0 pwl(0 0 10n {50*tlp_a + 2.6} 110n {50*tlp_a + 2.6} 120n 0)
 rtlp source rail 50
 vport rail vdd 0
 xdut vdd 0 fatfet_clamp

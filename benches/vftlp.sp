@@ -2,8 +2,9 @@ vftlp: 1 A very-fast TLP, 1.8 ns rise, on the unpowered clamp
 .include spice/fatfet_clamp.spice
 .option method=gear reltol=1e-4
 
-* 52.6 V open circuit into 50 ohm drives at least 1 A into 2.6 V
-vtlp source 0 pwl(0 0 1.8n 52.6 6.8n 52.6 8.6n 0)
+* the level is the current into 2.6 V, 52.6 V open circuit into 50 ohm for 1 A
+.param tlp_a=1
+vtlp source 0 pwl(0 0 1.8n {50*tlp_a + 2.6} 6.8n {50*tlp_a + 2.6} 8.6n 0)
 rtlp source rail 50
 vport rail vdd 0
 xdut vdd 0 fatfet_clamp

@@ -77,7 +77,10 @@ plan added the model case at the end of the table.
      - The model must carry the feedback PMOS on GATE and clear the keeper below its
        drop-out voltage, and be compared with the transistors through the function
        sequence on GATE and port current.
-     - not built yet; listed under the model in the pending list
+     - the bench model through the function sequence (rows model_function_gate,
+       model_function_current, model_function_letgo and model_function_states), a 0.2 us
+       wake that sets the keeper (model_wake_held, model_wake_current) and the
+       power-gating testbench (model_testbench); fatfet-clamp model, section Agreement
 
 Review of the first clamp
 -------------------------

@@ -1,0 +1,360 @@
+#!/usr/bin/env python3
+"""Real-number model of the clamp: fitted from block runs, run in Icarus, compared with the transistors.
+
+Run by signoff as the command of the benches model and model_testbench, with $SIGNOFF_HEADER,
+$SIGNOFF_NETLIST and $SIGNOFF_DIR set; `fit` alone writes a parameter file.
+"""
+import argparse
+import concurrent.futures
+import json
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+MODEL_FILES = ["fc_params.sv", "fc_table.sv", "fc_rc_detector_model.sv", "fc_trigger_model.sv",
+               "fc_gate_driver_model.sv", "fc_release_model.sv", "fc_bigfet_array_model.sv",
+               "fatfet_clamp_model.sv"]
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+SPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                         r"Timestep too small|no such command|Unable to open input file|"
+                         r"^Too (few|many) parameters for subcircuit", re.M)
+
+# fast wake that sets the keeper at every corner, and the figures compared on it
+WAKE_RAMP_US = 0.2
+
+
+class ModelError(Exception):
+    pass
+
+
+# logs
+
+def parse_figures(text, where):
+    """Every 'name = number' line; the last one of a name wins, as ngspice prints a measure twice."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, word = match.groups()
+        try:
+            value = float(word)
+        except ValueError:
+            raise ModelError(f"{where}: {name} = {word} is not a number") from None
+        if not math.isfinite(value):
+            raise ModelError(f"{where}: {name} = {word} is not finite")
+        figures[name] = value
+    return figures
+
+
+def need(figures, names, where):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ModelError(f"{where} printed no {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def read_columns(path, count):
+    """The value columns of a wrdata file: count vectors, each written as a scale and value pair."""
+    rows = []
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 * count:
+            raise ModelError(f"{path}:{number}: {len(words)} columns, expected {2 * count}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise ModelError(f"{path}:{number}: not a number") from None
+        rows.append(values[1::2])
+    if not rows:
+        raise ModelError(f"{path} is empty")
+    return rows
+
+
+def grid(values, inner, outer, where):
+    """Split a nested dc sweep (inner sweep fastest) into rows of the outer sweep."""
+    if len(values) != inner * outer:
+        raise ModelError(f"{where}: {len(values)} points, expected {inner} x {outer}")
+    return [values[row * inner:(row + 1) * inner] for row in range(outer)]
+
+
+def sweep(start, stop, step):
+    count = int(round((stop - start) / step)) + 1
+    return [start + index * step for index in range(count)]
+
+
+# spice runs
+
+def spice(deck, folder, name, params=None):
+    """Run a deck with its title kept and the corner's models and cells included after it."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)")
+    lines = (ROOT / deck).read_text().splitlines()
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    extra = [f".param {key}={value}" for key, value in (params or {}).items()]
+    text = "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, *extra, ".end"]) + "\n"
+    run = folder / f"{name}.sp"
+    run.write_text(text)
+    done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise ModelError(f"ngspice stopped with code {done.returncode} on {deck} (see {folder / name}.log)")
+    found = SPICE_ERROR.search(log)
+    if found:
+        raise ModelError(f"ngspice failed on {deck}: {found.group(0).strip()} (see {folder / name}.log)")
+    return log
+
+
+# fitting
+
+def fit_scalars(folder, vdd):
+    scalars = {}
+    log = spice("benches/detector.sp", folder, "detector")
+    (tau_us,) = need(parse_figures(log, "detector"), ["tau_us"], "detector")
+    scalars["det_tau"] = tau_us * 1e-6
+
+    log = spice("benches/blocks/release_tau.sp", folder, "release_tau")
+    (tau_us,) = need(parse_figures(log, "release_tau"), ["release_tau_us"], "release_tau")
+    scalars["por_tau"] = tau_us * 1e-6
+
+    log = spice("benches/blocks/release_trips.sp", folder, "release_trips")
+    rise, fall = need(parse_figures(log, "release_trips"), ["trip_rise_v", "trip_fall_v"], "release_trips")
+    if not 0 < fall < rise < vdd:
+        raise ModelError(f"release trips {rise} V up and {fall} V down do not make a Schmitt at {vdd} V")
+    scalars["trip_rise"] = rise / vdd
+    scalars["trip_fall"] = fall / vdd
+
+    log = spice("benches/model/release_delay.sp", folder, "release_delay")
+    delay, delay_low = need(parse_figures(log, "release_delay"), ["delay_nominal", "delay_low"], "release_delay")
+    if not 0 < delay <= delay_low:
+        raise ModelError(f"release_delay: {delay} s at {vdd} V and {delay_low} s at 0.5 V")
+    scalars.update(switch_delay=delay, switch_delay_low=delay_low, switch_supply=vdd, switch_supply_low=0.5)
+
+    log = spice("benches/model/release_collapse.sp", folder, "release_collapse")
+    (offset,) = need(parse_figures(log, "release_collapse"), ["loss_offset_v"], "release_collapse")
+    scalars["loss_offset"] = offset
+
+    log = spice("benches/model/keeper_letgo.sp", folder, "keeper_letgo")
+    names = ["letgo_v", "gate_drop", "kb_coupling", "kb_recovery"]
+    letgo, drop, coupling, recovery = need(parse_figures(log, "keeper_letgo"), names, "keeper_letgo")
+    if drop > 0.1:
+        raise ModelError(f"keeper_letgo: the keeper did not hold GATE ({drop} V under VDD)")
+    if not (0 < coupling < 1 and recovery > 0):
+        raise ModelError(f"keeper_letgo: KB coupling {coupling} and recovery {recovery} s are not physical")
+    scalars.update(letgo=letgo, kb_coupling=coupling, kb_recovery=recovery)
+
+    log = spice("benches/model/passives.sp", folder, "passives")
+    names = ["r_det", "r_bleed", "r_vdd", "r_vss", "c_rail_on", "c_gate_vdd_on", "c_gate_on"]
+    r_det, r_bleed, r_vdd, r_vss, c_rail, c_gate_vdd, c_gate = need(parse_figures(log, "passives"), names, "passives")
+    scalars.update(det_r=r_det, bleed_r=r_bleed, rail_vdd_r=r_vdd, rail_vss_r=r_vss)
+    scalars["gate_vdd_c"] = c_gate_vdd
+    scalars["gate_vss_c"] = c_gate - c_gate_vdd
+    scalars["rail_c"] = c_rail - c_gate_vdd
+    if min(scalars["gate_vss_c"], scalars["rail_c"], c_gate_vdd) <= 0:
+        raise ModelError(f"passives: capacitances {c_rail}, {c_gate_vdd}, {c_gate} F do not split")
+    return scalars
+
+
+def fit_trigger(folder):
+    spice("benches/model/trigger_iv.sp", folder, "trigger_iv")
+    det = sweep(0, 3.5, 0.1)
+    rows = grid([row[0] for row in read_columns(folder / "trigger_iv.dat", 1)], len(det), len(det), "trigger_iv")
+    # the sweep's rows run over GATE and its columns over DET, both rising; the table's rows run over
+    # vsg and its columns over vsd, both rising from -0.5 V, with the source at 3 V
+    last = len(det) - 1
+    table = [[rows[last - vsd][last - vsg] for vsd in range(len(det))] for vsg in range(len(det))]
+    return {"trigger": (-0.5, 0.1, -0.5, 0.1, table)}
+
+
+def fit_driver(folder, r_bleed):
+    spice("benches/model/driver_iv.sp", folder, "driver_iv")
+    gate, vdd = sweep(0, 3.5, 0.1), sweep(0, 3.2, 0.1)
+    columns = read_columns(folder / "driver_iv.dat", 4)
+    clear, stack, held, kb = (grid([row[index] for row in columns], len(gate), len(vdd), "driver_iv")
+                              for index in range(4))
+
+    # split the grouped currents into devices, all as current drawn out of GATE
+    pulldown = [[clear[row][col] - gate[col] / r_bleed for col in range(len(gate))] for row in range(len(vdd))]
+    extra = [[stack[row][col] - clear[row][col] for col in range(len(gate))] for row in range(len(vdd))]
+    feedback = [[gate[col] / r_bleed - held[row][col] for col in range(len(gate))] for row in range(len(vdd))]
+    trip = [[keeper_trip(gate, kb[row], vdd[row])] for row in range(len(vdd))]
+    return {"pulldown": (0, 0.1, 0, 0.1, pulldown), "stack": (0, 0.1, 0, 0.1, extra),
+            "feedback": (0, 0.1, 0, 0.1, feedback), "keeper_trip": (0, 0, 0, 0.1, trip)}
+
+
+def keeper_trip(gate, kb, vdd):
+    """GATE at which the keeper inverter's output falls through half the supply, or the supply if it never does."""
+    half = 0.5 * vdd
+    for index in range(1, len(gate)):
+        if kb[index - 1] >= half > kb[index]:
+            share = (kb[index - 1] - half) / (kb[index - 1] - kb[index])
+            return gate[index - 1] + share * (gate[index] - gate[index - 1])
+    return vdd
+
+
+def fit_array(folder):
+    spice("benches/model/array_iv.sp", folder, "array_iv")
+    drain, gate = sweep(-1, 3.2, 0.1), sweep(-0.5, 3.2, 0.1)
+    rows = grid([row[0] for row in read_columns(folder / "array_iv.dat", 1)], len(drain), len(gate), "array_iv")
+    return {"array": (-1, 0.1, -0.5, 0.1, rows)}
+
+
+def write_params(path, scalars, tables, heading):
+    lines = [f"# {line}" for line in heading]
+    lines += [f"scalar {name} {value:.6e}" for name, value in scalars.items()]
+    for name, (x0, dx, y0, dy, rows) in tables.items():
+        lines.append(f"table {name} {len(rows[0])} {x0:g} {dx:g} {len(rows)} {y0:g} {dy:g}")
+        lines += [" ".join(f"{value:.5e}" for value in row) for row in rows]
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def fit(folder, path):
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    folder.mkdir(parents=True, exist_ok=True)
+    scalars = fit_scalars(folder, vdd)
+    tables = {**fit_trigger(folder), **fit_driver(folder, scalars["bleed_r"]), **fit_array(folder)}
+    heading = [f"fatfet_clamp_model parameters at {corner} ({vdd:g} V, {temp:g} C), generated by scripts/model.py "
+               f"from block runs on the netlists of signoff/fatfet_clamp.toml (drawn cells extracted); "
+               f"regenerate with make model-corners"]
+    write_params(path, scalars, tables, heading)
+    return scalars
+
+
+# icarus
+
+def icarus(bench, top, folder, name, overrides):
+    """Compile the model with one bench, its top-level parameters set, and run it."""
+    sources = [str(ROOT / "model" / file) for file in MODEL_FILES] + [str(ROOT / bench)]
+    binary = folder / f"{name}.vvp"
+    settings = [f"-P{top}.{key}={json.dumps(value) if isinstance(value, str) else value}"
+                for key, value in overrides.items()]
+    done = subprocess.run(["iverilog", "-g2012", "-s", top, *settings, "-o", str(binary), *sources],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise ModelError(f"iverilog failed on {bench}: {done.stderr.strip()[:400]}")
+    done = subprocess.run(["vvp", "-n", str(binary)], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or re.search(r"^(ERROR|FATAL|Error)", log, re.M):
+        raise ModelError(f"vvp failed on {bench} (see {folder / name}.log)")
+    if re.search(r"=\s*(nan|-?inf|x|z)\b", log, re.I):
+        raise ModelError(f"{bench} printed an unknown or infinite value (see {folder / name}.log)")
+    return parse_figures(log, bench)
+
+
+# comparison
+
+def percent(model, spice_value):
+    if spice_value == 0:
+        raise ModelError("a transistor figure of 0 cannot be compared in percent")
+    return 100 * abs(model - spice_value) / abs(spice_value)
+
+
+FUNCTION_GATES = ["gate_1u5", "gate_40u", "gate_after", "gate_wake"]
+FUNCTION_CURRENTS = ["iport_1u5", "ipowered_ma"]
+FUNCTION_OFF = ["iport_40u_ua", "iport_after_ua", "iport_wake_ua"]
+
+
+def compare_function(model, transistors):
+    names = FUNCTION_GATES + FUNCTION_CURRENTS + FUNCTION_OFF + ["vdd_letgo", "vpeak_floating", "ipowerup_ma", "errors"]
+    need(model, names, "model function bench")
+    need(transistors, names, "function deck")
+    out = {}
+    out["function_gate_error_v"] = max(abs(model[name] - transistors[name]) for name in FUNCTION_GATES)
+    out["function_current_error_pct"] = max(percent(model[name], transistors[name]) for name in FUNCTION_CURRENTS)
+    out["function_letgo_error_v"] = abs(model["vdd_letgo"] - transistors["vdd_letgo"])
+    # on and off must agree where the sequence expects the clamp off, at its own 100 uA threshold
+    out["function_state_mismatches"] = sum((abs(model[name]) > 100) != (abs(transistors[name]) > 100)
+                                           for name in FUNCTION_OFF)
+    out["function_errors_model"] = model["errors"]
+    out["function_errors_extracted"] = transistors["errors"]
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("mode", choices=["fit", "check", "testbench"])
+    parser.add_argument("--params", help="parameter file to write (fit)")
+    args = parser.parse_args(argv)
+    try:
+        folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model")
+        if args.mode == "fit":
+            fit(folder / "fit", pathlib.Path(args.params or folder / "params.txt"))
+            return 0
+        params = folder / "params.txt"
+        scalars = fit(folder / "fit", params)
+        print(f"det_tau_us = {scalars['det_tau'] * 1e6:.6g}")
+        print(f"por_tau_us = {scalars['por_tau'] * 1e6:.6g}")
+        print(f"letgo_v = {scalars['letgo']:.6g}")
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        if args.mode == "testbench":
+            figures = icarus("tests/tb_power_gating.sv", "tb_power_gating", folder, "tb_power_gating",
+                             {"PARAMS": str(params), "VDD": vdd})
+            for name, value in figures.items():
+                print(f"{name} = {value:.6g}")
+            return 0
+        return check(folder, str(params), vdd)
+    except ModelError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+
+def check(folder, params, vdd):
+    """Each network on the model and on the transistors, two runs at a time, the longest first."""
+    runs = {
+        "function_extracted": lambda: spice("benches/function.sp", folder, "function_extracted"),
+        "zap_extracted": lambda: spice("benches/hbm_powered.sp", folder, "zap_extracted"),
+        "function_model": lambda: icarus("benches/model/function_network.sv", "function_network", folder,
+                                         "function_model", {"PARAMS": params, "VDD": vdd}),
+        "hbm_extracted": lambda: spice("benches/hbm.sp", folder, "hbm_extracted"),
+        "zap_model": lambda: icarus("benches/model/zap_network.sv", "zap_network", folder, "zap_model",
+                                    {"PARAMS": params, "VDD": vdd}),
+        "wake_model": lambda: icarus("benches/model/powerup_network.sv", "powerup_network", folder, "wake_model",
+                                     {"PARAMS": params, "RAMP_US": WAKE_RAMP_US}),
+        "wake_extracted": lambda: spice("benches/powerup.sp", folder, "wake_extracted", {"ramp_us": WAKE_RAMP_US}),
+        "hbm_model": lambda: icarus("benches/model/hbm_network.sv", "hbm_network", folder, "hbm_model",
+                                    {"PARAMS": params}),
+    }
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(run) for name, run in runs.items()}
+        done = {name: future.result() for name, future in futures.items()}
+    figures = {name: value if isinstance(value, dict) else parse_figures(value, name) for name, value in done.items()}
+    out = {}
+
+    (model_peak,) = need(figures["hbm_model"], ["vpeak"], "hbm model")
+    (spice_peak,) = need(figures["hbm_extracted"], ["vpeak"], "hbm deck")
+    out.update(hbm_vpeak_model=model_peak, hbm_vpeak_extracted=spice_peak,
+               hbm_error_pct=percent(model_peak, spice_peak))
+
+    (model_peak,) = need(figures["zap_model"], ["vpeak"], "zap model")
+    (spice_peak,) = need(figures["zap_extracted"], ["vpeak"], "hbm_powered deck")
+    out.update(zap_vpeak_model=model_peak, zap_vpeak_extracted=spice_peak,
+               zap_error_pct=percent(model_peak, spice_peak))
+
+    names = ["release_us", "imean_ua", "ipeak_ma"]
+    model_held, model_mean, model_peak = need(figures["wake_model"], names, "wake model")
+    spice_held, spice_mean, spice_peak = need(figures["wake_extracted"], names, "powerup deck")
+    out.update(wake_held_us_model=model_held, wake_held_us_extracted=spice_held,
+               wake_held_error_pct=percent(model_held, spice_held),
+               wake_imean_ma_model=model_mean / 1e3, wake_imean_ma_extracted=spice_mean / 1e3,
+               wake_imean_error_pct=percent(model_mean, spice_mean),
+               wake_ipeak_ma_model=model_peak, wake_ipeak_ma_extracted=spice_peak)
+
+    out.update(compare_function(figures["function_model"], figures["function_extracted"]))
+
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,110 @@
+import pathlib
+import sys
+import unittest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
+import model  # noqa: E402
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases" / "model"
+
+
+def function_figures(**changes):
+    figures = {name: 0.0 for name in model.FUNCTION_GATES + model.FUNCTION_OFF}
+    figures.update(iport_1u5=1.0, ipowered_ma=8.0, vdd_letgo=0.3, vpeak_floating=2.7, ipowerup_ma=0.001, errors=1)
+    figures.update(changes)
+    return figures
+
+
+class ParseFigures(unittest.TestCase):
+    def test_last_printed_value_wins(self):
+        figures = model.parse_figures((CASES / "function_log.txt").read_text(), "case")
+        self.assertAlmostEqual(figures["vpeak"], 1.236095)
+        self.assertAlmostEqual(figures["gate_1u5"], 1.2095)
+        self.assertEqual(figures["errors"], 1.0)
+
+    def test_garbled_number_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.parse_figures("vpeak = 1.2.3\n", "case")
+
+    def test_nan_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.parse_figures("vpeak = nan\n", "case")
+
+    def test_missing_figure_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.need({"vpeak": 1.0}, ["vpeak", "ipeak"], "case")
+
+
+class Columns(unittest.TestCase):
+    def test_values_without_scales(self):
+        rows = model.read_columns(CASES / "two_vectors.dat", 2)
+        self.assertEqual(rows, [[1.0, 2.0], [1.5, 2.5], [2.0, 3.0]])
+
+    def test_wrong_column_count_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.read_columns(CASES / "garbled.dat", 2)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(OSError):
+            model.read_columns(CASES / "absent.dat", 1)
+
+    def test_grid_splits_outer_rows(self):
+        self.assertEqual(model.grid([1, 2, 3, 4, 5, 6], 3, 2, "case"), [[1, 2, 3], [4, 5, 6]])
+        with self.assertRaises(model.ModelError):
+            model.grid([1, 2, 3, 4, 5], 3, 2, "case")
+
+    def test_sweep_includes_both_ends(self):
+        points = model.sweep(-0.5, 3.0, 0.1)
+        self.assertEqual(len(points), 36)
+        self.assertAlmostEqual(points[5], 0.0)
+
+
+class KeeperTrip(unittest.TestCase):
+    def test_crossing_of_half_supply(self):
+        gate = [0.0, 0.5, 1.0]
+        self.assertAlmostEqual(model.keeper_trip(gate, [1.2, 1.0, 0.0], 1.2), 0.5 + 0.5 * 0.4 / 1.0)
+
+    def test_no_crossing_gives_the_supply(self):
+        self.assertEqual(model.keeper_trip([0.0, 0.5, 1.0], [1.2, 1.2, 1.2], 1.2), 1.2)
+
+
+class Compare(unittest.TestCase):
+    def test_percent_is_relative_to_the_transistors(self):
+        self.assertAlmostEqual(model.percent(1.1, 1.0), 10.0)
+        self.assertAlmostEqual(model.percent(0.9, 1.0), 10.0)
+        self.assertAlmostEqual(model.percent(2.0, 1.0), 100.0)
+        with self.assertRaises(model.ModelError):
+            model.percent(1.0, 0.0)
+
+    def test_worst_gate_error_in_both_orders(self):
+        spice = function_figures(gate_1u5=1.20, gate_40u=0.0)
+        first = model.compare_function(function_figures(gate_1u5=1.25, gate_40u=0.01), spice)
+        second = model.compare_function(function_figures(gate_1u5=1.21, gate_40u=0.05), spice)
+        self.assertAlmostEqual(first["function_gate_error_v"], 0.05)
+        self.assertAlmostEqual(second["function_gate_error_v"], 0.05)
+
+    def test_worst_current_error_in_both_orders(self):
+        spice = function_figures(iport_1u5=1.0, ipowered_ma=8.0)
+        first = model.compare_function(function_figures(iport_1u5=1.2, ipowered_ma=8.4), spice)
+        second = model.compare_function(function_figures(iport_1u5=1.05, ipowered_ma=9.6), spice)
+        self.assertAlmostEqual(first["function_current_error_pct"], 20.0)
+        self.assertAlmostEqual(second["function_current_error_pct"], 20.0)
+
+    def test_state_mismatch_counts_on_and_off_disagreements(self):
+        spice = function_figures(iport_40u_ua=0.1, iport_after_ua=250.0, iport_wake_ua=-0.2)
+        result = model.compare_function(
+            function_figures(iport_40u_ua=150.0, iport_after_ua=300.0, iport_wake_ua=-0.1), spice)
+        self.assertEqual(result["function_state_mismatches"], 1)
+        result = model.compare_function(
+            function_figures(iport_40u_ua=0.2, iport_after_ua=20.0, iport_wake_ua=-120.0), spice)
+        self.assertEqual(result["function_state_mismatches"], 2)
+
+    def test_missing_function_figure_fails(self):
+        figures = function_figures()
+        del figures["vdd_letgo"]
+        with self.assertRaises(model.ModelError):
+            model.compare_function(figures, function_figures())
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -94,3 +94,19 @@ With the trigger and driver extracted, the hbm_floating bench stopped at the ins
 ## Generated pages called the extracted core schematic
 
 signoff tags every value with the netlist of the whole run, which reads schematic as long as one cell (the detector and the release here) is a schematic. The ramp map and corner crossings pages took that tag as the view of every cell. They now read the views from signoff's summary line, which names the schematic cells, and call the rest extracted.
+
+## Model rail oscillated from step to step
+
+The first model solved VDD with GATE held over the step and moved GATE by its coupling to VDD afterwards. Under HBM the two alternated between 0.27 and 1.91 V on every 20 ps step, because the array's transconductance of several siemens turned each GATE step into a large current step. GATE now moves with VDD inside the rail's implicit solve, and the HBM peak agrees within 0.2% at tt.
+
+## Linear interpolation overstated currents below threshold
+
+On a 0.1 V grid a current below threshold changes about 18 times between points, and a straight line between them overstates the midpoint about twice. The model's clamp current in the function sequence's powered stress, where GATE sits a few hundred millivolts up, came out 26% high. The tables are now interpolated geometrically along the controlling voltage and linearly along the other, and the error fell to 7%.
+
+## Model released the keeper while the rail collapsed
+
+After the unpowered stress the clamp drains its 1 nF rail in a few nanoseconds. POR stood at 0.34 V, above the Schmitt's trip scaled to the falling VDD, so the model's instant Schmitt released the keeper at 0.47 V, GATE was left floating high and the model drained the rail to 0.04 V instead of 0.30 V. On the transistors the Schmitt needs 35 ns to switch at 1.2 V and 128 ns at 0.5 V, longer than the collapse. The model's Schmitt now switches only after POR has stood past its trip for that delay, fitted at the two supplies.
+
+## Model GATE stayed above the collapsing rail
+
+With the release fixed, the model's GATE still sat 0.16 V higher than the transistors' while the rail fell. KB is pushed below VSS through its capacitor to VDD (to -0.47 V at tt), which turns the feedback PMOS hard on from GATE back to VDD. The model's KB now follows VDD's steps by the fitted coupling and recovers towards VSS, and the let-go agrees within 0.02 V at tt.
