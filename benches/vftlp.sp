@@ -15,9 +15,14 @@ xdut vdd 0 fatfet_clamp
 .control
 run
 meas tran vpeak max v(vdd)
-meas tran t_1v when v(vdd)=1 rise=1
-meas tran gate_at_1v find v(xdut.gate) at=t_1v
 meas tran iflat avg i(vport) from=4n to=6.8n
-print vpeak gate_at_1v iflat
+print vpeak iflat
+
+* trigger tracking as VDD passes 1 V, on pulses that reach it
+if vpeak gt 1
+  meas tran t_1v when v(vdd)=1 rise=1
+  meas tran gate_at_1v find v(xdut.gate) at=t_1v
+  print gate_at_1v
+end
 .endc
 .end

@@ -1,0 +1,300 @@
+#!/usr/bin/env python3
+"""Pulse-level and rise sweeps of the ESD benches on the extracted core, written as CSV files to doc/sweeps/."""
+import argparse
+import csv
+import math
+import pathlib
+import re
+import sys
+import time
+from dataclasses import dataclass, field
+
+from simruns import (CONFIG, ROOT, Run, RunError, fmt, load_limits, param, read_conditions, read_figures,
+                     revision, revision_text, run_signoff, view_words)
+
+CLAMP_LIMIT_V = 2.6
+RISE_INDUCTANCES = {2: 1.5e-6, 5: 4e-6, 10: 7.5e-6}
+
+
+@dataclass
+class Sweep:
+    name: str
+    benches: list
+    parameter: str
+    levels: list
+    level_column: str
+    figures: list
+    note: str
+    labels: dict = field(default_factory=dict)
+    stop: str | None = None
+
+    def header(self):
+        keys = ["bench"] if len(self.benches) > 1 else []
+        return [*keys, "corner", self.level_column, *(column for column, _ in self.figures), "status"]
+
+    def label(self, level):
+        return f"{self.labels.get(level, level):g}"
+
+
+@dataclass
+class Point:
+    figures: dict | None = None
+    reason: str | None = None
+
+
+SWEEPS = [
+    Sweep("tlp_iv", ["tlp"], "tlp_a", [0.1, 0.2, 0.3, 0.5, 0.75, 1, 1.25, 1.5, 2, 2.5, 3], "level_a",
+          [("vmean_v", "vmean"), ("imean_a", "imean"), ("vpeak_v", "vpeak")],
+          "100 ns TLP with 10 ns rise; level_a is the current that the 50 Ohm source drives into 2.6 V "
+          "(open circuit 50*level_a + 2.6 V); vmean_v and imean_a are means from 40 to 90 ns; each corner "
+          f"is listed up to the first level whose peak reaches {CLAMP_LIMIT_V:g} V and the higher levels "
+          "of the sweep are left out",
+          stop="vpeak"),
+    Sweep("vftlp", ["vftlp"], "tlp_a", [0.2, 0.3, 0.5, 0.75, 1, 1.25, 1.5, 2], "level_a",
+          [("vpeak_v", "vpeak")],
+          "VF-TLP with 1.8 ns rise and 5 ns flat top; level_a is the current that the 50 Ohm source "
+          "drives into 2.6 V (open circuit 50*level_a + 2.6 V)"),
+    Sweep("hbm_level", ["hbm"], "hbm_kv", [0.5, 1, 2, 3, 4], "kv",
+          [("vpeak_v", "vpeak"), ("ipeak_a", "ipeak")],
+          "100 pF through 1.5 kOhm and 7.5 uH; ipeak_a is the peak current into VDD"),
+    Sweep("hbm_rise", ["hbm"], "lhbm", sorted(RISE_INDUCTANCES.values()), "rise_ns_set",
+          [("rise_ns", "rise_ns"), ("ishort_peak_a", "ishort_peak"), ("vpeak_v", "vpeak")],
+          "2 kV through 1.5 kOhm; rise_ns_set names the network by its series inductance "
+          "(1.5, 4 and 7.5 uH, the last being the 10 ns network of the hbm bench); rise_ns and "
+          "ishort_peak_a are the 10 to 90% rise and the peak of the same network into 1 Ohm",
+          {inductance: rise for rise, inductance in RISE_INDUCTANCES.items()}),
+    Sweep("negative_hbm", ["hbm_neg"], "hbm_kv", [-0.5, -1, -2, -3, -4], "kv",
+          [("vmin_v", "vmin"), ("ipeak_a", "ipeak"), ("iarray_share", "iarray_share"), ("gate_min_v", "gate_min")],
+          "100 pF through 1.5 kOhm and 7.5 uH, negative; ipeak_a is the most negative current into VDD; "
+          "iarray_share is the part of the charge through VDD over the 400 ns run that passes the "
+          "array's strap resistor (xdut.rvdd), the rest flows through the junctions of the other blocks"),
+    Sweep("negative_tlp", ["tlp_neg"], "tlp_a", [-0.1, -0.2, -0.3, -0.5, -0.75, -1, -1.5, -2], "level_a",
+          [("vmean_v", "vmean"), ("imean_a", "imean"), ("iarray_share", "iarray_share"),
+           ("gate_mean_v", "gate_mean")],
+          "100 ns TLP with 10 ns rise, negative; level_a is the current that the 50 Ohm source drives "
+          "into -2.6 V (open circuit 50*level_a - 2.6 V); every figure is a mean from 40 to 90 ns, and "
+          "iarray_share is the current through the array's strap resistor (xdut.rvdd) over the "
+          "current into VDD"),
+    Sweep("powered_zaps", ["hbm_powered", "hbm_floating"], "hbm_kv", [0.5, 1, 2, 3, 4], "kv",
+          [("vpeak_v", "vpeak"), ("vdd_5us_v", "vdd_5us")],
+          "100 pF through 1.5 kOhm and 7.5 uH switched at 40 us onto the released rail, fed through "
+          "1 Ohm and 5 nH (hbm_powered) or left on 1 nF (hbm_floating); vdd_5us_v is VDD 5 us after "
+          "the zap"),
+]
+BY_NAME = {sweep.name: sweep for sweep in SWEEPS}
+
+
+# signoff runs
+
+NOT_MEASURED = re.compile(r": row \S+, not measured: ")
+FIGURE = re.compile(r"\w+=\S+")
+
+
+def simulate(arguments, out, log, command=("signoff", "sim")):
+    """Run one signoff sim and return its netlists, also when some of its runs failed."""
+    try:
+        return run_signoff(arguments, out, log, command)
+    except RunError as error:
+        # a row over a failed point stops run_signoff, so the summary is read from the log here
+        if not NOT_MEASURED.search(str(error)):
+            raise
+    try:
+        lines = pathlib.Path(log).read_text().splitlines()
+    except OSError:
+        raise RunError(f"{log} is missing") from None
+    for line in lines:
+        if line.startswith("SIGNOFF"):
+            raise RunError(f"{' '.join(command)}: {line.strip()}")
+    summary = [line for line in lines if line.startswith("Not a sign-off. ")]
+    if not summary:
+        raise RunError(f"{' '.join(command)} printed no summary of its netlists (see {log})")
+    netlists = summary[-1][len("Not a sign-off. "):].split("; runs in")[0].strip()
+    if not netlists:
+        raise RunError(f"{' '.join(command)} named no netlists (see {log})")
+    return netlists
+
+
+def failure(said):
+    """Why a run failed, from what signoff said of it, or None for a run that printed its figures."""
+    pieces = said.strip().split(", ")
+    if all(FIGURE.fullmatch(piece) for piece in pieces):
+        empty = [piece.split("=")[0] for piece in pieces if piece.endswith("=none")]
+        if not empty:
+            return None
+        return f"measure {' and '.join(empty)} found nothing"
+    reason = said.split("; see ")[0].strip()
+    if not reason:
+        raise RunError("signoff gave no reason for a failed run")
+    return reason
+
+
+def run_states(text, benches):
+    """{(bench, folder): reason} for every run of these benches that signoff reported; None for a good run."""
+    states = {}
+    for line in text.splitlines():
+        bench, _, rest = line.partition(" ")
+        if bench not in benches or ": " not in rest:
+            continue
+        where, said = rest.split(": ", 1)
+        folder = re.sub(r"[ =]", "_", where.strip())
+        if (bench, folder) in states:
+            raise RunError(f"signoff reported run {bench} {where} twice")
+        states[(bench, folder)] = failure(said)
+    return states
+
+
+def corner_of(run, corners):
+    named = [corner for corner in corners
+             if run.folder == corner["name"] or run.folder.startswith(corner["name"] + "_")]
+    if not named:
+        raise RunError(f"run {run.folder} is at no corner of the limits")
+    corner = max(named, key=lambda corner: len(corner["name"]))
+    same = (run.process == corner["process"] and math.isclose(run.temp, corner["temp"])
+            and run.res == corner.get("res", "typ") and run.cap == corner.get("cap", "typ"))
+    if not same or run.mismatch:
+        raise RunError(f"run {run.folder} ran at {run.process}, {run.temp:g} C, res {run.res}, cap {run.cap}"
+                       f"{', with mismatch' if run.mismatch else ''}, not at corner {corner['name']}")
+    return corner["name"]
+
+
+def level_of(run, sweep):
+    value = param(run, sweep.parameter)
+    for level in sweep.levels:
+        if math.isclose(value, level, rel_tol=1e-9):
+            return level
+    raise RunError(f"run {run.folder} sets {sweep.parameter} to {value:g}, which the sweep does not ask for")
+
+
+def read_points(out, log, sweep, corners):
+    """{(bench, corner, level): Point} of one signoff sim, with a reason for each failed run."""
+    try:
+        text = pathlib.Path(log).read_text()
+    except OSError:
+        raise RunError(f"{log} is missing") from None
+    states = run_states(text, sweep.benches)
+    points = {}
+    for bench in sweep.benches:
+        folder = pathlib.Path(out) / "spec" / bench
+        if not folder.is_dir():
+            raise RunError(f"{folder} is missing")
+        for run_folder in sorted(path for path in folder.iterdir() if path.is_dir()):
+            if (bench, run_folder.name) not in states:
+                raise RunError(f"signoff said nothing of run {bench} {run_folder.name} (see {log})")
+            reason = states.pop((bench, run_folder.name))
+            run = Run(run_folder.name, **read_conditions(run_folder / "run.sp"))
+            key = (bench, corner_of(run, corners), level_of(run, sweep))
+            if key in points:
+                raise RunError(f"{bench} ran twice at {key[1]} with {sweep.parameter} {key[2]:g}")
+            if reason:
+                points[key] = Point(reason=reason)
+                continue
+            run.figures = read_figures(run_folder / "run.log")
+            points[key] = Point(figures={name: run.figure(name) for _, name in sweep.figures})
+    if states:
+        bench, folder = sorted(states)[0]
+        raise RunError(f"signoff reported run {bench} {folder}, which left no folder under {out}")
+    missing = [f"{bench} at {corner['name']} with {sweep.parameter} {level:g}"
+               for bench in sweep.benches for corner in corners for level in sweep.levels
+               if (bench, corner["name"], level) not in points]
+    if missing:
+        raise RunError(f"no run of {', '.join(missing)}")
+    return points
+
+
+# tables
+
+def row_of(sweep, bench, corner, level, point):
+    keys = [bench] if len(sweep.benches) > 1 else []
+    if point.reason:
+        return [*keys, corner, sweep.label(level), *([""] * len(sweep.figures)), f"failed: {point.reason}"]
+    return [*keys, corner, sweep.label(level), *(fmt(point.figures[name]) for _, name in sweep.figures), "ok"]
+
+
+def rows_of(sweep, points, corners):
+    """CSV rows in the order of the benches, corners and levels, each corner up to its stop level."""
+    rows = []
+    for bench in sweep.benches:
+        for corner in corners:
+            for level in sorted(sweep.levels, key=abs):
+                point = points[(bench, corner["name"], level)]
+                rows.append(row_of(sweep, bench, corner["name"], level, point))
+                if sweep.stop and point.figures and point.figures[sweep.stop] >= CLAMP_LIMIT_V:
+                    break
+    return rows
+
+
+def write_table(path, comment, header, rows):
+    if "\n" in comment:
+        raise RunError("the comment of a sweep table must be one line")
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# {comment}\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(header)
+        writer.writerows(rows)
+
+
+def arguments_of(sweep, corners, jobs):
+    levels = ",".join(f"{level:g}" for level in sweep.levels)
+    return [CONFIG, *sweep.benches, "--corner", ",".join(corner["name"] for corner in corners),
+            "--at", f"{sweep.parameter}={levels}", "-j", str(jobs)]
+
+
+def run_sweep(sweep, corners, out, folder, jobs):
+    arguments = arguments_of(sweep, corners, jobs)
+    head, changed = revision(sweep.benches)
+    netlists = simulate(arguments, out / sweep.name, out / f"{sweep.name}.log")
+    views, _ = view_words(netlists)
+    if views == "schematic netlists":
+        raise RunError(f"the {sweep.name} sweep ran on the schematics, not on the extracted core")
+    points = read_points(out / sweep.name, out / f"{sweep.name}.log", sweep, corners)
+    comment = (f"generated by scripts/sweeps.py (make sweeps, or python3 scripts/sweeps.py --only {sweep.name}) "
+               f"on {revision_text(head, changed)}; {views}; signoff sim {' '.join(arguments)}; {sweep.note}")
+    rows = rows_of(sweep, points, corners)
+    write_table(folder / f"{sweep.name}.csv", comment, sweep.header(), rows)
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--only", action="append", choices=list(BY_NAME),
+                        help="this sweep alone; may be given more than once")
+    parser.add_argument("--out", default="build/sweeps")
+    parser.add_argument("--folder", default="doc/sweeps")
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at a time")
+    args = parser.parse_args(argv)
+    out, folder = ROOT / args.out, ROOT / args.folder
+    chosen = [BY_NAME[name] for name in args.only] if args.only else SWEEPS
+    errors = []
+    try:
+        corners = load_limits().get("corner", [])
+        if not corners:
+            raise RunError("the limits name no corner")
+    except RunError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    out.mkdir(parents=True, exist_ok=True)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # a broken sweep stops only itself; the others still run
+    for sweep in chosen:
+        print(f"sweep {sweep.name}", flush=True)
+        start = time.monotonic()
+        try:
+            rows = run_sweep(sweep, corners, out, folder, args.jobs)
+        except RunError as error:
+            print(f"error: {sweep.name}: {error}", file=sys.stderr)
+            errors.append(sweep.name)
+            continue
+        failed = [row for row in rows if row[-1] != "ok"]
+        print(f"wrote {args.folder}/{sweep.name}.csv: {len(rows)} points, {len(failed)} failed, "
+              f"{time.monotonic() - start:.0f} s", flush=True)
+        for row in failed:
+            print(f"  {' '.join(cell for cell in row[:-1] if cell)}: {row[-1]}")
+    if errors:
+        print(f"error: no table for {', '.join(errors)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -118,7 +118,14 @@ A power-gated domain is put to sleep by opening its header switch, and its rail 
 | 100 kOhm, 10 us | 1.15 V, 0.003 mA | 1.03 V, 0.004 mA | 1.04 V, 0.003 mA | 1.02 V, 0.26 mA |
 | 100 kOhm, 30 us | 0.94 V, 0.004 mA | 0.83 V, 0.004 mA | 0.85 V, 0.003 mA | 0.53 V, 38.1 mA |
 
-No wake sets the keeper, and the clamp current falls back to its standby value within the run at every point. At ff_hot a rail that sagged to 0.4 to 0.5 V draws 38 to 59 mA during a 2 us wake, because DET starts from the sagged rail and lags the steep part of the wake. The ramp map gives the wake-time limit from 0 V only, and a limit for wakes from a partial sag is not set yet (pending list).
+No wake sets the keeper, and the clamp current falls back to its standby value within the run at every point. At ff_hot a rail that sagged to 0.4 to 0.5 V draws 38 to 59 mA during a 2 us wake, because DET starts from the sagged rail and lags the steep part of the wake. The two worst sags were woken again with slower ramps at ff_hot (`signoff sim signoff/fatfet_clamp.toml sleep_wake --corner ff_hot --at toff_us=10 --at rload=10k --at ramp_us=3,5,10 -j 2`, and the same with toff_us=30 and rload=100k, on revision 87226b3, extracted core).
+
+| Sag before the wake | 3 us wake | 5 us wake | 10 us wake |
+|---|---|---|---|
+| 0.41 V (10 kOhm, 10 us) | 1.19 mA | 0.062 mA | 0.035 mA |
+| 0.53 V (100 kOhm, 30 us) | 0.88 mA | 0.061 mA | 0.035 mA |
+
+A rail that has sagged part of the way must therefore be woken no faster than 3 us at ff_hot, one step slower than the 2 us that the ramp map allows from 0 V there. The datasheet states this limit.
 
 ## Block figures
 

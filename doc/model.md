@@ -31,7 +31,7 @@ fatfet_clamp_model #(.PARAMS("model/params/ss_hot.txt"), .STEP_PS(100)) clamp (
   .c_decouple(1e-9), .vdd(vdd_core), .i_vdd(clamp_current), .gate(), .released(), .keeper_set());
 ```
 
-Compile model/fc_params.sv first, then model/fc_table.sv, the five block models and model/fatfet_clamp_model.sv. A step of 20 ps resolves the first nanoseconds of an HBM or VF-TLP edge. A step of 100 ps serves wakes, sleeps and zaps on a decoupled rail, and Icarus then runs about 10 us of simulated time in 10 s.
+Compile model/fc_params.sv first, then model/fc_table.sv, the five block models and model/fatfet_clamp_model.sv. A step of 20 ps resolves the first nanoseconds of an HBM or VF-TLP edge, and the HBM comparison runs at it. The wake, zap and function comparisons run at 100 ps and the power-gating testbench at 200 ps. At 100 ps Icarus runs about 10 us of simulated time in 10 s.
 
 ## Equations
 
@@ -94,7 +94,7 @@ The bench model fits the parameters, runs four networks on the model in Icarus a
 | model_function_states | checks where the clamp is on in one and off in the other | 0 | a model that shows a released clamp conducting, or the reverse, gives the wrong wake current |
 | model_testbench | errors of the power-gating testbench | 0 | below |
 
-The table gives the run of `make model-corners` on the files of revision REVISION (model against the extracted core, with the detector and release as schematics, since they are not drawn).
+The table gives the run of `make model-corners` on the files of revision 87226b3 (model against the extracted core, with the detector and release as schematics, since they are not drawn).
 
 | Figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
