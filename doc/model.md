@@ -120,7 +120,7 @@ model_function_current misses at ss_cold. Its figure is the mean clamp current f
 
 tests/tb_power_gating.sv drives the model as a chip-level power-gating simulation would: a 1.2 V domain with 1 nF of decoupling and a 1 kOhm load, woken through a 1 Ohm switch with ramps of 10, 5 and 2 us and put to sleep for 10 us after each, woken once more in 0.2 us, then hit by 2 kV HBM while powered and, after another sleep, while unpowered. It counts an error when a wake of 2 us or slower draws more than 20 mA, sets the keeper or leaves the clamp above 100 uA later than 5 us after 90% of VDD, when any wake leaves the clamp on or unreleased at its end, when the keeper sets during a sleep, when a zap peaks above 2.4 V, when the powered zap sets the keeper or leaves the clamp on, and when the unpowered zap does not set the keeper or leaves it set. Any unknown or undefined output stops it with a fatal error. The bench model_testbench fits the model at its corner, runs it and prints its figures, among them the fitted det_tau_us.
 
-The fault detector_rppd_2meg_model plants the detector resistor typed as 2 MOhm. The fitted detector time constant then rises tenfold, DET lags a 2 us wake by more than a volt, the trigger sets the keeper, and the testbench fails on the 2 us wake.
+The fault detector_rppd_2meg_model plants the detector resistor typed as 2 MOhm. In a copy of revision 8e44a6e with that patch applied, `signoff sim signoff/fatfet_clamp.toml model_testbench --corner tt` fitted a detector time constant of 5.31 us against 0.50 us, the 2 us wake drew 330 mA and set the keeper, and the testbench counted 3 errors, all on that wake.
 
 ## Limits of the model
 
