@@ -110,3 +110,7 @@ After the unpowered stress the clamp drains its 1 nF rail in a few nanoseconds. 
 ## Model GATE stayed above the collapsing rail
 
 With the release fixed, the model's GATE still sat 0.16 V higher than the transistors' while the rail fell. KB is pushed below VSS through its capacitor to VDD (to -0.47 V at tt), which turns the feedback PMOS hard on from GATE back to VDD. The model's KB now follows VDD's steps by the fitted coupling and recovers towards VSS, and the let-go agrees within 0.02 V at tt.
+
+## VF-TLP deck voided at low levels
+
+The vftlp deck measured GATE where VDD passes 1 V on every run. At 0.2 and 0.3 A the clamp holds VDD below 1 V, the measure found nothing, and signoff voided the run with its peak (six points of the first VF-TLP sweep). The deck now takes that measure only on pulses whose peak passes 1 V, and the sweep has no failed point.

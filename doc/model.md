@@ -94,7 +94,7 @@ The bench model fits the parameters, runs four networks on the model in Icarus a
 | model_function_states | checks where the clamp is on in one and off in the other | 0 | a model that shows a released clamp conducting, or the reverse, gives the wrong wake current |
 | model_testbench | errors of the power-gating testbench | 0 | below |
 
-The table gives the run of `make model-corners` on the files of revision 87226b3 (model against the extracted core, with the detector and release as schematics, since they are not drawn).
+The table gives the run of `make model-corners` on revision 5ba451f (model against the extracted core, with the detector and release as schematics, since they are not drawn).
 
 | Figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
