@@ -36,7 +36,7 @@ model/ holds the real-number SystemVerilog model fatfet_clamp_model, one module 
 
 ## Results
 
-The schematic column is from `signoff sim signoff/fatfet_clamp.toml ... --corner tt --schematic` on revision 03ff58d (every cell as its schematic netlist). The extracted columns are from `make post` on revision 03ff58d (array, trigger and gate driver extracted from their layouts, detector and release as schematics). The worst case is taken over tt, ss_hot, ss_cold and ff_hot. The model column is the real-number model at tt from `make model-corners` on revision 87226b3, for the rows that the bench model runs on the model; its agreement with the transistors at every corner is in fatfet-clamp model, section Agreement. Rows marked as the project's own are not in the specification. Every row at every corner is in fatfet-clamp datasheet.
+The schematic column is from `signoff sim signoff/fatfet_clamp.toml ... --corner tt --schematic` on revision 03ff58d (every cell as its schematic netlist). The extracted columns are from `make post` on revision 03ff58d (array, trigger and gate driver extracted from their layouts, detector and release as schematics). The worst case is taken over tt, ss_hot, ss_cold and ff_hot. The model column is the real-number model at tt from `make model-corners` on revision 5ba451f, for the rows that the bench model runs on the model; its agreement with the transistors at every corner is in fatfet-clamp model, section Agreement. Rows marked as the project's own are not in the specification. Every row at every corner is in fatfet-clamp datasheet.
 
 | Row | Schematic, tt | Extracted, tt | Extracted, worst corner | Limit | Model, tt |
 |---|---|---|---|---|---|
