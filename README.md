@@ -95,4 +95,4 @@ The benches of the whole clamp are hbm, vftlp, tlp, powerup, dist_pos, dist_neg,
 
 Everything that is not met or not built stands in signoff/pending with its reason. The model agreement row holds at every corner (0.2 to 1.1%), and of the model's own rows only the clamp current in the function sequence misses, at ss_cold. The floating-rail rows are unmet after three recorded attempts (Design failures, Powered path against wake and supply recovery), and the function sequence fails only on its zap of a sleeping rail, the same case.
 
-A clean clone of revision 069c448 passed `.ci/run` with an empty HOME in 833 s on 8 cores, with no other simulation running. Of that, `signoff run signoff/fatfet_clamp.toml` spent 428 s on its rows at every corner and 359 s on its three planted faults, and the three block configurations took under a minute together. CI aims at 30 minutes.
+A clean clone of revision f95cc1b passed `.ci/run` with an empty HOME in 1170 s on 8 cores, with no other simulation running. Of that, `signoff run signoff/fatfet_clamp.toml` spent 810 s on its rows at every corner, of which the model bench's comparison with the transistors is the longest, and 318 s on its four planted faults, and the three block configurations took under a minute together. CI aims at 30 minutes.
