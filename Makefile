@@ -19,7 +19,8 @@ JOBS ?= $(shell nproc)
 RAMPS_OUT ?= build/ramps
 CROSSINGS_OUT ?= build/crossings
 
-.PHONY: model model-corners typ post check netlists layout layout-png tools test clean blocks ramps crossings $(BENCHES) $(EXTRA_BENCHES)
+.PHONY: model model-corners typ post check netlists layout layout-png tools test clean blocks ramps crossings \
+	sweeps schematic datasheet plots kit-clamp $(BENCHES) $(EXTRA_BENCHES)
 
 tools:
 	@[ -n "$${PDK_ROOT:-}" ] || { echo "error: PDK_ROOT is not set" >&2; exit 1; }
@@ -108,27 +109,19 @@ ramps: netlists layout
 crossings: netlists layout
 	python3 scripts/crossings.py --jobs 2 --out $(CROSSINGS_OUT)
 
-.PHONY: plots
-
 # outside CI: datasheet plots into doc/plots/; the TLP and ramp plots read doc/sweeps/ from make sweeps
 plots: netlists layout
 	python3 scripts/plots.py --out build/plots
 
-.PHONY: kit-clamp
-
 # outside CI: the clamp against the kit's core-supply clamp at tt, into doc/kit_clamp.md
 kit-clamp: netlists layout
 	python3 scripts/kit_clamp.py --out build/kitclamp
-
-.PHONY: sweeps
 
 # outside CI: level and rise sweeps of the ESD benches and the ramp map, as tables in doc/sweeps/
 # the ramp page is written under build/, so doc/ramps.md stays that of make ramps
 sweeps: netlists layout
 	python3 scripts/sweeps.py --jobs 3 --out build/sweeps
 	python3 scripts/ramps.py --jobs 3 --out $(RAMPS_OUT) --page $(RAMPS_OUT)/ramps.md --csv doc/sweeps/ramp_map.csv
-
-.PHONY: schematic datasheet
 
 # every bench of the whole clamp with every cell as its schematic, the same split as post
 schematic: netlists layout

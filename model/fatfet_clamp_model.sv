@@ -22,7 +22,7 @@ module fatfet_clamp_model #(
   localparam int NEWTON_STEPS = 8;
 
   real det, det_current, por;
-  real c_rail, c_gate_vdd, c_gate_vss;
+  real c_rail, c_gate_vdd, c_gate_vss, share, c_series;
 
   fc_rc_detector_model #(.PARAMS(PARAMS)) detector (.det(det), .i_supply(det_current));
   fc_trigger_model #(.PARAMS(PARAMS)) trigger ();
@@ -34,6 +34,11 @@ module fatfet_clamp_model #(
     c_rail = fc_params::scalar(PARAMS, "rail_c");
     c_gate_vdd = fc_params::scalar(PARAMS, "gate_vdd_c");
     c_gate_vss = fc_params::scalar(PARAMS, "gate_vss_c");
+
+    // GATE couples to VDD through the trigger's capacitor and the array's overlap
+    share = c_gate_vdd / (c_gate_vdd + c_gate_vss);
+    c_series = c_gate_vdd * c_gate_vss / (c_gate_vdd + c_gate_vss);
+
     vdd = 0.0;
     gate = 0.0;
     i_vdd = 0.0;
@@ -90,7 +95,7 @@ module fatfet_clamp_model #(
   endfunction
 
   task automatic advance();
-    real v_old, i_trigger, i_gate, i_fixed, share, c_series;
+    real v_old, i_trigger, i_gate, i_fixed;
     if (!(r_supply > 0.0)) $fatal(1, "fatfet_clamp_model: r_supply must be positive, not %g", r_supply);
     v_old = vdd;
 
@@ -99,9 +104,6 @@ module fatfet_clamp_model #(
     i_gate = i_trigger - driver.sink(vdd, gate, released);
     detector.advance(vdd, DT);
 
-    // GATE couples to VDD through the trigger's capacitor and the array's overlap
-    share = c_gate_vdd / (c_gate_vdd + c_gate_vss);
-    c_series = c_gate_vdd * c_gate_vss / (c_gate_vdd + c_gate_vss);
     i_fixed = i_trigger + driver.supply_current(vdd, gate) + det_current - share * i_gate;
 
     vdd = solve_rail(v_old, i_gate, c_decouple + c_rail + c_series, i_fixed);
