@@ -6,7 +6,7 @@ CONFIG := signoff/fatfet_clamp.toml
 LIMITS := signoff/fatfet_clamp.limits.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := fc_rc_detector fc_trigger fc_gate_driver fc_release fc_bigfet_array
-BENCHES := hbm vftlp tlp powerup dist_pos dist_neg standby detector function hbm_powered hbm_floating
+BENCHES := hbm vftlp tlp powerup dist_pos dist_neg standby detector function hbm_powered hbm_floating hbm_powering vftlp_powered
 EXTRA_BENCHES := unit_dc sleep_wake
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -61,8 +61,10 @@ $(BENCHES) $(EXTRA_BENCHES): netlists layout
 	signoff sim $(CONFIG) $@ $$args -j 1 --out build/sim/$@
 
 typ: netlists layout
-	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) --out build/sim/typ
-	@cat build/sim/typ/spec/table.md
+	@status=0; \
+	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) --out build/sim/typ || status=$$?; \
+	cat build/sim/typ/spec/table.md; \
+	exit $$status
 
 # every bench of the whole clamp on the extracted core; powerup and standby run at their rows' own corners
 # a missed row still prints both tables, and the target fails afterwards

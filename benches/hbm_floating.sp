@@ -1,17 +1,16 @@
-hbm_floating: 2 kV HBM on a powered rail left floating on 1 nF of decoupling
+hbm_floating: 2 kV HBM on the released rail, fed by a supply that can only source
 .include spice/fatfet_clamp.spice
 .option method=gear reltol=1e-4
 .param hbm_kv=2
 
-* supply ramped to vdd in 10 us, then disconnected 50 ns before the zap
+* supply ramped to vdd in 10 us and left connected
+* the header only sources, so the zap lifts the rail off it and the rail floats on its decoupling
 vsupply supply 0 pwl(0 0 10u {vdd})
-rsupply supply supply_series 1
-ssupply supply_series rail supply_on 0 fc_bench_switch
-vsupply_on supply_on 0 pwl(0 1 39.95u 1 39.951u 0)
+bheader supply package i = 0.01*ln(1+exp(v(supply,package)/0.01))
+lpackage package rail 5n
 cdecouple rail 0 1n
 vport rail vdd 0
 xdut vdd 0 fatfet_clamp
-vnominal nominal 0 {vdd}
 
 * tester network, switched onto the rail at 40 us
 * the switch control ramps over 10 ns: a 1 ns ramp stalls the timestep on the extracted core at the switching instant
@@ -22,15 +21,19 @@ rhbm series rail 1.5k
 vzap zap 0 pwl(0 0 40u 0 40.01u 1)
 .model fc_bench_switch sw vt=0.5 vh=0 ron=0.1 roff=1e12
 
-.tran 1n 45.5u uic
-.save v(vdd) v(nominal) v(xdut.gate) v(xdut.relb) i(vport)
+.tran 1n 45u uic
+.save v(vdd) v(xdut.gate) v(xdut.relb) v(xdut.xdrv.kb) i(vport)
 
 .control
 run
-meas tran vpeak max v(vdd) from=40u to=45.5u
+meas tran relb_zap find v(xdut.relb) at=39.99u
+meas tran kb_zap find v(xdut.xdrv.kb) at=39.99u
+
+* turn-on apart from the late climb
+meas tran vpeak_early max v(vdd) from=40u to=40.2u
+meas tran vpeak max v(vdd) from=40u to=45u
 meas tran vdd_5us find v(vdd) at=45u
 meas tran gate_5us find v(xdut.gate) at=45u
-meas tran relb_zap find v(xdut.relb) at=39.9u
-print vpeak vdd_5us gate_5us relb_zap
+print vpeak_early vpeak vdd_5us gate_5us relb_zap kb_zap
 .endc
 .end

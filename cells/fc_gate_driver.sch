@@ -5,47 +5,10 @@ V {}
 S {}
 E {}
 C {iopin.sym} -400 -300 0 1 {name=p1 lab=VDD}
-C {iopin.sym} -400 -260 0 1 {name=p2 lab=GATE}
-C {iopin.sym} -400 -220 0 1 {name=p3 lab=RELB}
-C {iopin.sym} -400 -180 0 1 {name=p4 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1
-l=1u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 170 0 1 {name=l1 lab=GATE}
-C {lab_pin.sym} -20 200 0 0 {name=l2 lab=KB}
-C {lab_pin.sym} 20 230 0 1 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 200 0 1 {name=l4 lab=VSS}
-T {standing pull-down, weak so the trigger wins on a powered edge} 100 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M4
-l=0.25u
-w=6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 -30 0 1 {name=l5 lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=l6 lab=KB}
-C {lab_pin.sym} 20 30 0 1 {name=l7 lab=GATE}
-C {lab_pin.sym} 20 0 0 1 {name=l8 lab=VDD}
-T {feedback, 6 um: holds gate near vdd against the bleed at ss_hot} 100 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=R1
-w=0.5e-6
-l=58e-6
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 600 170 0 0 {name=l9 lab=GATE}
-C {lab_pin.sym} 600 230 0 0 {name=l10 lab=VSS}
-T {30 kohm bleed: holds gate below the pull-down threshold at power-up} 630 190 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -260 0 1 {name=p2 lab=DET}
+C {iopin.sym} -400 -220 0 1 {name=p3 lab=GATE}
+C {iopin.sym} -400 -180 0 1 {name=p4 lab=RELB}
+C {iopin.sym} -400 -140 0 1 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M2
 l=0.13u
 w=2u
@@ -54,11 +17,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -330 0 1 {name=l11 lab=VDD}
-C {lab_pin.sym} -20 -300 0 0 {name=l12 lab=GATE}
-C {lab_pin.sym} 20 -270 0 1 {name=l13 lab=KB}
-C {lab_pin.sym} 20 -300 0 1 {name=l14 lab=VDD}
-T {keeper p, strong: the latch sets only once gate is near vdd, even in weak inversion} 100 -320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=GATE}
+C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=KB}
+C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=VDD}
+T {keeper p, strong: the latch sets only once gate is near vdd, even in weak inversion} 80 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=M3
 l=2u
 w=0.15u
@@ -67,11 +30,50 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -190 0 1 {name=l15 lab=KB}
-C {lab_pin.sym} -20 -160 0 0 {name=l16 lab=GATE}
-C {lab_pin.sym} 20 -130 0 1 {name=l17 lab=VSS}
-C {lab_pin.sym} 20 -160 0 1 {name=l18 lab=VSS}
-T {keeper n, weak: the clear device always wins} 100 -180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -190 0 1 {name=l5 lab=SET}
+C {lab_pin.sym} -20 -160 0 0 {name=l6 lab=GATE}
+C {lab_pin.sym} 20 -130 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 20 -160 0 1 {name=l8 lab=VSS}
+T {keeper n, weak: the clear device always wins} 80 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -20 0 0 {name=M8
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -50 0 1 {name=l9 lab=KB}
+C {lab_pin.sym} -20 -20 0 0 {name=l10 lab=ARM}
+C {lab_pin.sym} 20 10 0 1 {name=l11 lab=SET}
+C {lab_pin.sym} 20 -20 0 1 {name=l12 lab=VSS}
+T {set armed only while DET is low, so a powered rail never latches} 80 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M9
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 90 0 1 {name=l13 lab=KB}
+C {lab_pin.sym} -20 120 0 0 {name=l14 lab=KBN}
+C {lab_pin.sym} 20 150 0 1 {name=l15 lab=SET}
+C {lab_pin.sym} 20 120 0 1 {name=l16 lab=VSS}
+T {holds a set latch once DET has recovered} 80 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M4
+l=0.25u
+w=6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 230 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} -20 260 0 0 {name=l18 lab=KB}
+C {lab_pin.sym} 20 290 0 1 {name=l19 lab=GATE}
+C {lab_pin.sym} 20 260 0 1 {name=l20 lab=VDD}
+T {feedback, 6 um: holds gate near vdd against the bleed at ss_hot} 80 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=M5
 l=0.13u
 w=2u
@@ -80,21 +82,164 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -330 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} 580 -300 0 0 {name=l20 lab=RELB}
-C {lab_pin.sym} 620 -270 0 1 {name=l21 lab=KB}
-C {lab_pin.sym} 620 -300 0 1 {name=l22 lab=VDD}
-T {clear, short so it holds kb high against the keeper n} 700 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -100 0 0 {name=C1
+C {lab_pin.sym} 620 -330 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} 580 -300 0 0 {name=l22 lab=RELB}
+C {lab_pin.sym} 620 -270 0 1 {name=l23 lab=KB}
+C {lab_pin.sym} 620 -300 0 1 {name=l24 lab=VDD}
+T {clear, short so it holds kb high against the keeper n} 680 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -160 0 0 {name=C1
 model=cap_cmim
 w=5.7e-6
 l=5.7e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 600 -130 0 0 {name=l23 lab=KB}
-C {lab_pin.sym} 600 -70 0 0 {name=l24 lab=VDD}
-T {50 ff: kb rises with vdd at power-up} 630 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=M6
+C {lab_pin.sym} 600 -190 0 0 {name=l25 lab=KB}
+C {lab_pin.sym} 600 -130 0 0 {name=l26 lab=VDD}
+T {50 fF: kb rises with vdd at power-up} 630 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -20 0 0 {name=M10
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -50 0 1 {name=l27 lab=VDD}
+C {lab_pin.sym} 580 -20 0 0 {name=l28 lab=KB}
+C {lab_pin.sym} 620 10 0 1 {name=l29 lab=KBN}
+C {lab_pin.sym} 620 -20 0 1 {name=l30 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 120 0 0 {name=M11
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 90 0 1 {name=l31 lab=KBN}
+C {lab_pin.sym} 580 120 0 0 {name=l32 lab=KB}
+C {lab_pin.sym} 620 150 0 1 {name=l33 lab=VSS}
+C {lab_pin.sym} 620 120 0 1 {name=l34 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=M12
+l=1u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -330 0 1 {name=l35 lab=VDD}
+C {lab_pin.sym} 1180 -300 0 0 {name=l36 lab=DET}
+C {lab_pin.sym} 1220 -270 0 1 {name=l37 lab=ARM}
+C {lab_pin.sym} 1220 -300 0 1 {name=l38 lab=VDD}
+T {long: arm falls once DET passes an nmos threshold} 1280 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -160 0 0 {name=M13
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -190 0 1 {name=l39 lab=ARM}
+C {lab_pin.sym} 1180 -160 0 0 {name=l40 lab=DET}
+C {lab_pin.sym} 1220 -130 0 1 {name=l41 lab=VSS}
+C {lab_pin.sym} 1220 -160 0 1 {name=l42 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 1200 -20 0 0 {name=R2
+w=0.5e-6
+l=50e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1200 -50 0 0 {name=l43 lab=VDD}
+C {lab_pin.sym} 1200 10 0 0 {name=l44 lab=SENSE}
+T {160 kohm with C2: 30 ns, so a 1 us ramp leaves 40 mV} 1230 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 120 0 0 {name=C2
+model=cap_cmim
+w=11.5e-6
+l=11.5e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1200 90 0 0 {name=l45 lab=SENSE}
+C {lab_pin.sym} 1200 150 0 0 {name=l46 lab=VSS}
+T {0.2 pF} 1230 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=M14
+l=0.13u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 -330 0 1 {name=l47 lab=VDD}
+C {lab_pin.sym} 1780 -300 0 0 {name=l48 lab=SENSE}
+C {lab_pin.sym} 1820 -270 0 1 {name=l49 lab=HOLD}
+C {lab_pin.sym} 1820 -300 0 1 {name=l50 lab=VDD}
+T {edge sense: charges HOLD within a nanosecond of a fast edge} 1880 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 -160 0 0 {name=C3
+model=cap_cmim
+w=18e-6
+l=18e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1800 -190 0 0 {name=l51 lab=HOLD}
+C {lab_pin.sym} 1800 -130 0 0 {name=l52 lab=VSS}
+T {0.5 pF: slow to charge from the sense leakage of a ramp} 1830 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -20 0 0 {name=M15
+l=100u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 -50 0 1 {name=l53 lab=HOLD}
+C {lab_pin.sym} 1780 -20 0 0 {name=l54 lab=VDD}
+C {lab_pin.sym} 1820 10 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 1820 -20 0 1 {name=l56 lab=VSS}
+T {100 um: empties HOLD in about 1 us, the tail of an HBM discharge} 1880 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 120 0 0 {name=M16
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 90 0 1 {name=l57 lab=HOLD}
+C {lab_pin.sym} 1780 120 0 0 {name=l58 lab=PD}
+C {lab_pin.sym} 1820 150 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 1820 120 0 1 {name=l60 lab=VSS}
+T {keeps HOLD empty while the pull-down is enabled, so a ramp cannot creep it up} 1880 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -300 0 0 {name=M17
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 -330 0 1 {name=l61 lab=VDD}
+C {lab_pin.sym} 2380 -300 0 0 {name=l62 lab=HOLD}
+C {lab_pin.sym} 2420 -270 0 1 {name=l63 lab=PDA}
+C {lab_pin.sym} 2420 -300 0 1 {name=l64 lab=VDD}
+T {weak pull-ups: HOLD wins from an nmos threshold} 2480 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -160 0 0 {name=M18
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 -190 0 1 {name=l65 lab=PDA}
+C {lab_pin.sym} 2380 -160 0 0 {name=l66 lab=KBN}
+C {lab_pin.sym} 2420 -130 0 1 {name=l67 lab=PD}
+C {lab_pin.sym} 2420 -160 0 1 {name=l68 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -20 0 0 {name=M19
 l=0.13u
 w=2u
 ng=1
@@ -102,21 +247,45 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 70 0 1 {name=l25 lab=GATE}
-C {lab_pin.sym} 980 100 0 0 {name=l26 lab=RELB}
-C {lab_pin.sym} 1020 130 0 1 {name=l27 lab=STACK}
-C {lab_pin.sym} 1020 100 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 250 0 0 {name=M7
+C {lab_pin.sym} 2420 -50 0 1 {name=l69 lab=PD}
+C {lab_pin.sym} 2380 -20 0 0 {name=l70 lab=HOLD}
+C {lab_pin.sym} 2420 10 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 2420 -20 0 1 {name=l72 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 120 0 0 {name=M20
 l=0.13u
-w=2u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 220 0 1 {name=l29 lab=STACK}
-C {lab_pin.sym} 980 250 0 0 {name=l30 lab=KB}
-C {lab_pin.sym} 1020 280 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 1020 250 0 1 {name=l32 lab=VSS}
-T {power-up pull-down: strong until the release or a set latch turns it off
-sinks the trigger current at the detector lag of a fast supply ramp} 1100 160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 90 0 1 {name=l73 lab=PD}
+C {lab_pin.sym} 2380 120 0 0 {name=l74 lab=KBN}
+C {lab_pin.sym} 2420 150 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 2420 120 0 1 {name=l76 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -300 0 0 {name=M1
+l=0.13u
+w=6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3020 -330 0 1 {name=l77 lab=GATE}
+C {lab_pin.sym} 2980 -300 0 0 {name=l78 lab=PD}
+C {lab_pin.sym} 3020 -270 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 3020 -300 0 1 {name=l80 lab=VSS}
+T {pull-down: sinks the trigger current at the detector lag of a 1 us ramp, off on every fast edge} 3080 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3000 -120 0 0 {name=R1
+w=0.5e-6
+l=24.5e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 3000 -150 0 0 {name=l81 lab=GATE}
+C {lab_pin.sym} 3000 -90 0 0 {name=l82 lab=VSS}
+T {80 kohm bleed: holds gate low at the start of a ramp
+rhigh, so it is weaker cold, where a floating rail needs the gate held, and stronger hot, where a slow gate drains it} 3030 -130 0 0 0.2 0.2 {}

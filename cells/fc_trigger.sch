@@ -4,13 +4,13 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -300 -300 0 1 {name=p1 lab=VDD}
-C {iopin.sym} -300 -260 0 1 {name=p2 lab=DET}
-C {iopin.sym} -300 -220 0 1 {name=p3 lab=GATE}
+C {iopin.sym} -400 -300 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -400 -260 0 1 {name=p2 lab=DET}
+C {iopin.sym} -400 -220 0 1 {name=p3 lab=GATE}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1
-l=0.18u
-w=24u
-ng=6
+l=0.13u
+w=48u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -19,14 +19,13 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=DET}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=GATE}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {initial-on trigger, 24/0.18 um: gate within 0.3 V of vdd 2 ns into a 1.8 ns edge
-longer than minimum, so the detector lag of a 2 us ramp leaks less} 100 -20 0 0 0.2 0.2 {}
+T {initial-on trigger, 48/0.13 um: carries a powered zap alone once the pull-down is off} 80 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C1
 model=cap_cmim
-w=26e-6
-l=26e-6
+w=37e-6
+l=37e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 0 170 0 0 {name=l13 lab=GATE}
-C {lab_pin.sym} 0 230 0 0 {name=l14 lab=VDD}
-T {1 pF to vdd: lifts GATE in the first nanosecond of a powered zap} 30 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 170 0 0 {name=l5 lab=GATE}
+C {lab_pin.sym} 0 230 0 0 {name=l6 lab=VDD}
+T {2 pF to vdd: lifts GATE in the first nanosecond of a fast edge} 30 190 0 0 0.2 0.2 {}

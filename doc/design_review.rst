@@ -152,3 +152,103 @@ clamp through a sleep and a wake of its rail.
      - high
      - The path was removed.
      - sleep_wake bench (outside CI, fatfet-clamp design, Sleep and wake)
+
+Review of the drawn core and of the plan for powered states
+------------------------------------------------------------
+
+The clamp with its array, trigger and gate driver drawn was cloned, run and read, and
+the plan for powered states and for the whole macro was read against it before work on
+them. The cases below were simulated on the extracted core or worked by hand from the
+recorded runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - On a machine where matplotlib was never installed by hand, a clean clone stops
+       in the script tests.
+     - high
+     - .ci/run installs every Python package that scripts/ and tests/ import, pinned,
+       into a virtual environment that it puts first on PATH.
+     - a clean clone run of .ci/run with a Python that has only what .ci/run installs
+   * - The main function rows left the gate, because the function sequence also counted
+       its zap on a sleeping rail, the case of an out-of-reach row.
+     - high
+     - function.errors counts the locked sequence and the powered stress with the
+       clear. The sleeping-rail zap and the wake after it print their figures and are
+       judged by rows of their own.
+     - function_typ, function; function_floating_peak, function_sleep_rail,
+       function_sleep_keeper, function_wake_gate, function_wake
+   * - Before the release RELB and KB follow VDD, so the pull-down stack is fully on
+       and the macro carries 0.28 A of a 1.26 A zap. After it, the coupling from RELB to
+       VDD turns the stack on again with each step.
+     - high
+     - One pull-down on PD, a NOR of KBN and HOLD. A 30 ns edge sense fills HOLD on every
+       fast edge and holds the pull-down off for about a microsecond, in every state.
+       No pull-down gate follows VDD through a capacitor.
+     - hbm_powering_early, vftlp_powering_peak; the powered_edge deck (make blocks,
+       Block figures) in three states
+   * - The powered benches took the zap in their own supply, so they could not see a
+       weak clamp.
+     - high
+     - hbm_floating, hbm_powering and vftlp_powered feed the rail from a supply that can
+       only source, through 5 nH, with 1 nF on the rail, and judge the first 200 ns
+       apart from the late climb. hbm_powered keeps its stiff supply.
+     - hbm_floating_early, hbm_powering_early, vftlp_powered_peak, vftlp_powering_peak;
+       hbm_floating_peak and hbm_floating_recovery for the climb
+   * - Sub-nanosecond edges and a second zap soon after a first lost 0.2 to 0.45 V of
+       margin, most of it on the narrower trigger.
+     - medium
+     - Trigger back at 48/0.13 um with 2 pF to VDD. A VF-TLP rise sweep and a row at
+       100 ps.
+     - vftlp_fast_peak; the VF-TLP rise sweep (make sweeps)
+   * - The cut resistance of every corner was the typical one, and the pins and feeds of
+       the array's rails were optimistic.
+     - medium
+     - The top level takes the maximum cut resistance at every corner but tt (corner
+       parameter wire). The pin, band and ring repairs belong to the drawing of the
+       whole macro.
+     - hbm_peak and tlp_mean at ss_hot with wire = 1; the layout repairs are open in the
+       pending list
+   * - The model empties POR on any dip of the rail, where the transistors drain it
+       slowly.
+     - medium
+     - POR falls no faster than the collapse detector drains it, and the model bench
+       compares model and transistors on a short dip.
+     - the model bench (fatfet-clamp model, section Agreement)
+   * - The HBM network delivers 1.22 A into 1 Ohm, the low end of what testers deliver.
+     - low
+     - The datasheet quotes the network's current beside each HBM peak and gives the
+       2 ns network's figure.
+     - fatfet-clamp datasheet
+   * - A supply that cannot sink turns every powered zap into a floating one, so one
+       peak mixes the turn-on with the late climb.
+     - medium
+     - Powered benches judge the first 200 ns apart from the late climb.
+     - the early rows above; hbm_powered for the stiff supply
+   * - A level sensor for the floating rail must trip between 1.45 V at ff_hot and
+       1.9 V at ss_cold, narrower than any threshold reference spreads.
+     - medium
+     - A temperature-compensated reference was studied at block level.
+     - the record of the fourth floating-rail attempt
+   * - A zap at 12 us is already after the release at ss_hot.
+     - medium
+     - The powering moment comes 1 us after a 2 us ramp, and the bench counts an error
+       if RELB is not high just before the zap.
+     - hbm_powering_unreleased, vftlp_powering_unreleased
+   * - Without a pull-down on fast edges the specification's disturbance before the
+       release would set the keeper and hold the rail for microseconds.
+     - high
+     - The keeper's set path is armed only while DET is below an NMOS threshold, and an
+       inverter on KB holds a set latch once DET has recovered.
+     - dist_pos_powering_rail, dist_pos_powering_current, dist_pos_powering_kb and the
+       same for dist_neg; function_hold for the hold without the arm
+   * - The assembly's LVS netlist and the faults of blocks that are drawn later.
+     - medium
+     - The LVS netlist shorts the wire resistors, and each circuit fault patches the
+       block's layout script too.
+     - open in the pending list until the whole macro is drawn

@@ -1,10 +1,57 @@
 source [file join [file dirname [info script]] common.tcl]
 
+# The generator centres its drawing, gate contact included, on the cell origin. The device is moved
+# so that its channel centre lands on x y instead; returns the diffusion contacts' offset from that
+# centre and the gate contact's height above it.
 proc place_device {name generator x y args} {
+    load fc_gate_driver
     box values 0 0 0 0
     magic::gencell sg13g2::$generator $name {*}$args doports 0
+    load [instance list celldef $name]
+    select top cell
+    set own [box values]
+    box values -200um -200um 200um 200um
+    select area [expr {[string match *pmos $generator] ? "pmos" : "nmos"}]
+    lassign [select bbox] gate_left gate_bottom gate_right gate_top
+    select clear
+    select area ndiffc,pdiffc
+    set contact_right [lindex [select bbox] 2]
+    select clear
+    select area polycont
+    lassign [select bbox] - poly_bottom - poly_top
+    select clear
+    set centre_x [expr {($gate_left + $gate_right) / 2.0}]
+    set centre_y [expr {($gate_bottom + $gate_top) / 2.0}]
+    load fc_gate_driver
+    select cell $name
+    move to [snap [expr {[lindex $own 0] + $x - $centre_x}]]um [snap [expr {[lindex $own 1] + $y - $centre_y}]]um
+    select clear
+    return [list [expr {$contact_right - 0.08 - $centre_x}] [expr {($poly_bottom + $poly_top) / 2.0 - $centre_y}]]
+}
+
+# x y is the lower left corner of the bottom plate
+proc place_cap {name size x y} {
+    load fc_gate_driver
+    box values 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $name w $size l $size doports 0
+    load fc_gate_driver
     select cell $name
     move to [snap $x]um [snap $y]um
+    select clear
+}
+
+# rhigh laid horizontally, centred on x y
+proc place_resistor {name l x y} {
+    load fc_gate_driver
+    box values 0 0 0 0
+    magic::gencell sg13g2::rhigh $name w 0.5 l $l bar 0 doports 0
+    load [instance list celldef $name]
+    select top cell
+    lassign [box values] own_left own_bottom
+    load fc_gate_driver
+    select cell $name
+    rotate 90
+    move to [snap [expr {$x + $own_bottom}]]um [snap [expr {$y + $own_left}]]um
     select clear
 }
 
@@ -12,53 +59,150 @@ proc via_at {layer x y} {
     paint_box $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# diffusion contact column from the device centre; dogboned devices under 0.3 um push it out
+proc contact_offset {w l} {
+    if {$w < 0.3} {
+        return [expr {$l / 2.0 + 0.22}]
+    }
+    return [expr {$l / 2.0 + 0.19}]
+}
+
+# vertical Metal2 from y1 to a track at y2, with the cut at the track
+proc stub {x y1 y2 via} {
+    set step [expr {$y2 > $y1 ? 0.15 : -0.15}]
+    paint_box metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] [expr {$y2 + $step}]
+    via_at $via $x $y2
+}
+
 load fc_gate_driver
 
-# NMOS row: sources on Metal1 down to the ptap ring, drains on Metal2 up to Metal3 tracks.
-# The offsets below follow the generator's devices with the gate contact on one side only.
-# Contacts tied down on Metal1 get no Via1, whose lone Metal2 pad would fail M2.d (the
-# generator calls the left contact the drain). At W 0.15 um the gate contact's Metal1 lands
-# 0.16 um from the diffusion contacts' (M1.b), so gate_to_polycont moves it out by 0.05 um.
+# rows, left to right: name, W, L, left contact, right contact, gate, options
+# narrow devices at L 0.13 um get their gate contact further out, because the generator's
+# Via1 pads on gate and diffusion contacts otherwise sit closer than M2.b and V1.b allow
 set nmos_row {
-    nmos_dummy_left  0.15 2    0.00 1.345  {viasrc 0 viadrn 0 gate_to_polycont 0.28}
-    M3               0.15 2    3.34 1.345  {viadrn 0 gate_to_polycont 0.28}
-    M1               0.3  1    6.68 0.37   {viadrn 0}
-    M6               2    0.13 8.96 0.0    {}
-    M7               2    0.13 10.16 0.0   {}
-    nmos_dummy_right 2    0.13 11.57 0.0   {}
+    nmos_dummy_left  0.15 2    VSS  VSS  VSS  {gate_to_polycont 0.28}
+    M3               0.15 2    VSS  SET  GATE {gate_to_polycont 0.28}
+    M8               0.3  0.13 SET  KB   ARM  {gate_to_polycont 0.35}
+    M9               0.3  0.13 KB   SET  KBN  {gate_to_polycont 0.35}
+    M11              0.3  0.13 VSS  KBN  KB   {gate_to_polycont 0.35}
+    M13              0.5  0.13 VSS  ARM  DET  {gate_to_polycont 0.35}
+    M16              0.3  1    VSS  HOLD PD   {}
+    M20              0.3  0.13 VSS  PD   KBN  {gate_to_polycont 0.35}
+    M19              2    0.13 VSS  PD   HOLD {}
+    M1               6    0.13 VSS  GATE PD   {}
+    nmos_dummy_right 6    0.13 VSS  VSS  VSS  {}
 }
-foreach {name w l x y options} $nmos_row {
-    place_device $name sg13_lv_nmos $x $y w $w l $l topc 1 botc 0 {*}$options
-}
-
-# PMOS row: gate contacts face the NMOS row, sources run up to the ntap ring
-set pmos_y 7.7
 set pmos_row {
-    pmos_dummy_left  2 0.13 2.265
-    M2               2 0.13 3.995
-    M4               6 0.25 6.745
-    M5               2 0.13 8.65
-    pmos_dummy_right 2 0.13 10.38
-}
-foreach {name w l x} $pmos_row {
-    place_device $name sg13_lv_pmos $x $pmos_y w $w l $l topc 0 botc 1
+    pmos_dummy_left  2    0.13 VDD  VDD  VDD   {}
+    M2               2    0.13 VDD  KB   GATE  {}
+    M4               6    0.25 VDD  GATE KB    {}
+    M5               2    0.13 VDD  KB   RELB  {}
+    M10              0.3  0.13 VDD  KBN  KB    {gate_to_polycont 0.35}
+    M12              0.15 1    VDD  ARM  DET   {gate_to_polycont 0.28}
+    M14              8    0.13 VDD  HOLD SENSE {}
+    M17              0.3  0.13 VDD  PDA  HOLD  {gate_to_polycont 0.35}
+    M18              0.3  0.13 PDA  PD   KBN   {gate_to_polycont 0.35}
+    pmos_dummy_right 0.3  0.13 VDD  VDD  VDD   {gate_to_polycont 0.35}
 }
 
-# horizontal Metal3 tracks
-set nmos_gate_track 0.7
-set nmos_kb_track 1.6
-set pmos_kb_track [expr {$pmos_y + 0.85}]
-set pmos_gate_track [expr {$pmos_y + 1.85}]
-array set channel {GATE 4.25 KB 4.85 RELB 5.45}
+# row centre lines, ring edges and tracks; tracks may run over the devices on Metal3
+set nmos_y 0.0
+set pmos_y 13.9
+set row_left 0.7
+# the PMOS row is offset so that no PMOS gate stub meets an NMOS one in the channel
+set pmos_left 1.45
+set device_gap 0.7
+set track_pitch 0.6
+set bottom_nets {SET KB KBN ARM HOLD PD GATE}
+set middle_nets {SENSE RELB DET GATE ARM KBN KB PD HOLD}
+set top_nets {KB GATE KBN ARM HOLD PDA PD}
+foreach net $bottom_nets index [lsearch -all $bottom_nets *] {
+    set track(bottom,$net) [expr {$nmos_y - 0.75 - $track_pitch * $index}]
+}
+foreach net $middle_nets index [lsearch -all $middle_nets *] {
+    set track(middle,$net) [expr {5.0 + $track_pitch * $index}]
+}
+foreach net $top_nets index [lsearch -all $top_nets *] {
+    set track(top,$net) [expr {$pmos_y + 0.75 + $track_pitch * $index}]
+}
 
-set gate_spine -2.1
-set kb_spine 17.95
+set ny1 -4.8
+set ny2 3.9
+set py1 9.0
+set py2 [expr {$pmos_y + 4.8}]
+set ptap_top [expr {$ny2 + 0.4}]
+set ptap_bottom [expr {$ny1 - 0.4}]
+set ntap_top [expr {$py2 + 0.4}]
+set ntap_bottom [expr {$py1 - 0.4}]
+
+# place a row and route its terminals: diffusion contacts away from the channel between
+# the rows, gates into it; rail contacts go to their ring on Metal1 without Via1, whose
+# lone Metal2 pad would fail M2.d (the generator calls the left contact the drain)
+proc route_row {row kind left} {
+    global nmos_y pmos_y device_gap track reach
+    global ptap_top ptap_bottom ntap_top ntap_bottom
+    if {$kind eq "nmos"} {
+        set y $nmos_y
+        set side -1
+        set rail VSS
+        set rail_ring $ptap_bottom
+        set gate_ring $ptap_top
+        set channel bottom
+    } else {
+        set y $pmos_y
+        set side 1
+        set rail VDD
+        set rail_ring $ntap_top
+        set gate_ring $ntap_bottom
+        set channel top
+    }
+    foreach {name w l drain source gate options} $row {
+        set offset [contact_offset $w $l]
+        set x [expr {$left + $offset + 0.15}]
+        set vias {}
+        if {$drain eq $rail} {
+            lappend vias viadrn 0
+        }
+        if {$source eq $rail} {
+            lappend vias viasrc 0
+        }
+        if {$kind eq "nmos"} {
+            set measured [place_device $name sg13_lv_nmos $x $y w $w l $l topc 1 botc 0 {*}$vias {*}$options]
+        } else {
+            set measured [place_device $name sg13_lv_pmos $x $y w $w l $l topc 0 botc 1 {*}$vias {*}$options]
+        }
+        set left [expr {$x + $offset + 0.15 + $device_gap}]
+        lassign $measured offset gate_height
+
+        foreach net [list $drain $source] contact [list [expr {$x - $offset}] [expr {$x + $offset}]] {
+            if {$net eq $rail} {
+                paint_box metal1 [expr {$contact - 0.13}] $y [expr {$contact + 0.13}] [expr {$rail_ring - 0.2 * $side}]
+            } else {
+                paint_box metal1 [expr {$contact - 0.13}] $y [expr {$contact + 0.13}] [expr {$y + 0.45 * $side}]
+                stub $contact $y $track($channel,$net) via2
+                lappend reach($channel,$net) $contact
+            }
+        }
+
+        set pad [expr {$y + $gate_height}]
+        if {$gate eq $rail} {
+            stub $x $pad $gate_ring via1
+        } else {
+            stub $x $pad $track(middle,$gate) via2
+            lappend reach(middle,$gate) $x
+        }
+    }
+    return [expr {$left - $device_gap}]
+}
+
+set nmos_right [route_row $nmos_row nmos $row_left]
+set pmos_right [route_row $pmos_row pmos $pmos_left]
 
 # rings
-set nmos_core {-0.5 -0.5 12.88 3.05}
-set pmos_core [list 1.765 [expr {$pmos_y - 0.5}] 12.31 [expr {$pmos_y + 6.68 + 0.5}]]
-lassign $nmos_core nx1 ny1 nx2 ny2
-lassign $pmos_core px1 py1 px2 py2
+set nx1 [expr {$row_left - 0.7}]
+set nx2 [expr {$nmos_right + 0.7}]
+set px1 [expr {$pmos_left - 0.7}]
+set px2 [expr {$pmos_right + 0.7}]
 paint_ring psd $nx1 $ny1 $nx2 $ny2 0 0.8
 paint_ring psc $nx1 $ny1 $nx2 $ny2 0.2 0.6
 paint_ring metal1 $nx1 $ny1 $nx2 $ny2 0.15 0.65
@@ -66,157 +210,151 @@ paint_box nwell [expr {$px1 - 1.3}] [expr {$py1 - 1.3}] [expr {$px2 + 1.3}] [exp
 paint_ring nsd $px1 $py1 $px2 $py2 0 0.8
 paint_ring nsc $px1 $py1 $px2 $py2 0.2 0.6
 paint_ring metal1 $px1 $py1 $px2 $py2 0.15 0.65
-set ptap_top [expr {$ny2 + 0.4}]
-set ptap_bottom [expr {$ny1 - 0.4}]
-set ntap_top [expr {$py2 + 0.4}]
-set ntap_bottom [expr {$py1 - 0.4}]
 
-# NMOS sources and dummies onto the ptap ring
-foreach {x1 x2 top} {
-    0.00 0.30 1.705   2.44 2.74 1.705
-    3.34 3.64 1.705
-    6.68 6.98 0.805
-    10.69 10.95 0.5
-    11.59 11.85 0.5   12.10 12.36 0.5
-} {
-    paint_box metal1 $x1 [expr {$ptap_bottom - 0.2}] $x2 $top
+# spines on Metal4, one a net, right of the rings
+set spine_left [expr {$nx2 + 1.6}]
+set spine_nets {GATE KB KBN ARM PD HOLD SENSE}
+foreach net $spine_nets index [lsearch -all $spine_nets *] {
+    set spine($net) [expr {$spine_left + 0.8 * $index}]
 }
+set spine_right [expr {$spine([lindex $spine_nets end]) + 0.2}]
 
-# PMOS sources and dummies onto the ntap ring
-foreach {x1 x2 bottom} {
-    2.595 2.855 9.9   3.105 3.365 9.9
-    4.325 4.585 9.9
-    7.075 7.335 13.9
-    8.98 9.24 9.9
-    10.71 10.97 9.9   11.22 11.48 9.9
-} {
-    paint_box metal1 $x1 [expr {$bottom + $pmos_y - 7.7}] $x2 [expr {$ntap_top + 0.2}]
-}
-
-# STACK between M6 and M7
-paint_box metal1 9.49 1.0 10.44 1.36
-
-# drains
-foreach {x y} [list 5.93 $nmos_kb_track 8.21 $nmos_gate_track 9.11 $nmos_gate_track \
-                   4.965 $pmos_kb_track 9.62 $pmos_kb_track 7.835 $pmos_gate_track] {
-    via_at via2 $x $y
-}
-# drain pads of M3 and M1 grown down to the Metal1 and Metal2 minimum areas
-# Metal2 keeps the pad's 0.2 um width to stay 0.21 um clear of the gate contact's pad (M2.b)
-foreach {x top} {5.93 1.705 8.21 0.805} {
-    paint_box metal1 [expr {$x - 0.15}] [expr {$top - 0.5}] [expr {$x + 0.15}] $top
-    paint_box metal2 [expr {$x - 0.1}] [expr {$top - 0.72}] [expr {$x + 0.1}] [expr {$top + 0.04}]
-}
-paint_box metal3 [expr {$gate_spine - 0.2}] [expr {$nmos_gate_track - 0.15}] 9.26 [expr {$nmos_gate_track + 0.15}]
-paint_box metal3 5.78 [expr {$nmos_kb_track - 0.15}] [expr {$kb_spine + 0.2}] [expr {$nmos_kb_track + 0.15}]
-paint_box metal3 4.815 [expr {$pmos_kb_track - 0.15}] [expr {$kb_spine + 0.2}] [expr {$pmos_kb_track + 0.15}]
-paint_box metal3 [expr {$gate_spine - 0.2}] [expr {$pmos_gate_track - 0.15}] 7.985 [expr {$pmos_gate_track + 0.15}]
-
-# gate links: PMOS gates run down and NMOS gates up into the channel between the rings.
-# A gate on a rail stops at its own ring.
-set gates {
-    pmos_dummy_left  VDD   2.98  7.85
-    M2               GATE  4.71  7.85
-    M4               KB    7.52  7.85
-    M5               RELB  9.365 7.85
-    pmos_dummy_right VDD   11.095 7.85
-    nmos_dummy_left  VSS   1.37  1.9
-    M3               GATE  4.71  1.9
-    M1               KB    7.52  1.02
-    M6               RELB  9.365 2.4
-    M7               KB    10.565 2.4
-    nmos_dummy_right VSS   11.975 2.4
-}
-foreach {name net x pad} $gates {
-    if {$pad > 6} {
-        set pad [expr {$pad + $pmos_y - 7.7}]
-    }
-    switch $net {
-        VDD {
-            set target $ntap_bottom
-            set via via1
-        }
-        VSS {
-            set target $ptap_top
-            set via via1
-        }
-        default {
-            set target $channel($net)
-            set via via2
-        }
-    }
-    set step [expr {$target > $pad ? 0.15 : -0.15}]
-    paint_box metal2 [expr {$x - 0.1}] $pad [expr {$x + 0.1}] [expr {$target + $step}]
-    via_at $via $x $target
-}
-paint_box metal3 -3.4 [expr {$channel(GATE) - 0.15}] 4.86 [expr {$channel(GATE) + 0.15}]
-paint_box metal3 7.37 [expr {$channel(KB) - 0.15}] [expr {$kb_spine + 0.2}] [expr {$channel(KB) + 0.15}]
-paint_box metal3 -3.4 [expr {$channel(RELB) - 0.15}] 9.515 [expr {$channel(RELB) + 0.15}]
-
-# bleed resistor along the bottom, its GATE end under the gate spine
-set bleed_x [expr {$gate_spine - 1.21}]
-set bleed_y -4.2
-box values 0 0 0 0
-magic::gencell sg13g2::rppd R1 w 0.5 l 58 bar 0 doports 0
-select cell R1
-rotate 90
-move to [snap $bleed_x]um [snap $bleed_y]um
-select clear
-# VSS end onto the guard ring, guard ring onto the ptap ring
-# the VSS end's own Via1 pad is below M2.d, so Metal2 follows the Metal1 tie
-foreach layer {metal1 metal2} {
-    paint_box $layer [expr {$bleed_x + 59.545}] [expr {$bleed_y + 1.04}] [expr {$bleed_x + 60.52}] [expr {$bleed_y + 1.5}]
-}
-foreach x {5.0 11.0} {
-    paint_box metal1 $x [expr {$bleed_y + 2.0}] [expr {$x + 0.5}] [expr {$ptap_bottom - 0.2}]
-}
-paint_box metal2 [expr {$gate_spine - 0.185}] [expr {$bleed_y + 1.09}] [expr {$gate_spine + 0.185}] -1.6
-via_at via2 $gate_spine -1.8
-paint_box metal3 [expr {$gate_spine - 0.2}] -2.0 [expr {$gate_spine + 0.2}] -0.9
-via_at via3 $gate_spine -1.1
-
-# GATE spine
-paint_box metal4 [expr {$gate_spine - 0.2}] -1.3 [expr {$gate_spine + 0.2}] [expr {$pmos_gate_track + 0.2}]
-foreach y [list $nmos_gate_track $channel(GATE) $pmos_gate_track] {
-    via_at via3 $gate_spine $y
-}
-
-# KB capacitor beside the PMOS row, its bottom plate merged into the VDD rail
-set cap_x [expr {$kb_spine - 3.45}]
-set cap_y 10.8
-place_device C1 cap_cmim $cap_x $cap_y w 5.7 l 5.7
-paint_box metal6 [expr {$kb_spine - 0.85}] 8.8 [expr {$kb_spine + 0.85}] [expr {$cap_y + 1.0}]
-paint_box metal5 [expr {$kb_spine - 0.85}] 8.9 [expr {$kb_spine + 0.85}] 10.3
-paint_box via5 [expr {$kb_spine - 0.31}] 9.5 [expr {$kb_spine + 0.31}] 10.12
-via_at via4 $kb_spine 9.1
-
-# KB spine
-paint_box metal4 [expr {$kb_spine - 0.2}] [expr {$nmos_kb_track - 0.2}] [expr {$kb_spine + 0.2}] 9.3
-foreach y [list $nmos_kb_track $channel(KB) $pmos_kb_track] {
-    via_at via3 $kb_spine $y
-}
-
-# rails on Metal5, each tied to its ring by a via stack
-set cell_left -3.4
-set cell_right [expr {$bleed_x + 60.9 + 0.1}]
-set cell_bottom [expr {$bleed_y - 0.1}]
-set cell_top 17.8
-paint_box metal5 $cell_left $cell_bottom $cell_right [expr {$ptap_bottom + 0.35}]
-paint_box metal5 $cell_left [expr {$ntap_top - 0.5}] $cell_right $cell_top
+# long-channel NMOS along the bottom in a ptap ring whose top side is the NMOS ring's bottom side,
+# HOLD end on the left under the NMOS row
+set long_x [expr {$row_left - 0.4 + 50.22}]
+set long_y [expr {$ny1 - 1.96}]
+lassign [place_device M15 sg13_lv_nmos $long_x $long_y w 0.15 l 100 topc 1 botc 0 viasrc 0 gate_to_polycont 0.28] long_offset long_gate_height
+set long_ring [expr {$long_offset + 0.85}]
+set my1 [expr {$long_y - 0.96}]
+paint_ring psd [expr {$long_x - $long_ring}] $my1 [expr {$long_x + $long_ring}] [expr {$ny1 - 0.8}] 0 0.8
+paint_ring psc [expr {$long_x - $long_ring}] $my1 [expr {$long_x + $long_ring}] [expr {$ny1 - 0.8}] 0.2 0.6
+paint_ring metal1 [expr {$long_x - $long_ring}] $my1 [expr {$long_x + $long_ring}] [expr {$ny1 - 0.8}] 0.15 0.65
+set hold_x [expr {$long_x - $long_offset}]
+paint_box metal1 [expr {$hold_x - 0.13}] [expr {$long_y - 0.45}] [expr {$hold_x + 0.13}] $long_y
+stub $hold_x $long_y $track(bottom,HOLD) via2
+lappend reach(bottom,HOLD) $hold_x
+paint_box metal1 [expr {$long_x + $long_offset - 0.12}] [expr {$long_y - 0.1}] [expr {$long_x + $long_ring + 0.4}] [expr {$long_y + 0.1}]
 foreach via {via1 via2 via3 via4} {
-    paint_box $via 0.0 [expr {$ptap_bottom - 0.2}] 12.4 [expr {$ptap_bottom + 0.2}]
-    paint_box $via 2.0 [expr {$ntap_top - 0.2}] 12.0 [expr {$ntap_top + 0.2}]
+    paint_box $via [expr {$long_x - 45}] [expr {$my1 - 0.6}] [expr {$long_x + 45}] [expr {$my1 - 0.2}]
 }
 
-# KB is labelled, not made a port, so that the extracted netlist keeps the name the testbench probes
-box values 7.6um [snap [expr {$channel(KB) - 0.15}]]um 8.4um [snap [expr {$channel(KB) + 0.15}]]um
-label KB c metal3
+# gate onto the VDD spine near the right end
+set vdd_spine [expr {$long_x + 49.3}]
+set long_gate [expr {$long_y + $long_gate_height}]
+via_at via2 $vdd_spine $long_gate
+paint_box metal3 [expr {$vdd_spine - 0.2}] [expr {$long_gate - 0.2}] [expr {$vdd_spine + 0.2}] [expr {$long_gate + 0.2}]
+via_at via3 $vdd_spine $long_gate
+
+# capacitors right of the spines: C2 and C3 with their bottom plates on the VSS rail, C1 on the VDD rail
+set cell_left [expr {$long_x - $long_ring - 0.8}]
+set cell_right [expr {$long_x + $long_ring + 0.8}]
+set cell_bottom [expr {$my1 - 0.8}]
+set cell_top [expr {$py2 + 1.9}]
+set vss_rail_top -4.6
+set vdd_rail_bottom [expr {$cell_top - 3.0}]
+set cap_left [expr {$spine_right + 1.5}]
+set c2_x $cap_left
+set c3_x [expr {$c2_x + 12.7 + 0.6}]
+set c1_x [expr {$c3_x + 19.2 + 0.6}]
+set cap_bottom [expr {$vss_rail_top - 0.3}]
+place_cap C2 11.5 $c2_x $cap_bottom
+place_cap C3 18 $c3_x $cap_bottom
+place_cap C1 5.7 $c1_x [expr {$vdd_rail_bottom + 0.3 - 6.9}]
+
+# top plates reach their spines on TopMetal1 tabs, stacked apart by the TopMetal1 space
+foreach {net plate tab} [list SENSE $c2_x 0.5 HOLD $c3_x 9.0 KB $c1_x [expr {$vdd_rail_bottom - 2.4}]] {
+    set x $spine($net)
+    paint_box metal6 [expr {$x - 0.85}] $tab [expr {$plate + 1.5}] [expr {$tab + 1.7}]
+    paint_box metal5 [expr {$x - 0.85}] [expr {$tab + 0.1}] [expr {$x + 0.85}] [expr {$tab + 1.5}]
+    paint_box via5 [expr {$x - 0.31}] [expr {$tab + 0.7}] [expr {$x + 0.31}] [expr {$tab + 1.32}]
+    via_at via4 $x [expr {$tab + 0.3}]
+    lappend plate_tie($net) [expr {$tab + 0.3}]
+}
+
+# rhigh resistors under the capacitors, laid horizontally; SENSE and GATE ends face the spines
+set r2_y 1.0
+set r1_y 3.4
+set r2_x [expr {$cap_left + 26.45}]
+set r1_x [expr {$cap_left + 13.7}]
+place_resistor R2 50 $r2_x $r2_y
+place_resistor R1 24.5 $r1_x $r1_y
+# the generator's end pads are below the Metal2 minimum area (M2.d), so each is grown
+foreach {x y} [list [expr {$r2_x - 25.24}] $r2_y [expr {$r2_x + 25.24}] $r2_y [expr {$r1_x - 12.49}] $r1_y [expr {$r1_x + 12.49}] $r1_y] {
+    paint_box metal2 [expr {$x - 0.18}] [expr {$y - 0.3}] [expr {$x + 0.18}] [expr {$y + 0.3}]
+}
+foreach {net x y} [list SENSE [expr {$r2_x - 25.24}] $r2_y GATE [expr {$r1_x - 12.49}] $r1_y] {
+    via_at via2 $x $y
+    paint_box metal3 [expr {$spine($net) - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    lappend tie($net) $y
+}
+set vdd_end [expr {$r2_x + 25.24}]
+via_at via2 $vdd_end $r2_y
+paint_box metal3 [expr {$vdd_end - 0.15}] [expr {$r2_y - 0.15}] [expr {$vdd_spine + 0.15}] [expr {$r2_y + 0.15}]
+via_at via3 $vdd_spine $r2_y
+# R1's VSS end onto its guard ring, the guard rings onto each other and onto the ring of M15
+paint_box metal1 [expr {$r1_x + 12.3}] [expr {$r1_y - 0.2}] [expr {$r1_x + 13.3}] [expr {$r1_y + 0.2}]
+foreach x [list [expr {$cap_left + 5}] [expr {$cap_left + 20}]] {
+    paint_box metal1 $x [expr {$r2_y + 0.8}] [expr {$x + 0.5}] [expr {$r1_y - 0.8}]
+}
+foreach x [list [expr {$cap_left + 5}] [expr {$cap_left + 30}] [expr {$cap_left + 50}]] {
+    paint_box metal1 $x [expr {$ny1 - 0.8}] [expr {$x + 0.5}] [expr {$r2_y - 0.8}]
+}
+
+# VDD spine from the gate of M15 to the VDD rail
+paint_box metal4 [expr {$vdd_spine - 0.2}] [expr {$long_gate - 0.2}] [expr {$vdd_spine + 0.2}] [expr {$cell_top - 0.9}]
+via_at via4 $vdd_spine [expr {$cell_top - 1.1}]
+
+# tracks, each from its leftmost cut to its spine; GATE, DET and RELB also run to the left edge
+foreach name [array names reach] {
+    lassign [split $name ,] channel net
+    set xs [lsort -real $reach($name)]
+    set x1 [expr {[lindex $xs 0] - 0.15}]
+    set x2 [expr {[lindex $xs end] + 0.15}]
+    if {[info exists spine($net)]} {
+        set x2 [expr {$spine($net) + 0.15}]
+        lappend tie($net) $track($name)
+    }
+    if {$channel eq "middle" && $net in {GATE DET RELB}} {
+        set x1 $cell_left
+    }
+    paint_box metal3 $x1 [expr {$track($name) - 0.15}] $x2 [expr {$track($name) + 0.15}]
+}
+foreach net $spine_nets {
+    set ys [lsort -real $tie($net)]
+    set ends $ys
+    if {[info exists plate_tie($net)]} {
+        set ends [lsort -real [concat $ys $plate_tie($net)]]
+    }
+    set x $spine($net)
+    paint_box metal4 [expr {$x - 0.2}] [expr {[lindex $ends 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ends end] + 0.2}]
+    foreach y $ys {
+        via_at via3 $x $y
+    }
+}
+
+# rails on Metal5, each ring tied to its own by a via stack
+paint_box metal5 $cell_left $cell_bottom $cell_right $vss_rail_top
+paint_box metal5 $cell_left $vdd_rail_bottom $cell_right $cell_top
+foreach via {via1 via2 via3 via4} {
+    paint_box $via [expr {$nx1 + 1.5}] [expr {$ptap_bottom - 0.2}] [expr {$nx2 - 1.0}] [expr {$ptap_bottom + 0.2}]
+    paint_box $via [expr {$px1 + 1.0}] [expr {$ntap_top - 0.2}] [expr {$px2 - 1.0}] [expr {$ntap_top + 0.2}]
+}
+
+# inner nets are labelled, not made ports, so that the extraction keeps the names that testbenches probe
+foreach {net channel} {KB middle KBN middle ARM middle PD middle HOLD middle SENSE middle SET bottom PDA top} {
+    set x [lindex [lsort -real $reach($channel,$net)] 0]
+    box values [snap $x]um [snap [expr {$track($channel,$net) - 0.15}]]um [snap [expr {$x + 0.3}]]um [snap [expr {$track($channel,$net) + 0.15}]]um
+    label $net c metal3
+}
 
 # pins
 port_label VDD metal5 $cell_left [expr {$cell_top - 1.5}] [expr {$cell_left + 1}] [expr {$cell_top - 0.5}] 1
-port_label GATE metal3 $cell_left [expr {$channel(GATE) - 0.15}] [expr {$cell_left + 0.5}] [expr {$channel(GATE) + 0.15}] 2
-port_label RELB metal3 $cell_left [expr {$channel(RELB) - 0.15}] [expr {$cell_left + 0.5}] [expr {$channel(RELB) + 0.15}] 3
-port_label VSS metal5 $cell_left [expr {$cell_bottom + 0.5}] [expr {$cell_left + 1}] [expr {$cell_bottom + 1.5}] 4
+foreach {net index} {DET 2 GATE 3 RELB 4} {
+    set y $track(middle,$net)
+    paint_box metal3 $cell_left [expr {$y - 0.15}] [expr {$cell_left + 1.0}] [expr {$y + 0.15}]
+    port_label $net metal3 $cell_left [expr {$y - 0.15}] [expr {$cell_left + 0.5}] [expr {$y + 0.15}] $index
+}
+port_label VSS metal5 $cell_left [expr {$cell_bottom + 0.5}] [expr {$cell_left + 1}] [expr {$cell_bottom + 1.5}] 5
 
 file mkdir build/gds
 select top cell

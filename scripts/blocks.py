@@ -13,9 +13,10 @@ LIMITS = "signoff/fatfet_clamp.limits.toml"
 CELLS = ["fc_rc_detector", "fc_trigger", "fc_gate_driver", "fc_release", "fc_bigfet_array"]
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot"]
 SUPPLIES = ["1v08", "1v20", "1v32"]
+STATES = ["unpowered", "powering", "released"]
 
 FIGURES = {
-    "powered_edge": ["itrigger_ua", "ipulldown_ua", "trigger_ratio", "kb_bump", "vdd_bump"],
+    "powered_edge": [name for state in STATES for name in (f"itrigger_{state}_ua", f"ipulldown_{state}_ua", f"kb_{state}", f"vdd_{state}")],
     "release_current": [f"{kind}_{supply}" for supply in SUPPLIES
                         for kind in ("relb_high", "relb_low", "idd_up_ua", "idd_down_ua")],
     "release_tau": ["release_tau_us"],
@@ -88,16 +89,19 @@ def pick(results):
     table = {}
     for corner in CORNERS:
         edge = results["powered_edge", corner]
-        if edge["itrigger_ua"] <= 0 or edge["ipulldown_ua"] <= 0:
-            raise BlockError(f"{corner}: trigger and pull-down currents must both flow into the driver side")
-        if edge["kb_bump"] < 0.9 * edge["vdd_bump"]:
-            raise BlockError(f"{corner}: KB at {edge['kb_bump']:g} V is not held high")
+        ratios = {}
+        for state in STATES:
+            trigger, pulldown = edge[f"itrigger_{state}_ua"], edge[f"ipulldown_{state}_ua"]
+            if trigger <= 0:
+                raise BlockError(f"{corner}, {state}: the trigger current does not flow into GATE")
+            # a driver that sources current into GATE does not oppose the trigger at all
+            ratios[state] = trigger / pulldown if pulldown > 0 else math.inf
+            if state != "unpowered" and edge[f"kb_{state}"] < 0.9 * edge[f"vdd_{state}"]:
+                raise BlockError(f"{corner}, {state}: KB at {edge[f'kb_{state}']:g} V is not held high")
         event = results["release_event", corner]
         trips = results["release_trips", corner]
         table[corner] = {
-            "ratio": edge["itrigger_ua"] / edge["ipulldown_ua"],
-            "itrigger_ua": edge["itrigger_ua"],
-            "ipulldown_ua": edge["ipulldown_ua"],
+            "ratios": ratios,
             "idd": worst_supply_current(results["release_current", corner]),
             "tau_us": results["release_tau", corner]["release_tau_us"],
             "trip_rise_v": trips["trip_rise_v"],
@@ -119,8 +123,10 @@ def misses(table):
     found = []
     for corner in CORNERS:
         figures = table[corner]
-        if figures["ratio"] < RATIO_MIN:
-            found.append(f"the trigger to pull-down ratio is {figures['ratio']:.1f} at {corner}, below {RATIO_MIN}")
+        for state in STATES:
+            if figures["ratios"][state] < RATIO_MIN:
+                found.append(f"the trigger to pull-down ratio is {figures['ratios'][state]:.1f} at {corner}, "
+                             f"{state}, below {RATIO_MIN}")
         if figures["idd"][0] > RELEASE_CURRENT_MAX_UA:
             found.append(f"the release supply current is {figures['idd'][0]:.1f} uA at {corner}, "
                          f"above {RELEASE_CURRENT_MAX_UA} uA")
@@ -129,10 +135,14 @@ def misses(table):
     return found
 
 
+def ratio_text(ratio):
+    return "no opposing current" if math.isinf(ratio) else f"{ratio:.0f}"
+
+
 def render(table, revision, run_name):
     rows = [
-        ("trigger to pull-down current ratio on a powered bump", "powered_edge", f"at least {RATIO_MIN}",
-         lambda f: f"{f['ratio']:.1f} ({f['itrigger_ua'] / 1e3:.2f} / {f['ipulldown_ua'] / 1e3:.2f} mA)"),
+        ("trigger to driver current ratio on an edge to 2 V: unpowered, before the release, released",
+         "powered_edge", f"at least {RATIO_MIN} each", lambda f: ", ".join(ratio_text(f["ratios"][state]) for state in STATES)),
         ("fc_release supply current, worst over POR and supply", "release_current",
          f"at most {RELEASE_CURRENT_MAX_UA} uA", lambda f: f"{f['idd'][0]:.1f} uA at {f['idd'][1]:g} V"),
         ("release time constant", "release_tau", "about 5 us at tt", lambda f: f"{f['tau_us']:.1f} us"),
@@ -176,10 +186,12 @@ def render(table, revision, run_name):
         "",
         "| Deck | Condition |",
         "|---|---|",
-        "| powered_edge | fc_trigger and fc_gate_driver on a rail stepped from vdd to vdd + 0.8 V through 1 Ohm, the "
-        "height of a small powered bump. DET is held at vdd and GATE at half the rail through 1 Ohm, with the "
-        "array's gate as load. RELB is on VSS, so the clear PMOS holds KB high. The figures are the trigger current into GATE and the current leaving GATE into "
-        "the driver (pull-down and bleed) 39 ns after the step, and their ratio. |",
+        "| powered_edge | fc_trigger and fc_gate_driver in three states, each on its own rail stepped to 2 V with a "
+        "1 ns edge through 1 Ohm: unpowered (from 0 V, DET at 0 V, RELB on the rail), before the release (from vdd, "
+        "DET at vdd, RELB on the rail) and released (from vdd, DET at vdd, RELB on VSS, so the clear PMOS holds KB "
+        "high). GATE is held at half the rail through 1 Ohm, with the array's gate as load. The figures are the "
+        "trigger current into GATE over the current leaving GATE into the driver (pull-down and bleed) 39 ns after "
+        "the step. |",
         "| release_current | fc_release with POR forced through 1 kOhm and swept from 0 to VDD and back at VDD of "
         "1.08, 1.2 and 1.32 V. The figure is the largest current into the release stage's own VDD port. |",
         "| release_tau | VDD stepped from 0 to vdd with a 1 ns edge through 1 Ohm. The figure is the time from the "
@@ -210,6 +222,8 @@ def corner_tables(limits):
 
 
 def toml_value(value):
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
     return f'"{value}"' if isinstance(value, str) else repr(value)
 
 

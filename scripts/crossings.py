@@ -84,6 +84,8 @@ def scratch_config(config_text, crossings, corners):
         # the bipolar corner follows the process, as in the limits; the clamp has no HBT
         if crossing.process in ("ss", "ff"):
             lines.append(f'hbt = "{"wcs" if crossing.process == "ss" else "bcs"}"')
+        # no crossing is the typical corner, so each takes the maximum cut resistance, as every corner but tt does
+        lines.append("params = {wire = 1}")
     return "\n".join(lines) + "\n"
 
 
@@ -183,7 +185,8 @@ def write_page(path, crossings, corners, table, limits, spreads, tag, netlists, 
              "",
              "The passives of the first seven crossings are chosen by hazard (wcs is the kit's high "
              "resistance and capacitance). The last two take the passives opposite to those of "
-             "ff_hot and ss_hot.",
+             "ff_hot and ss_hot. Every crossing takes the maximum contact and via resistance in the "
+             "array wiring (wire = 1), as every sign-off corner other than tt does.",
              "",
              "| Crossing | Process | Supply (V) | Temperature (C) | Passives | Hazard |",
              "|---|---|---|---|---|---|"]

@@ -1,10 +1,11 @@
-"""Add EXTBlock over the rppd resistors of a GDS written by Magic.
+"""Add EXTBlock over the rppd and rhigh resistors of a GDS written by Magic, and nSD over the rhigh.
 
-Magic's IHP rules write rppd without EXTBlock (111/0), and without it the kit's DRC deck
-and Magic's own extraction see plain poly instead of a resistor. The layer is drawn in
-each rppd cell as its GatPoly and PolyRes grown by 0.18 um (Rppd.d), which keeps it
-inside the cell's pSD. rhigh also lacks nSD, so a cell with an rhigh is refused rather
-than half mended.
+Magic's IHP rules write rppd and rhigh without EXTBlock (111/0), and rhigh without nSD (7/0).
+Without them the kit's DRC deck and Magic's own extraction see plain poly instead of a
+resistor. EXTBlock is drawn in each resistor cell as its GatPoly and PolyRes grown by 0.18 um
+(Rppd.d, Rhi.e), which keeps it inside the cell's pSD. The rhigh's nSD is grown by 0.23 um:
+the cell's pSD runs on over its own ptap guard ring, and an nSD edge that met EXTBlock's would
+leave pSD without nSD against the resistor (Rhi.b). The margin still clears the guard ring.
 """
 
 import argparse
@@ -14,28 +15,39 @@ import klayout.db as db
 
 POLY_LAYERS = [(5, 0), (128, 0)]
 EXTBLOCK = (111, 0)
-ENCLOSURE_UM = 0.18
+NSD = (7, 0)
+EXTBLOCK_GROW_UM = 0.18
+NSD_GROW_UM = 0.23
+
+
+def resistor_body(layout, cell):
+    body = db.Region()
+    for pair in POLY_LAYERS:
+        index = layout.find_layer(*pair)
+        if index is not None:
+            body.insert(cell.shapes(index))
+    if body.is_empty():
+        raise ValueError(f"cell {cell.name} has no GatPoly or PolyRes")
+    return body.merged()
 
 
 def mend(layout):
-    """Draw EXTBlock in every rppd cell that has none; return the names of the cells mended."""
-    poly_layers = [layout.find_layer(*pair) for pair in POLY_LAYERS]
-    poly_layers = [index for index in poly_layers if index is not None]
-    block = layout.layer(*EXTBLOCK)
-    grow = round(ENCLOSURE_UM / layout.dbu)
+    """Draw the missing layers in every rppd and rhigh cell; return the names of the cells mended."""
+    marks = {"rppd": [(EXTBLOCK, EXTBLOCK_GROW_UM)],
+             "rhigh": [(EXTBLOCK, EXTBLOCK_GROW_UM), (NSD, NSD_GROW_UM)]}
     mended = []
     for cell in layout.each_cell():
         name = cell.name.lower()
-        if name.startswith("rhigh"):
-            raise ValueError(f"cell {cell.name} is an rhigh, which needs nSD as well")
-        if not name.startswith("rppd") or not cell.shapes(block).is_empty():
+        kind = next((kind for kind in marks if name.startswith(kind)), None)
+        if kind is None:
             continue
-        body = db.Region()
-        for index in poly_layers:
-            body.insert(cell.shapes(index))
-        if body.is_empty():
-            raise ValueError(f"cell {cell.name} has no GatPoly or PolyRes")
-        cell.shapes(block).insert(body.merged().sized(grow))
+        missing = [(layout.layer(*pair), grow) for pair, grow in marks[kind]
+                   if cell.shapes(layout.layer(*pair)).is_empty()]
+        if not missing:
+            continue
+        body = resistor_body(layout, cell)
+        for index, grow in missing:
+            cell.shapes(index).insert(body.sized(round(grow / layout.dbu)))
         mended.append(cell.name)
     return mended
 

@@ -17,6 +17,13 @@ RISE_INDUCTANCES = {2: 1.5e-6, 5: 4e-6, 10: 7.5e-6}
 
 
 @dataclass
+class Series:
+    parameter: str
+    column: str
+    values: list
+
+
+@dataclass
 class Sweep:
     name: str
     benches: list
@@ -27,13 +34,35 @@ class Sweep:
     note: str
     labels: dict = field(default_factory=dict)
     stop: str | None = None
+    series: Series | None = None
+    held: dict = field(default_factory=dict)
 
     def header(self):
         keys = ["bench"] if len(self.benches) > 1 else []
-        return [*keys, "corner", self.level_column, *(column for column, _ in self.figures), "status"]
+        series = [self.series.column] if self.series else []
+        return [*keys, "corner", *series, self.level_column, *(column for column, _ in self.figures), "status"]
 
     def label(self, level):
         return f"{self.labels.get(level, level):g}"
+
+    def groups(self):
+        """The points of one bench at one corner, in table order; a stop ends only its own group."""
+        levels = sorted(self.levels, key=abs)
+        if not self.series:
+            return [levels]
+        return [[(value, level) for level in levels] for value in self.series.values]
+
+    def labels_of(self, point):
+        if not self.series:
+            return [self.label(point)]
+        value, level = point
+        return [f"{value:g}", self.label(level)]
+
+    def describe(self, point):
+        if not self.series:
+            return f"{self.parameter} {point:g}"
+        value, level = point
+        return f"{self.series.parameter} {value:g} and {self.parameter} {level:g}"
 
 
 @dataclass
@@ -53,7 +82,14 @@ SWEEPS = [
     Sweep("vftlp", ["vftlp"], "tlp_a", [0.2, 0.3, 0.5, 0.75, 1, 1.25, 1.5, 2], "level_a",
           [("vpeak_v", "vpeak")],
           "VF-TLP with 1.8 ns rise and 5 ns flat top; level_a is the current that the 50 Ohm source "
-          "drives into 2.6 V (open circuit 50*level_a + 2.6 V)"),
+          "drives into 2.6 V (open circuit 50*level_a + 2.6 V)",
+          held={"rise_ns": 1.8}),
+    Sweep("vftlp_rise", ["vftlp"], "rise_ns", [0.1, 0.3, 1, 1.8], "rise_ns",
+          [("vpeak_v", "vpeak")],
+          "VF-TLP with 5 ns flat top and a fall as fast as its rise; rise_ns is the time from 0 to the "
+          "full level, and level_a the current that the 50 Ohm source drives into 2.6 V (open circuit "
+          "50*level_a + 2.6 V)",
+          series=Series("tlp_a", "level_a", [1, 2])),
     Sweep("hbm_level", ["hbm"], "hbm_kv", [0.5, 1, 2, 3, 4], "kv",
           [("vpeak_v", "vpeak"), ("ipeak_a", "ipeak")],
           "100 pF through 1.5 kOhm and 7.5 uH; ipeak_a is the peak current into VDD"),
@@ -78,8 +114,9 @@ SWEEPS = [
     Sweep("powered_zaps", ["hbm_powered", "hbm_floating"], "hbm_kv", [0.5, 1, 2, 3, 4], "kv",
           [("vpeak_v", "vpeak"), ("vdd_5us_v", "vdd_5us")],
           "100 pF through 1.5 kOhm and 7.5 uH switched at 40 us onto the released rail, fed through "
-          "1 Ohm and 5 nH (hbm_powered) or left on 1 nF (hbm_floating); vdd_5us_v is VDD 5 us after "
-          "the zap"),
+          "1 Ohm and 5 nH (hbm_powered) or through a header that only sources, 5 nH and 1 nF of "
+          "decoupling, so that the rail floats once the zap lifts it (hbm_floating); vdd_5us_v is VDD "
+          "5 us after the zap"),
 ]
 BY_NAME = {sweep.name: sweep for sweep in SWEEPS}
 
@@ -157,12 +194,19 @@ def corner_of(run, corners):
     return corner["name"]
 
 
-def level_of(run, sweep):
-    value = param(run, sweep.parameter)
-    for level in sweep.levels:
+def setting_of(run, parameter, values):
+    value = param(run, parameter)
+    for level in values:
         if math.isclose(value, level, rel_tol=1e-9):
             return level
-    raise RunError(f"run {run.folder} sets {sweep.parameter} to {value:g}, which the sweep does not ask for")
+    raise RunError(f"run {run.folder} sets {parameter} to {value:g}, which the sweep does not ask for")
+
+
+def level_of(run, sweep):
+    level = setting_of(run, sweep.parameter, sweep.levels)
+    if not sweep.series:
+        return level
+    return setting_of(run, sweep.series.parameter, sweep.series.values), level
 
 
 def read_points(out, log, sweep, corners):
@@ -184,7 +228,7 @@ def read_points(out, log, sweep, corners):
             run = Run(run_folder.name, **read_conditions(run_folder / "run.sp"))
             key = (bench, corner_of(run, corners), level_of(run, sweep))
             if key in points:
-                raise RunError(f"{bench} ran twice at {key[1]} with {sweep.parameter} {key[2]:g}")
+                raise RunError(f"{bench} ran twice at {key[1]} with {sweep.describe(key[2])}")
             if reason:
                 points[key] = Point(reason=reason)
                 continue
@@ -193,8 +237,8 @@ def read_points(out, log, sweep, corners):
     if states:
         bench, folder = sorted(states)[0]
         raise RunError(f"signoff reported run {bench} {folder}, which left no folder under {out}")
-    missing = [f"{bench} at {corner['name']} with {sweep.parameter} {level:g}"
-               for bench in sweep.benches for corner in corners for level in sweep.levels
+    missing = [f"{bench} at {corner['name']} with {sweep.describe(level)}"
+               for bench in sweep.benches for corner in corners for group in sweep.groups() for level in group
                if (bench, corner["name"], level) not in points]
     if missing:
         raise RunError(f"no run of {', '.join(missing)}")
@@ -206,20 +250,21 @@ def read_points(out, log, sweep, corners):
 def row_of(sweep, bench, corner, level, point):
     keys = [bench] if len(sweep.benches) > 1 else []
     if point.reason:
-        return [*keys, corner, sweep.label(level), *([""] * len(sweep.figures)), f"failed: {point.reason}"]
-    return [*keys, corner, sweep.label(level), *(fmt(point.figures[name]) for _, name in sweep.figures), "ok"]
+        return [*keys, corner, *sweep.labels_of(level), *([""] * len(sweep.figures)), f"failed: {point.reason}"]
+    return [*keys, corner, *sweep.labels_of(level), *(fmt(point.figures[name]) for _, name in sweep.figures), "ok"]
 
 
 def rows_of(sweep, points, corners):
-    """CSV rows in the order of the benches, corners and levels, each corner up to its stop level."""
+    """CSV rows in the order of the benches, corners, series and levels, each group up to its stop level."""
     rows = []
     for bench in sweep.benches:
         for corner in corners:
-            for level in sorted(sweep.levels, key=abs):
-                point = points[(bench, corner["name"], level)]
-                rows.append(row_of(sweep, bench, corner["name"], level, point))
-                if sweep.stop and point.figures and point.figures[sweep.stop] >= CLAMP_LIMIT_V:
-                    break
+            for group in sweep.groups():
+                for level in group:
+                    point = points[(bench, corner["name"], level)]
+                    rows.append(row_of(sweep, bench, corner["name"], level, point))
+                    if sweep.stop and point.figures and point.figures[sweep.stop] >= CLAMP_LIMIT_V:
+                        break
     return rows
 
 
@@ -234,9 +279,14 @@ def write_table(path, comment, header, rows):
 
 
 def arguments_of(sweep, corners, jobs):
-    levels = ",".join(f"{level:g}" for level in sweep.levels)
+    # a row with an at of its own would add runs outside the sweep, so every condition is set here
+    settings = {sweep.parameter: sweep.levels, **{name: [value] for name, value in sweep.held.items()}}
+    if sweep.series:
+        settings[sweep.series.parameter] = sweep.series.values
+    conditions = [word for name, values in settings.items()
+                  for word in ("--at", f"{name}={','.join(f'{value:g}' for value in values)}")]
     return [CONFIG, *sweep.benches, "--corner", ",".join(corner["name"] for corner in corners),
-            "--at", f"{sweep.parameter}={levels}", "-j", str(jobs)]
+            *conditions, "-j", str(jobs)]
 
 
 def run_sweep(sweep, corners, out, folder, jobs):

@@ -1,6 +1,7 @@
 import pathlib
 import sys
 import tempfile
+import tomllib
 import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -27,9 +28,11 @@ def results(taus=None, ratio_currents=(2000.0, 500.0)):
     taus = taus or {corner: 5.0 for corner in blocks.CORNERS}
     found = {}
     for corner in blocks.CORNERS:
-        found["powered_edge", corner] = {"itrigger_ua": ratio_currents[0], "ipulldown_ua": ratio_currents[1],
-                                         "trigger_ratio": ratio_currents[0] / ratio_currents[1],
-                                         "kb_bump": 1.95, "vdd_bump": 2.0}
+        found["powered_edge", corner] = {}
+        for state in blocks.STATES:
+            found["powered_edge", corner].update({f"itrigger_{state}_ua": ratio_currents[0],
+                                                  f"ipulldown_{state}_ua": ratio_currents[1],
+                                                  f"kb_{state}": 1.95, f"vdd_{state}": 2.0})
         found["release_current", corner] = release_current()
         found["release_tau", corner] = {"release_tau_us": taus[corner]}
         found["release_trips", corner] = {"trip_rise_v": 0.8, "trip_fall_v": 0.45}
@@ -42,9 +45,9 @@ class ParseLog(unittest.TestCase):
     def test_ngspice_log(self):
         text = (CASES / "powered_edge_tt.log").read_text()
         figures = blocks.parse_log(text, blocks.FIGURES["powered_edge"])
-        self.assertAlmostEqual(figures["trigger_ratio"], 4.6900233031)
-        self.assertAlmostEqual(figures["itrigger_ua"], 2652.226)
-        self.assertAlmostEqual(figures["ipulldown_ua"], 565.5038)
+        self.assertAlmostEqual(figures["itrigger_powering_ua"], 2652.379)
+        self.assertAlmostEqual(figures["ipulldown_powering_ua"], 12.53004)
+        self.assertAlmostEqual(figures["itrigger_unpowered_ua"], 23466.7)
 
     def test_missing_figure_fails(self):
         with self.assertRaisesRegex(blocks.BlockError, "release_tau_us"):
@@ -75,7 +78,21 @@ class Picks(unittest.TestCase):
 
     def test_ratio_is_trigger_over_pulldown(self):
         table = blocks.pick(results(ratio_currents=(2000.0, 500.0)))
-        self.assertAlmostEqual(table["tt"]["ratio"], 4.0)
+        self.assertEqual(table["tt"]["ratios"], {state: 4.0 for state in blocks.STATES})
+
+    def test_driver_that_sources_does_not_oppose(self):
+        table = blocks.pick(results(ratio_currents=(2000.0, -30.0)))
+        self.assertEqual(table["tt"]["ratios"]["unpowered"], float("inf"))
+        self.assertIn("no opposing current", blocks.render(table, "abc1234", "runs"))
+
+    def test_low_kb_fails_once_powered(self):
+        found = results()
+        found["powered_edge", "ss_cold"]["kb_released"] = 0.3
+        with self.assertRaisesRegex(blocks.BlockError, "ss_cold, released: KB"):
+            blocks.pick(found)
+        found = results()
+        found["powered_edge", "ss_cold"]["kb_unpowered"] = 0.3
+        blocks.pick(found)
 
     def test_current_of_wrong_sign_fails(self):
         with self.assertRaises(blocks.BlockError):
@@ -84,6 +101,15 @@ class Picks(unittest.TestCase):
     def test_event_margin_is_trip_less_por(self):
         table = blocks.pick(results())
         self.assertAlmostEqual(table["ss_hot"]["event_margin_v"], 1.0)
+
+
+class Configuration(unittest.TestCase):
+    def test_corners_keep_their_parameters(self):
+        corners = blocks.corner_tables(ROOT / blocks.LIMITS)
+        config = tomllib.loads(blocks.scratch_config(corners))
+        self.assertEqual(config["corner"], corners)
+        self.assertEqual({corner["name"]: corner["params"]["wire"] for corner in config["corner"]},
+                         {"tt": 0, "ss_hot": 1, "ss_cold": 1, "ff_hot": 1})
 
 
 class Page(unittest.TestCase):
@@ -97,7 +123,7 @@ class Page(unittest.TestCase):
 
     def test_missed_ratio_is_written(self):
         low = blocks.render(blocks.pick(results(ratio_currents=(1500.0, 500.0))), "abc1234", "runs")
-        self.assertIn("ratio is 3.0 at tt, below 4", low)
+        self.assertIn("ratio is 3.0 at tt, unpowered, below 4", low)
         good = blocks.render(blocks.pick(results(ratio_currents=(2500.0, 500.0))), "abc1234", "runs")
         self.assertIn("within its budget at every corner", good)
 

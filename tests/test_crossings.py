@@ -60,9 +60,11 @@ class Conditions(unittest.TestCase):
         self.assertEqual(len(corners), len(CROSSINGS))
         self.assertEqual(corners["ff_hot_bcs"],
                          {"name": "ff_hot_bcs", "process": "ff", "vdd": 1.32, "temp": 125,
-                          "res": "bcs", "cap": "bcs", "hbt": "bcs"})
+                          "res": "bcs", "cap": "bcs", "hbt": "bcs", "params": {"wire": 1}})
         self.assertEqual((corners["ss_hot_wcs"]["vdd"], corners["ss_hot_wcs"]["res"]), (1.08, "wcs"))
         self.assertNotIn("hbt", corners["tt_lv_hot"])
+        self.assertEqual({name: corner["params"] for name, corner in corners.items()},
+                         {crossing.name: {"wire": 1} for crossing in CROSSINGS})
 
     def test_every_crossing_is_new(self):
         for crossing in CROSSINGS:

@@ -204,6 +204,16 @@ class Rows(unittest.TestCase):
         self.assertEqual([row[1] for row in rows], ["2", "5", "10"])
         self.assertEqual(rows[2][2], "7500")
 
+    def test_rise_rows_at_each_level(self):
+        sweep = sweeps.BY_NAME["vftlp_rise"]
+        points = {("vftlp", "tt", (level, rise)): sweeps.Point(figures={"vpeak": level + rise})
+                  for level in sweep.series.values for rise in sweep.levels}
+        rows = sweeps.rows_of(sweep, points, [TT])
+        self.assertEqual(sweep.header(), ["corner", "level_a", "rise_ns", "vpeak_v", "status"])
+        self.assertEqual([row[1:3] for row in rows[:5]], [["1", "0.1"], ["1", "0.3"], ["1", "1"], ["1", "1.8"],
+                                                          ["2", "0.1"]])
+        self.assertEqual(rows[-1], ["tt", "2", "1.8", "3.8", "ok"])
+
     def test_powered_rows_name_the_bench(self):
         sweep = sweeps.BY_NAME["powered_zaps"]
         points = {(bench, "tt", level): sweeps.Point(figures={"vpeak": 2.0 + level / 10, "vdd_5us": 1.2})
@@ -216,14 +226,31 @@ class Rows(unittest.TestCase):
 class Decks(unittest.TestCase):
     def test_every_deck_prints_its_figures_and_takes_the_level(self):
         for sweep in sweeps.SWEEPS:
+            parameters = [sweep.parameter, *([sweep.series.parameter] if sweep.series else []), *sweep.held]
             for bench in sweep.benches:
                 text = (ROOT / "benches" / f"{bench}.sp").read_text()
                 printed = {name for line in text.splitlines() if line.startswith("print ")
                            for name in line.split()[1:]}
                 for _, name in sweep.figures:
                     self.assertIn(name, printed, f"{bench} prints no {name}")
-                self.assertRegex(text, rf"(?m)^\.param {sweep.parameter}=", f"{bench} sets no {sweep.parameter}")
-                self.assertRegex(text, rf"{{[^}}]*\b{sweep.parameter}\b", f"{bench} does not use {sweep.parameter}")
+                for parameter in parameters:
+                    self.assertRegex(text, rf"(?m)^\.param {parameter}=", f"{bench} sets no {parameter}")
+                    self.assertRegex(text, rf"{{[^}}]*\b{parameter}\b", f"{bench} does not use {parameter}")
+
+
+class Arguments(unittest.TestCase):
+    def test_rise_sweep_sets_both_parameters(self):
+        arguments = sweeps.arguments_of(sweeps.BY_NAME["vftlp_rise"], CORNERS, 2)
+        self.assertEqual(arguments, [sweeps.CONFIG, "vftlp", "--corner", "tt,ss_hot", "--at", "rise_ns=0.1,0.3,1,1.8",
+                                     "--at", "tlp_a=1,2", "-j", "2"])
+
+    def test_level_sweep_holds_the_rise(self):
+        arguments = sweeps.arguments_of(sweeps.BY_NAME["vftlp"], [TT], 3)
+        self.assertIn("rise_ns=1.8", arguments)
+
+    def test_run_of_two_parameters(self):
+        run = sweeps.Run("tt_rise_ns_0.3_tlp_a_2", "tt", "typ", "typ", 25, 1, False, {"rise_ns": "0.3", "tlp_a": "2"})
+        self.assertEqual(sweeps.level_of(run, sweeps.BY_NAME["vftlp_rise"]), (2, 0.3))
 
 
 class Tables(unittest.TestCase):

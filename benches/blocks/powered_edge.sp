@@ -1,42 +1,75 @@
-powered_edge: trigger against pull-down and bleed on a small powered bump, keeper held clear
+powered_edge: trigger against the gate driver on a fast edge to 2 V, unpowered, before the release and released
 .option method=gear reltol=1e-4
 
-* rail stepped from vdd to vdd + 0.8 V with a 1 ns edge through 1 ohm
-vsupply supply 0 pwl(0 {vdd} 10n {vdd} 11n {vdd + 0.8})
-rsupply supply vdd 1
+* each state has its own rail, stepped to 2 V with a 1 ns edge through 1 ohm
+* DET stays where the detector left it, GATE is held at half the rail through 1 ohm and sensed on both sides,
+* and the array's gate is the load, its drain fed apart so that its current leaves the rail alone
 
-* detector not yet moved
-vdet det_source 0 {vdd}
-rdet det_source det 1
+* unpowered: every node at 0 V, RELB follows the rail as the release does
+vsupply_u supply_u 0 pwl(0 0 10n 0 11n 2)
+rsupply_u supply_u vdd_u 1
+vdet_u det_u 0 0
+vgate_u gate_source_u 0 pwl(0 0 10n 0 11n 1)
+rgate_u gate_source_u gate_u 1
+vtrigger_u trigger_gate_u gate_u 0
+vdriver_u gate_u driver_gate_u 0
+xtrigger_u vdd_u det_u trigger_gate_u fc_trigger
+xdriver_u vdd_u det_u driver_gate_u vdd_u 0 fc_gate_driver
+vload_u load_u 0 pwl(0 0 10n 0 11n 2)
+xarray_u load_u gate_u 0 fc_bigfet_array
 
-* gate held at half the rail through 1 ohm, sensed on both sides
-vgate gate_source 0 pwl(0 {vdd/2} 10n {vdd/2} 11n {(vdd + 0.8)/2})
-rgate gate_source gate 1
-vtrigger_sense trigger_gate gate 0
-vdriver_sense gate driver_gate 0
+* powering up, before the release: RELB still follows the rail
+vsupply_p supply_p 0 pwl(0 {vdd} 10n {vdd} 11n 2)
+rsupply_p supply_p vdd_p 1
+vdet_p det_p 0 {vdd}
+vgate_p gate_source_p 0 pwl(0 {vdd/2} 10n {vdd/2} 11n 1)
+rgate_p gate_source_p gate_p 1
+vtrigger_p trigger_gate_p gate_p 0
+vdriver_p gate_p driver_gate_p 0
+xtrigger_p vdd_p det_p trigger_gate_p fc_trigger
+xdriver_p vdd_p det_p driver_gate_p vdd_p 0 fc_gate_driver
+vload_p load_p 0 pwl(0 {vdd} 10n {vdd} 11n 2)
+xarray_p load_p gate_p 0 fc_bigfet_array
 
-* released
-xtrigger vdd det trigger_gate fc_trigger
-xdriver vdd driver_gate 0 0 fc_gate_driver
-
-* array gate as the load; its drain has its own feed so that its current leaves the rail alone
-vload load_source 0 pwl(0 {vdd} 10n {vdd} 11n {vdd + 0.8})
-rload load_source load_drain 1
-xarray load_drain gate 0 fc_bigfet_array
+* released: RELB on VSS, so the clear PMOS holds KB high
+vsupply_r supply_r 0 pwl(0 {vdd} 10n {vdd} 11n 2)
+rsupply_r supply_r vdd_r 1
+vdet_r det_r 0 {vdd}
+vgate_r gate_source_r 0 pwl(0 {vdd/2} 10n {vdd/2} 11n 1)
+rgate_r gate_source_r gate_r 1
+vtrigger_r trigger_gate_r gate_r 0
+vdriver_r gate_r driver_gate_r 0
+xtrigger_r vdd_r det_r trigger_gate_r fc_trigger
+xdriver_r vdd_r det_r driver_gate_r 0 0 fc_gate_driver
+vload_r load_r 0 pwl(0 {vdd} 10n {vdd} 11n 2)
+xarray_r load_r gate_r 0 fc_bigfet_array
 
 .tran 100p 60n
-.save v(vdd) v(gate) v(xdriver.kb) i(vtrigger_sense) i(vdriver_sense)
+.save v(vdd_u) v(vdd_p) v(vdd_r) v(xdriver_u.kb) v(xdriver_p.kb) v(xdriver_r.kb)
++ i(vtrigger_u) i(vdriver_u) i(vtrigger_p) i(vdriver_p) i(vtrigger_r) i(vdriver_r)
 
 .control
 run
-meas tran vdd_bump find v(vdd) at=50n
-meas tran gate_bump find v(gate) at=50n
-meas tran kb_bump find v(xdriver.kb) at=50n
-meas tran itrigger find i(vtrigger_sense) at=50n
-meas tran idriver find i(vdriver_sense) at=50n
-let itrigger_ua = itrigger*1e6
-let ipulldown_ua = idriver*1e6
-let trigger_ratio = itrigger_ua/ipulldown_ua
-print vdd_bump gate_bump kb_bump itrigger_ua ipulldown_ua trigger_ratio
+meas tran vdd_unpowered find v(vdd_u) at=50n
+meas tran kb_unpowered find v(xdriver_u.kb) at=50n
+meas tran itrigger_unpowered find i(vtrigger_u) at=50n
+meas tran idriver_unpowered find i(vdriver_u) at=50n
+meas tran vdd_powering find v(vdd_p) at=50n
+meas tran kb_powering find v(xdriver_p.kb) at=50n
+meas tran itrigger_powering find i(vtrigger_p) at=50n
+meas tran idriver_powering find i(vdriver_p) at=50n
+meas tran vdd_released find v(vdd_r) at=50n
+meas tran kb_released find v(xdriver_r.kb) at=50n
+meas tran itrigger_released find i(vtrigger_r) at=50n
+meas tran idriver_released find i(vdriver_r) at=50n
+let itrigger_unpowered_ua = itrigger_unpowered*1e6
+let ipulldown_unpowered_ua = idriver_unpowered*1e6
+let itrigger_powering_ua = itrigger_powering*1e6
+let ipulldown_powering_ua = idriver_powering*1e6
+let itrigger_released_ua = itrigger_released*1e6
+let ipulldown_released_ua = idriver_released*1e6
+print vdd_unpowered kb_unpowered itrigger_unpowered_ua ipulldown_unpowered_ua
+print vdd_powering kb_powering itrigger_powering_ua ipulldown_powering_ua
+print vdd_released kb_released itrigger_released_ua ipulldown_released_ua
 .endc
 .end

@@ -59,7 +59,7 @@ The schematic column is from `signoff sim signoff/fatfet_clamp.toml ... --corner
 | 2 kV HBM on a rail floating on 1 nF, peak (own) | 2.70 V | 2.70 V | 2.71 V (ss_cold) | at most 2.4 V | 2.73 V (in the function sequence) |
 | Floating rail 5 us after that zap (own) | 2.65 V | 2.66 V | 2.66 V (tt) | at most 2.0 V |  |
 
-A blank model cell is a row that the model is not run on. The function sequence's one error is its zap on the sleeping rail, the case of the floating-rail rows. The figures at every corner, and the sleep and wake runs, are in the design description, sections Results and Sleep and wake.
+A blank model cell is a row that the model is not run on. The function sequence's one error in these runs is its zap on the sleeping rail, the case of the floating-rail rows. The bench no longer counts that zap or the wake after it among its errors, and rows of the project's own judge them, so the sequence has 0 errors at tt and the zap peaks at 2.70 V (`signoff sim signoff/fatfet_clamp.toml function --corner tt` on the extracted core, working tree of revision 7020484). The figures at every corner, and the sleep and wake runs, are in the design description, sections Results and Sleep and wake.
 
 ## Use
 
@@ -69,7 +69,7 @@ The macro has no logic: its keeper and release are analog state held on capacito
 
 | Command | What it does |
 |---|---|
-| `make typ` | netlists the schematics, draws the layouts and runs every bench of the whole clamp at tt, then prints the table of figures against limits |
+| `make typ` | netlists the schematics, draws the layouts and runs every bench of the whole clamp at tt, then prints the table of figures against limits and fails if a row is missed. A row listed in signoff/pending shows as missed there too |
 | `make post` | every bench of the whole clamp on the extracted core at every corner, then the tables |
 | `make hbm CORNER=ss TEMP=125` | one bench at one corner; CORNER is a corner name (tt, ss_hot, ss_cold, ff_hot) or a process (tt, ss, ff) with TEMP |
 | `make layout` | the GDS of fc_bigfet_array, fc_trigger and fc_gate_driver into build/gds/; `make layout-png` draws doc/layout.png from them |
@@ -91,8 +91,8 @@ The benches of the whole clamp are hbm, vftlp, tlp, powerup, dist_pos, dist_neg,
 | signoff/fc_bigfet_array.toml | SIGNOFF PASS | none |
 | signoff/fc_trigger.toml | SIGNOFF PASS | none |
 | signoff/fc_gate_driver.toml | SIGNOFF PASS | none |
-| signoff/fatfet_clamp.toml | SIGNOFF OPEN | the two floating-rail rows, the two function rows and the model's function current row |
+| signoff/fatfet_clamp.toml | SIGNOFF OPEN | the two floating-rail rows, the peak of the function sequence's zap on the sleeping rail and the model's function current row |
 
-Everything that is not met or not built stands in signoff/pending with its reason. The model agreement row holds at every corner (0.2 to 1.1%), and of the model's own rows only the clamp current in the function sequence misses, at ss_cold. The floating-rail rows are unmet after three recorded attempts (Design failures, Powered path against wake and supply recovery), and the function sequence fails only on its zap of a sleeping rail, the same case.
+Everything that is not met or not built stands in signoff/pending with its reason. The model agreement row holds at every corner (0.2 to 1.1%), and of the model's own rows only the clamp current in the function sequence misses, at ss_cold. The floating-rail rows are unmet after three recorded attempts (Design failures, Powered path against wake and supply recovery), and the function sequence misses only the peak of its zap on a sleeping rail, the same case.
 
 A clean clone of revision f95cc1b passed `.ci/run` with an empty HOME in 1170 s on 8 cores, with no other simulation running. Of that, `signoff run signoff/fatfet_clamp.toml` spent 810 s on its rows at every corner, of which the model bench's comparison with the transistors is the longest, and 318 s on its four planted faults, and the three block configurations took under a minute together. CI aims at 30 minutes.

@@ -4,15 +4,17 @@ The clamp is an sg13_lv NMOS array between VDD and VSS whose gate (GATE) is driv
 
 ## Operation
 
-Unpowered, every node is at VSS. An ESD edge lifts VDD while DET stays low, and the trigger pulls GATE up with VDD. The keeper inverter sees GATE high and pulls KB low, which turns the pull-down off and the feedback PMOS on. The feedback PMOS then holds GATE at VDD after DET has recharged, so the clamp stays on for the rest of the event. The release output RELB follows VDD during the event because its input (POR) sits on the release capacitor, so the clear PMOS stays off.
+Unpowered, every node is at VSS. An ESD edge lifts VDD while DET stays low, and the trigger pulls GATE up with VDD. The keeper inverter sees GATE high and pulls KB low through its set path, which is armed while DET is below an NMOS threshold (ARM, the output of a weak inverter on DET). KB low turns the feedback PMOS on, and a small inverter (KBN) then holds the set path closed on its own, so the feedback PMOS holds GATE at VDD after DET has recovered and the arm has fallen. The clamp stays on for the rest of the event. The release output RELB follows VDD during the event because its input (POR) sits on the release capacitor, so the clear PMOS stays off.
 
 The keeper lets go by itself once the clamp has drained the rail to the point where the feedback PMOS can no longer hold GATE against the bleed. The function bench drains 1 nF of decoupling through the clamp after its unpowered stress and reads VDD where GATE falls through 0.3 V (vdd_letgo, Results). A power-up that follows an event therefore starts with the latch cleared.
 
-At a power-up DET lags VDD by tau times dV/dt, and the trigger conducts in weak inversion. The 30 kOhm bleed and a pull-down stack of two NMOS, gated by RELB and KB, sink that current until the release. The keeper is skewed, with a strong PMOS and a weak NMOS, so it sets only with GATE close to VDD, and KB rises with VDD through 50 fF to VDD. About 5 us after VDD is up POR crosses the Schmitt threshold, RELB falls, and the clear PMOS holds KB at VDD from then on. The stack is then off, and only the weak standing pull-down and the bleed hold GATE low.
+At a power-up DET lags VDD by tau times dV/dt, and the trigger conducts in weak inversion. The bleed and the pull-down NMOS sink that current. The pull-down's gate PD is the output of a NOR of HOLD and KBN, so it follows VDD while the latch is clear. The keeper is skewed, with a strong PMOS and a weak NMOS, so it sets only with GATE close to VDD, and KB rises with VDD through 50 fF to VDD. Once DET has passed an NMOS threshold the set path is disarmed, so the rest of the ramp cannot latch the clamp whatever GATE does. About 5 us after VDD is up POR crosses the Schmitt threshold, RELB falls, and the clear PMOS holds KB at VDD from then on.
 
-On a powered rail DET sits at VDD, so the trigger conducts only once a fast edge has lifted VDD a threshold above DET. A 1 pF capacitor from VDD to GATE couples the first nanosecond of the edge onto GATE before that. The trigger then overpowers the standing pull-down. The keeper cannot hold because KB is held high, so GATE falls once DET recovers, within one to two detector time constants.
+On a powered rail DET and POR already sit at VDD, so a lagging node cannot tell a zap from a ramp. A fast-edge sense can: SENSE lies behind 160 kOhm and 0.2 pF (about 30 ns), and the PMOS on it charges HOLD within a nanosecond of any edge of 10 ns or faster, while a 1 us ramp leaves SENSE only about 40 mV behind. HOLD turns PD off, so the pull-down is absent for the trigger from the first volts of the edge, in every state, and it stays absent for about a microsecond while a long NMOS empties HOLD, which covers the tail of an HBM discharge. While PD is high a further NMOS keeps HOLD empty, so the leakage of the sense PMOS during a ramp cannot creep it up. The 2 pF from GATE to VDD in the trigger lifts GATE in the first nanosecond, before the trigger has turned on. The trigger then carries the zap alone. The keeper cannot set, because DET sits at VDD and the set path is disarmed, before the release as after it. GATE falls through the bleed once DET has caught up with the rail.
 
-When VDD falls a threshold below POR, the collapse detector in the release empties POR. A rail that is shorted by the clamp after an event, and a rail that decays within a few microseconds when its domain is put to sleep, both leave the release unreleased, so the next power-up or wake starts with the keeper armed and the stack on. A rail that sags more slowly drags POR along through the release resistor, so the release stays done and the clear PMOS keeps the keeper cleared through the wake.
+The bleed is an rhigh resistor, so it is weaker cold and stronger hot. Cold, where the array needs most gate, a floating rail is held lower after a zap, and hot, where the array conducts from a low gate, the slow fall of GATE drains less of a sleeping rail.
+
+When VDD falls a threshold below POR, the collapse detector in the release empties POR. A rail that is shorted by the clamp after an event, and a rail that decays within a few microseconds when its domain is put to sleep, both leave the release unreleased, so the next power-up or wake starts with the set path armed. A rail that sags more slowly drags POR along through the release resistor, so the release stays done and the clear PMOS keeps the keeper cleared through the wake.
 
 ## Blocks
 
@@ -29,21 +31,31 @@ All devices are kit devices. MOS junction areas are left to the kit's subcircuit
 
 | Device | Size | Reason |
 |---|---|---|
-| sg13_lv_pmos, VDD to GATE, gate DET | 24 um in 6 fingers, L 0.18 um | GATE within 64 mV of VDD 2 ns into a 1.8 ns edge at every corner with the array as load; longer than minimum, so the detector lag of a 2 us ramp leaks less |
-| cap_cmim, GATE to VDD | 26 x 26 um (1 pF) | lifts GATE in the first nanosecond of a powered zap |
+| sg13_lv_pmos, VDD to GATE, gate DET | 48 um in 8 fingers, L 0.13 um | carries a powered zap alone with the rail about 0.5 V above DET; its width is set by the fast edges |
+| cap_cmim, GATE to VDD | 37 x 37 um (2 pF) | lifts GATE in the first nanosecond of a fast edge, before the trigger conducts |
 
-### fc_gate_driver (VDD GATE RELB VSS)
+### fc_gate_driver (VDD DET GATE RELB VSS)
 
 | Device | Size | Reason |
 |---|---|---|
-| standing pull-down NMOS, GATE to VSS, gate KB | 0.3 / 1 um | weak, so the trigger wins by at least 4 on a powered edge |
-| pull-down stack, GATE to VSS, gates RELB and KB | two NMOS of 2 / 0.13 um in series | strong until the release, and off once the keeper has set, so it sinks the lag current of a fast ramp and never fights an ESD event |
-| keeper inverter PMOS, GATE to KB | 2 / 0.13 um | strong, so the latch sets only with GATE near VDD, even in weak inversion |
-| keeper inverter NMOS, GATE to KB | 0.15 / 2 um | weak, so the clear PMOS always wins |
-| feedback PMOS, VDD to GATE, gate KB | 6 / 0.25 um | holds GATE near VDD against the bleed at 1 A and ss_hot |
-| clear PMOS, VDD to KB, gate RELB | 2 / 0.13 um | short, so it holds KB high against the keeper NMOS |
-| bleed rppd, GATE to VSS | w 0.5 um, l 58 um (30 kOhm) | holds GATE below the pull-down threshold at power-up |
-| cap_cmim, KB to VDD | 5.7 x 5.7 um (50 fF) | KB rises with VDD at power-up |
+| M2, keeper inverter PMOS, VDD to KB, gate GATE | 2 / 0.13 um | strong, so the latch sets only with GATE near VDD, even in weak inversion |
+| M3, keeper inverter NMOS, SET to VSS, gate GATE | 0.15 / 2 um | weak, so the clear PMOS always wins |
+| M8, set arm, KB to SET, gate ARM | 0.3 / 0.13 um | the set path conducts only while DET is low, so a powered rail never latches |
+| M9, set hold, KB to SET, gate KBN | 0.3 / 0.13 um | holds a set latch once DET has recovered and the arm has fallen |
+| M10, M11, inverter KB to KBN | 0.3 / 0.13 um each | |
+| M12, M13, arm inverter DET to ARM | PMOS 0.15 / 1 um, NMOS 0.5 / 0.13 um | weak PMOS, so ARM falls once DET passes an NMOS threshold |
+| M4, feedback PMOS, VDD to GATE, gate KB | 6 / 0.25 um | holds GATE near VDD against the bleed at 1 A and ss_hot |
+| M5, clear PMOS, VDD to KB, gate RELB | 2 / 0.13 um | short, so it holds KB high against the keeper NMOS |
+| C1, cap_cmim, KB to VDD | 5.7 x 5.7 um (50 fF) | KB rises with VDD at power-up |
+| R2, rhigh, VDD to SENSE | w 0.5 um, l 50 um (160 kOhm) | about 30 ns with C2, so a 1 us ramp leaves SENSE 40 mV behind |
+| C2, cap_cmim, SENSE to VSS | 11.5 x 11.5 um (0.2 pF) | |
+| M14, sense PMOS, VDD to HOLD, gate SENSE | 8 / 0.13 um | charges HOLD within a nanosecond of a fast edge |
+| C3, cap_cmim, HOLD to VSS | 18 x 18 um (0.5 pF) | holds the pull-down off, and slows any creep from the sense PMOS's leakage |
+| M15, NMOS, HOLD to VSS, gate VDD | 0.15 / 100 um | empties HOLD in about a microsecond, the tail of an HBM discharge |
+| M16, NMOS, HOLD to VSS, gate PD | 0.3 / 1 um | keeps HOLD empty while the pull-down is enabled |
+| M17 to M20, NOR of HOLD and KBN to PD | PMOS 0.3 / 0.13 um in series, NMOS 2 / 0.13 um on HOLD, 0.3 / 0.13 um on KBN | weak pull-ups, so HOLD takes PD down from an NMOS threshold |
+| M1, pull-down NMOS, GATE to VSS, gate PD | 6 / 0.13 um | sinks the trigger's weak-inversion current at the detector lag of a 1 us ramp (2 us at ff_hot) |
+| R1, rhigh bleed, GATE to VSS | w 0.5 um, l 24.5 um (80 kOhm at 25 C) | holds GATE low at the start of a ramp, below the pull-down's threshold |
 
 ### fc_release (VDD RELB VSS)
 
@@ -68,7 +80,7 @@ The Schmitt inverter has input POR and output RELB. M1 to M3 are the NMOS side (
 
 ## Top level
 
-spice/fatfet_clamp.spice joins the blocks. The array's TopMetal1 rails are the macro's VDD and VSS pins, so the other blocks tap the pins directly and only the array sees the wiring resistance of its own straps and rails. That resistance is two resistors, 35 mOhm on the VDD side and 37 mOhm on the VSS side at 25 C with 3500 ppm/K, summed from the drawn squares and cut counts in fatfet-clamp layout, section Strap and rail resistance, because the extraction holds capacitance only. The gate bus across the array is in the array's extraction, and 10 fF each on GATE, DET and RELB stand for the wires between the blocks.
+spice/fatfet_clamp.spice joins the blocks. The array's TopMetal1 rails are the macro's VDD and VSS pins, so the other blocks tap the pins directly and only the array sees the wiring resistance of its own straps and rails. That resistance is two resistors, summed from the drawn squares and cut counts in fatfet-clamp layout, section Strap and rail resistance, because the extraction holds capacitance only. With the typical contact and via resistance of the process specification they are 35 mOhm on the VDD side and 37 mOhm on the VSS side at 25 C, and with every cut at its maximum the sum is 127 mOhm, taken as 62 and 65 mOhm. Both carry 3500 ppm/K. The corner parameter wire selects the typical sums at tt (0) and the maximum at the other corners (1). The gate bus across the array is in the array's extraction, and 10 fF each on GATE, DET and RELB stand for the wires between the blocks. DET reaches the trigger and the driver's arm.
 
 ## Results
 
@@ -94,7 +106,7 @@ Figures from `make post` on revision 03ff58d: every bench of the whole clamp wit
 | standby (uA, tt only) | 0.10 | | | | 2 |
 | standby_hot (uA, ff_hot only, stretch) | | | | 26.0 | 20 |
 
-The one error of the function sequence at tt, ss_hot and ss_cold is its zap on the sleeping rail, which peaks at 2.70, 2.68 and 2.71 V against the 2.4 V check of the bench, the case of hbm_floating_peak. Every other check of the sequence passes at every corner. The let-go voltage of the keeper (vdd_letgo) is 0.30, 0.28, 0.40 and 0.21 V at tt, ss_hot, ss_cold and ff_hot, and the 1 A stress on the powered rail peaks at 2.30, 2.19, 2.19 and 2.42 V. The 16 fixed-seed mismatch samples of the power-up bench at tt give at most 6.7 uA of peak current and 0.25 uA settled.
+In these runs the one error of the function sequence at tt, ss_hot and ss_cold is its zap on the sleeping rail, which peaks at 2.70, 2.68 and 2.71 V against 2.4 V, the case of hbm_floating_peak. Every other check of the sequence passes at every corner. The bench no longer counts that zap or the wake after it among its errors. The rows function_floating_peak, function_sleep_rail, function_sleep_keeper and function_wake_gate judge them instead, and the sequence has 0 errors at tt (`signoff sim signoff/fatfet_clamp.toml function --corner tt` on the extracted core, working tree of revision 7020484). The let-go voltage of the keeper (vdd_letgo) is 0.30, 0.28, 0.40 and 0.21 V at tt, ss_hot, ss_cold and ff_hot, and the 1 A stress on the powered rail peaks at 2.30, 2.19, 2.19 and 2.42 V. The 16 fixed-seed mismatch samples of the power-up bench at tt give at most 6.7 uA of peak current and 0.25 uA settled.
 
 The array sets the clamp voltage. At ss_hot it holds 1.33 A at 1.53 V in its own extracted run (array_iv), and the strap resistors add about 0.13 V at 125 C. The peak stays below the 2.0 V minimum drain-source breakdown of the process at 0.13 um. The compact model has no avalanche or snapback, so breakdown itself is left to silicon.
 

@@ -114,3 +114,23 @@ With the release fixed, the model's GATE still sat 0.16 V higher than the transi
 ## VF-TLP deck voided at low levels
 
 The vftlp deck measured GATE where VDD passes 1 V on every run. At 0.2 and 0.3 A the clamp holds VDD below 1 V, the measure found nothing, and signoff voided the run with its peak (six points of the first VF-TLP sweep). The deck now takes that measure only on pulses whose peak passes 1 V, and the sweep has no failed point.
+
+## Pull-downs fought every powered zap
+
+The stack of two NMOS gated by RELB and KB and the standing pull-down on KB were sized for ramps, and they fought the trigger whenever a zap found KB high. Before the release RELB and KB follow VDD, so the stack was fully on and the macro carried only 0.28 A of a 1.26 A zap at ss_cold. After the release the 0.18 pF from RELB to VDD lifted RELB with each step and turned the stack on again. A gate node that lags VDD already sits at vdd on a powered rail, so no lagging node could switch the pull-downs off. The stack and the standing device were replaced by one pull-down on PD, a NOR of KBN and HOLD, and HOLD is charged by a 30 ns edge sense on every fast edge. The keeper's set path is armed only while DET is low, so a powered edge cannot latch the clamp once the pull-down is gone, and the trigger went back to 48/0.13 um with 2 pF to VDD, because it now carries powered zaps alone.
+
+## Edge hold emptied within 150 ns
+
+The first HOLD was 0.2 pF emptied by a 0.15/4 um NMOS on VDD, and it fell below the NOR's threshold 40 ns after the edge. The pull-down returned while the HBM current still flowed, and a zap on a rail fed by a supply that only sources peaked at 2.65 V at tt (schematic, 2 us ramp, zap at 3 us). Longer drains of 30 and 100 um still let the pull-down back after about 150 ns. HOLD is now 0.5 pF with a 0.15/100 um drain, which holds the pull-down off for about a microsecond, and the sense PMOS is 8 um so that it fills the larger capacitor within a nanosecond.
+
+## Edge hold crept up on a ramp
+
+With HOLD at 0.2 pF and a 16 um pull-down, a 2 us ramp at ff_hot set the keeper (441 mA, schematic). The sense PMOS leaked into the small capacitor while SENSE trailed VDD by some 20 mV, HOLD reached 0.25 V, and the NOR's weak pull-ups could not lift PD against its 2 um NMOS at that low supply, so the pull-down stayed off from the start of the ramp. A latch that let HOLD empty itself through an NMOS on PD (M16) did not cure it alone, because PD never rose. HOLD went back to 0.5 pF, which the leakage cannot fill during a ramp, and M16 stays to keep HOLD empty while PD is high.
+
+## Weaker bleed let a ramp latch at ff_hot
+
+A 100 kOhm bleed held GATE lower on a floating rail, but with the 2/0.25 um pull-down a 2 us ramp at ff_hot latched the keeper (440 mA, schematic). At VDD near 0.35 V the pull-down barely conducts, and the 48 um trigger's weak-inversion current at the detector lag lifted GATE to within 16 mV of VDD. A 16/0.13 um pull-down cured the ramp (0.86 mA) but raised the turn-on peak of a powered zap to 2.49 V at tt, because it is fully on for the 2 to 3 ns before HOLD takes PD down. The pull-down is 6/0.13 um (1.5 to 1.8 mA on the same ramp, 2.32 V on the same zap).
+
+## Bleed drained a sleeping rail at ff_hot
+
+With a 100 kOhm rppd bleed, a 2 kV zap on the sleeping rail of the function sequence left it at 0.97 V at ff_hot, 74% of vdd, against the sequence's floor of 90%. Once the discharge is over GATE falls only through the bleed while HOLD still keeps the pull-down off, and at ff_hot the array conducts from a gate of about 0.35 V. A 60 kOhm bleed kept 1.31 V at ff_hot but let a floating rail climb to 2.46 V at ss_cold, and 80 kOhm missed both by a little. A replica of the trigger that ended the hold once DET had caught up made the floating peaks worse (2.6 to 2.7 V), because GATE is held by its own slow fall, not by the trigger, for most of the hold. The bleed is now rhigh of 80 kOhm at 25 C, whose negative temperature coefficient makes it weaker cold and stronger hot: the sleeping rail keeps 1.23 V at ff_hot and a floating rail peaks at 2.32 V at ss_cold (schematic, function bench and a zap 40 us after a 2 us ramp on a supply that only sources).

@@ -9,8 +9,8 @@ The picture is drawn from the GDS by `make layout-png` (scripts/layout_png.py).
 | Block | Size (um) | Area (CELL.area_um2) |
 |---|---|---|
 | fc_bigfet_array | 67.4 x 41.2 | 2777.7 um2 |
-| fc_trigger | 35.2 x 27.2 | 957.4 um2 |
-| fc_gate_driver | 61.1 x 22.1 | 1350.1 um2 |
+| fc_trigger | 47.7 x 38.2 | 1822.1 um2 |
+| fc_gate_driver | 103.8 x 29.2 | 3025.8 um2 |
 
 The areas are printed by the sign-off runs of the three block configurations. The detector and the release stage are not drawn.
 
@@ -107,46 +107,57 @@ At ss_hot the extracted array holds 1.531 V, and the wiring above adds 0.13 V at
 
 ## Trigger (fc_trigger)
 
-The trigger is drawn by layout/fc_trigger.tcl. The PMOS (six fingers of 4/0.18 um) sits in its own NWell inside a full ntap ring on VDD, apart from the array, so no array drain faces its well. The 1 pF cap_cmim lies to its right, with its top plate on GATE and its bottom plate on VDD.
+The trigger is drawn by layout/fc_trigger.tcl. The PMOS (eight fingers of 6/0.13 um) sits in its own NWell inside a full ntap ring on VDD, apart from the array, so no array drain faces its well. A ptap ring surrounds the well. The 37 x 37 um cap_cmim lies to the right of the PMOS, with its top plate on GATE and its bottom plate on VDD. The kit's generator stops at 30 um a side unless its limits are raised, and the device stays far below the largest MIM that the process allows (MIM.g).
 
 | Port | Layer at the cell edge | Edge |
 |---|---|---|
 | VDD | Metal5 rail, 3.0 um high, across the full width | top |
 | DET | Metal2 | left |
-| GATE | TopMetal1 strap, 4.94 um wide | right |
+| GATE | TopMetal1 strap, 5.94 um wide | right |
 
-The Metal3 over the PMOS is split at its centre line. The sources rise to the VDD half, which also picks up the ntap ring and reaches the rail through 55 Via3 and 55 Via4 cuts. The drains fall to the GATE half, which rises through 70 Via3 and 70 Via4 cuts to a TopMetal1 strap that crosses the capacitor's top plate (15 TopVia1 cuts) and runs on to the GATE pin. In a copy of the extracted trigger_edge deck at tt with a 0 V source in series with the array's gate, the GATE current peaks at 5.9 mA, 88 ps into the edge, so these straps carry it with a wide margin.
+The Metal3 over the PMOS is split at its centre line. The sources rise to the VDD half, which also picks up the ntap ring and reaches the rail through 65 Via3 and 65 Via4 cuts. The drains fall to the GATE half, which rises through 108 Via3 and 108 Via4 cuts and 24 TopVia1 cuts to a TopMetal1 strap that crosses onto the capacitor's top plate and runs on to the GATE pin. In a copy of the tt deck of the trigger_edge run below, on the same extracted netlists with a 0 V source in series with the array's gate, the GATE current peaks at 8.6 mA, 83 ps into the edge.
+
+The trigger has no VSS pin, so its ptap ring is tied only when the macro is assembled. Until then the block's extraction sees the ring as the substrate, which the sign-off run ties to ground.
 
 | Check or row | Result | Limit |
 |---|---|---|
 | DRC (kit KLayout deck, main and extra rules) | 0 errors | 0 |
 | LVS | 2 devices and 3 ports match | match |
-| Wiring capacitance (fc_trigger.wiring_fF) | 30.9 fF | reported |
-| trigger_lag at tt, ss_hot, ss_cold, ff_hot | 0.043, 0.064, 0.037, 0.049 V | at most 0.3 V |
+| Area (fc_trigger.area_um2) | 1822 um2 (47.7 x 38.2 um) | reported |
+| Wiring capacitance (fc_trigger.wiring_fF) | 51.8 fF | reported |
+| trigger_lag at tt, ss_hot, ss_cold, ff_hot | 0.0072, 0.0113, 0.0076, 0.0066 V | at most 0.3 V |
 
-The figures are from `signoff run signoff/fc_trigger.toml` on the extracted trigger, with the array's own extraction as the GATE load.
+The figures are from `signoff run signoff/fc_trigger.toml`, which ended in SIGNOFF PASS, on the extracted trigger with the array's own extraction as the GATE load.
 
 ## Gate driver (fc_gate_driver)
 
-The driver is drawn by layout/fc_gate_driver.tcl. The NMOS row (a dummy, the keeper NMOS, the standing pull-down, the two stack devices and a dummy) sits in a ptap ring on VSS. The PMOS row (a dummy, the keeper PMOS, the feedback PMOS, the clear PMOS and a dummy) sits in an ntap ring round its NWell on VDD. The keeper's devices are side by side in one orientation, with a dummy at each row end. The 30 kOhm bleed runs along the bottom in its own guard ring, tied to the ptap ring, and the 50 fF capacitor sits beside the PMOS row with its bottom plate in the VDD rail.
+The driver is drawn by layout/fc_gate_driver.tcl. Its NMOS row (a dummy, the keeper's M3, M8, M9 and M11, then M13, M16, M20, M19, the pull-down M1 and a dummy) sits in a ptap ring on VSS. The PMOS row (a dummy, the keeper's M2, M4, M5 and M10, then M12, M14, M17, M18 and a dummy) sits in an ntap ring round its NWell on VDD. Every device of a row is drawn in the same orientation, and the keeper's devices stand side by side with a dummy at the row's end. M15 (0.15/100 um) is one device along the bottom of the cell, in a ptap ring of its own whose top side is the bottom side of the NMOS ring.
+
+Right of the rows, the two rhigh resistors lie horizontally in their own ptap guard rings, R2 (0.5 x 50 um) below R1 (0.5 x 24.5 um), and the guard rings are tied to the ring of M15 on Metal1. C2 and C3 sit over them with their bottom plates in the VSS rail, and C1 sits at the top with its bottom plate in the VDD rail.
 
 | Port | Layer at the cell edge | Edge |
 |---|---|---|
 | VDD | Metal5 rail, 3.0 um high, across the full width | top |
-| VSS | Metal5 rail, 3.75 um high, across the full width | bottom |
+| DET | Metal3 | left |
 | GATE | Metal3 | left |
 | RELB | Metal3 | left |
+| VSS | Metal5 rail, 3.9 um high, across the full width | bottom |
 
-Each ring reaches its rail through a Via1 to Via4 stack (30 cuts a level on VSS, 24 on VDD). KB carries an internal label, so the extracted net keeps its name for the driver_hold testbench. Magic writes the rppd without its EXTBlock layer, so the layout rule of the Makefile runs scripts/rppd_extblock.py on the GDS after Magic, which draws EXTBlock over each rppd body.
+The wiring between devices runs on Metal3 tracks in three channels: below the NMOS row for its drains and sources, between the rows for the gates, and above the PMOS row for its drains and sources. Each terminal reaches its track on a Metal2 stub, and rail terminals reach their ring on Metal1. Nets that appear in more than one channel (GATE, KB, KBN, ARM, PD, HOLD and SENSE) are joined by Metal4 spines right of the rings, which also take R1, R2, M15 and the capacitors' top plates. The top plates reach their spines on TopMetal1 tabs. A further Metal4 spine near the right edge carries the gate of M15 and the VDD end of R2 up to the VDD rail.
+
+Each ring reaches its rail through a Via1 to Via4 stack (48 cuts a level on the NMOS ring, 220 on the ring of M15, 36 on the ntap ring). KB, KBN, SET, ARM, PD, PDA, HOLD and SENSE carry internal labels, so the extracted nets keep their names for testbench probes such as v(xdut.xdrv.kb). Magic writes rhigh without EXTBlock and nSD, so the layout rule of the Makefile runs scripts/rppd_extblock.py on the GDS after Magic. It draws EXTBlock over each rppd and rhigh body (its GatPoly and PolyRes grown by 0.18 um) and nSD over each rhigh. The nSD is grown by 0.23 um, because the cell's pSD runs on over the guard ring, and an nSD edge on top of EXTBlock's would break Rhi.b.
+
+The testbench benches/driver_hold.sp holds VDD at 1.0 V with RELB on VDD, sets GATE through a bench switch from 100 to 200 ns, lets it go and reads VDD - GATE at 1.1 us. DET charges from 0 V through 200 kOhm and 2.5 pF of bench elements, as the detector node would. It reads 0.32 V at the end of the set, below an NMOS threshold, so the set path is armed, and 0.88 V at the check, so only the latch holds GATE there.
 
 | Check or row | Result | Limit |
 |---|---|---|
 | DRC (kit KLayout deck, main and extra rules) | 0 errors | 0 |
-| LVS | 9 devices and 4 ports match | match |
-| Wiring capacitance (fc_gate_driver.wiring_fF) | 33.7 fF | reported |
-| driver_hold at tt, ss_hot, ss_cold, ff_hot | 0.028, 0.038, 0.025, 0.025 V | at most 0.1 V |
+| LVS | 23 devices and 5 ports match | match |
+| Area (fc_gate_driver.area_um2) | 3026 um2 (103.8 x 29.2 um) | reported |
+| Wiring capacitance (fc_gate_driver.wiring_fF) | 164.5 fF | reported |
+| driver_hold at tt, ss_hot, ss_cold, ff_hot | 0.010, 0.022, 0.007, 0.010 V | at most 0.1 V |
 
-The figures are from `signoff run signoff/fc_gate_driver.toml` on the extracted driver, with the array's own extraction as the GATE load.
+The figures are from `signoff run signoff/fc_gate_driver.toml`, which ended in SIGNOFF PASS, on the extracted driver with the array's own extraction as the GATE load.
 
 ## Planted layout faults
 
