@@ -40,13 +40,14 @@ let iclamp = abs(i(vport))
 meas tran isettle max iclamp from=$&settled
 let isettle_ua = isettle*1e6
 
-* keeper state after the disturbance
+* keeper state from 2 us after the disturbance; on the edge itself KB lags VDD through its own capacitance
 let kb_below = v(vdd) - v(xdut.xdrv.kb)
-meas tran kb_drop max kb_below from=$&disturb
+meas tran kb_drop max kb_below from=$&settled
+meas tran kb_drop_edge max kb_below from=$&disturb
 
 meas tran vpeak max v(vdd) from=$&before
 meas tran vmin min v(vdd) from=$&before
 let gate_end = v(xdut.gate)[length(time) - 1]
-print vdev_pct isettle_ua kb_drop vpeak vmin gate_end
+print vdev_pct isettle_ua kb_drop kb_drop_edge vpeak vmin gate_end
 .endc
 .end

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Datasheet: doc/datasheet.md from the runs of make post, make schematic and make model-corners."""
+"""Datasheet: doc/datasheet.md from the runs of make post, make schematic and make model-corners,
+and the sweeps of make sweeps."""
 import argparse
 import csv
 import math
@@ -15,7 +16,8 @@ from simruns import (CONFIG, ROOT, Limit, RunError, check_values, finite, fmt, l
                      load_limits, meets, read_figures, read_runs, read_values, revision, revision_text,
                      view_words)
 
-BENCHES = ["hbm", "vftlp", "tlp", "dist_pos", "dist_neg", "detector", "function", "hbm_powered", "hbm_floating"]
+BENCHES = ["hbm", "vftlp", "tlp", "dist_pos", "dist_neg", "detector", "function", "hbm_powered", "hbm_floating",
+           "hbm_powering", "vftlp_powered"]
 OWN_BENCHES = ["powerup", "standby"]
 DRAWN = ["fc_bigfet_array", "fc_trigger", "fc_gate_driver"]
 ESTIMATED = ["fc_rc_detector", "fc_release"]
@@ -39,6 +41,8 @@ LATCHUP_FACTOR = 1.5
 
 RAMP_COLUMNS = ["corner", "ramp_us", "ipeak_ma", "isettle_ua", "imean_ua", "release_us", "status"]
 ZAP_COLUMNS = ["bench", "corner", "kv", "vpeak_v", "vdd_5us_v", "status"]
+RISE_COLUMNS = ["corner", "rise_ns_set", "rise_ns", "ishort_peak_a", "vpeak_v", "status"]
+SHORT_RISE_NS = 2
 PLOTS = [("doc/plots/hbm_waveform.png", "HBM waveform"),
          ("doc/plots/tlp_iv.png", "TLP current against voltage"),
          ("doc/plots/ramp_map.png", "Power-up ramp map"),
@@ -67,6 +71,7 @@ class ViewFigures:
     netlists: str = ""
     printed: dict = field(default_factory=dict)
     changed: set = field(default_factory=set)
+    params: dict = field(default_factory=dict)
 
 
 def sources(corners):
@@ -260,6 +265,7 @@ def read_view(root, source, every_row, corners, cells, committed=git_committed):
             result.entries.setdefault(name, {}).setdefault(corner, []).append((entry["where"], entry["value"]))
         for bench, bench_runs in runs.items():
             result.printed[bench] = {run.folder: run.figures for run in bench_runs}
+            result.params[bench] = {run.folder: run.params for run in bench_runs}
     if len(netlists) != 1:
         raise RunError(f"the runs of make {source.target} simulated different views: {sorted(netlists)}")
     result.netlists = netlists.pop()
@@ -267,6 +273,43 @@ def read_view(root, source, every_row, corners, cells, committed=git_committed):
     if short != source.short:
         raise RunError(f"make {source.target} ran on the {long}, not on the {source.view} view")
     return result
+
+
+def at_text(at):
+    return "".join(f" {name}={fmt(value)}" for name, value in sorted((at or {}).items()))
+
+
+def run_figures(view, bench, corner, at=None):
+    """Printed figures of the one run of a bench at a corner that an `at` of its rows picked.
+
+    Without an `at` the run is the one in the folder named after the corner alone. With one, the
+    run's own parameters must hold every value of the `at`, which signoff writes last into run.sp,
+    so the run without an `at` also counts where the deck's own value is the one asked for."""
+    folders = view.printed.get(bench, {})
+    if at is None:
+        chosen = [corner] if corner in folders else []
+    else:
+        chosen = []
+        for folder in folders:
+            if folder != corner and not folder.startswith(f"{corner}_"):
+                continue
+            params = view.params.get(bench, {}).get(folder, {})
+            if all(name in params and math.isclose(finite(params[name], f"run {folder} of {bench}: {name}"),
+                                                   value, rel_tol=1e-9, abs_tol=1e-15)
+                   for name, value in at.items()):
+                chosen.append(folder)
+    if len(chosen) != 1:
+        found = "no run" if not chosen else f"{len(chosen)} runs ({', '.join(sorted(chosen))})"
+        raise RunError(f"make {view.source.target} left {found} of {bench} at {corner}{at_text(at)}; "
+                       f"rerun make {view.source.target}")
+    return folders[chosen[0]]
+
+
+def run_figure(view, bench, name, corner, at=None):
+    figures = run_figures(view, bench, corner, at)
+    if name not in figures:
+        raise RunError(f"the {bench} run of make {view.source.target} at {corner}{at_text(at)} printed no {name}")
+    return figures[name]
 
 
 # model
@@ -413,6 +456,22 @@ def read_zaps(path, corners):
     order = list(corners)
     rows.sort(key=lambda row: (row["bench"] != "hbm_powered", order.index(row["corner"]), row["kv"]))
     return comments, rows
+
+
+def read_short_network(path, corners):
+    """{corner: point} of the 2 ns network in the HBM rise sweep, and the sweep's record of its run."""
+    comments, rows = read_sweep(path, RISE_COLUMNS, 1, ["rise_ns_set"])
+    seen, points = set(), {}
+    for row in rows:
+        if row["corner"] not in corners:
+            raise RunError(f"{path} names an unknown corner {row['corner']}")
+        key = (row["corner"], row["rise_ns_set"])
+        if key in seen:
+            raise RunError(f"{path} holds the {fmt(row['rise_ns_set'])} ns network at {row['corner']} twice")
+        seen.add(key)
+        if row["rise_ns_set"] == SHORT_RISE_NS:
+            points[row["corner"]] = row
+    return comments[0], points
 
 
 # area
@@ -599,9 +658,19 @@ def figure_cell(row, found, corner):
     return f"{shown(worst)} (worst of {label})"
 
 
+def judge(row):
+    limit = row_limit(row)
+    return lambda value: fmt(value) if meets(value, limit) else f"**{fmt(value)}**"
+
+
 def limit_text(row):
     text = row_limit(row).text()
     return f"{text} (stretch)" if row.get("stretch") else text
+
+
+def limit_unit_text(row):
+    unit = row.get("unit", "")
+    return limit_text(row) + ("" if unit in ("", "count") else f" {unit}")
 
 
 def spec_table(rows, corners, views, model, no_model):
@@ -742,7 +811,9 @@ def write_page(path, context):
              "",
              f"The main figure is the VDD-VSS peak under a 2 kV HBM discharge, {fmt(hbm[typical['name']])} V at "
              f"{typical['name']} and {fmt(hbm[hbm_worst])} V at {hbm_worst} on the extracted core, against a "
-             f"limit of {limit_text(hbm_row)} V.",
+             f"limit of {limit_text(hbm_row)} V. The peak current into the macro is "
+             f"{fmt(run_figure(extracted, 'hbm', 'ipeak', typical['name']))} A and "
+             f"{fmt(run_figure(extracted, 'hbm', 'ipeak', hbm_worst))} A at these corners.",
              "",
              f"The simulated figures on this page are read from the runs named under each table, on "
              f"{revision_text(c['head'], sorted(set().union(*(view.changed for view in c['views']))))}.",
@@ -840,6 +911,41 @@ def write_page(path, context):
         lines.append("")
     lines += unmet_text(extracted, c["every_row"], names)
 
+    # hbm networks
+    lines += ["## HBM discharge",
+              "",
+              "The hbm bench discharges 100 pF charged to 2 kV through 7.5 uH and 1.5 kOhm into the unpowered "
+              "macro, a network that rises in about 10 ns into a short. The peak current is the largest current "
+              "into VDD. The 2 ns network is the same bench with a shorter series inductance. Its rise and peak "
+              "current are those of the network alone into 1 Ohm.",
+              "",
+              "| Corner | Peak VDD-VSS (V) | Peak current (A) | Peak VDD-VSS, 2 ns network (V) "
+              "| Rise of the 2 ns network (ns) | Peak current of the 2 ns network into 1 Ohm (A) |",
+              "|---|---|---|---|---|---|"]
+    short = c["hbm_rise"]
+    hbm_cell = judge(hbm_row)
+    for corner in names:
+        point = (short[1] if short else {}).get(corner)
+        if point is None:
+            swept = ["not swept"] * 3
+        elif point["vpeak_v"] is None:
+            swept = [point["status"], "no figure", "no figure"]
+        else:
+            swept = [hbm_cell(point["vpeak_v"]), fmt(point["rise_ns"]), fmt(point["ishort_peak_a"])]
+        lines.append(f"| {corner} | {hbm_cell(hbm[corner])} | {fmt(run_figure(extracted, 'hbm', 'ipeak', corner))} "
+                     f"| {' | '.join(swept)} |")
+    if short is None:
+        short_text = "The 2 ns network has no run yet (doc/sweeps/hbm_rise.csv does not exist)."
+    elif not short[1]:
+        short_text = "doc/sweeps/hbm_rise.csv holds no run of the 2 ns network."
+    else:
+        short_text = (f"The 2 ns network is read from doc/sweeps/hbm_rise.csv, whose first line records its run "
+                      f"(\"{short[0]}\").")
+    lines += ["",
+              f"Figures in bold miss hbm_peak ({limit_text(hbm_row)} V). The 10 ns network is from the extracted "
+              f"core, `make post` (`{command_text(extracted.source.runs[0])}`), {rev}. {short_text}",
+              ""]
+
     # ramp map
     ramp_comment, ramps = c["ramps"]
     lines += ["## Supply ramp",
@@ -868,43 +974,70 @@ def write_page(path, context):
               ""]
 
     # powered zaps
+    rows_by_name = {row["name"]: row for row in c["every_row"]}
+
+    def judged(row_name):
+        def cell(corner):
+            found = extracted.entries.get(row_name, {}).get(corner)
+            if not found:
+                raise RunError(f"make post: {row_name} has no figure at {corner}")
+            return figure_cell(rows_by_name[row_name], found, corner)
+        return cell
+
+    def printed(bench, name, at=None):
+        return lambda corner: fmt(run_figure(extracted, bench, name, corner, at))
+
+    def corner_table(columns):
+        table = ["| Corner | " + " | ".join(heading for heading, _ in columns) + " |",
+                 "|---|" + "---|" * len(columns)]
+        table += [f"| {corner} | " + " | ".join(cell(corner) for _, cell in columns) + " |" for corner in names]
+        return table
+
+    post_text = f"Extracted core, `make post` (`{command_text(extracted.source.runs[0])}`), {rev}."
+    post_short = f"Extracted core, `make post`, {rev}."
     lines += ["## Zaps on a powered rail",
               "",
-              "hbm_powered zaps the released rail at 2 kV while it is fed through 1 Ohm and 5 nH. "
-              "hbm_floating zaps it while it floats on 1 nF of decoupling, as in a sleeping domain.",
-              "",
-              "| Corner | hbm_powered peak (V) | hbm_powered VDD 5 us later (V) | hbm_floating peak (V) "
-              "| hbm_floating VDD 5 us later (V) |",
-              "|---|---|---|---|---|"]
-    rows_by_name = {row["name"]: row for row in c["own_rows"]}
-    for corner in names:
-        powered = extracted.printed["hbm_powered"][corner]
-        floating = extracted.printed["hbm_floating"][corner]
-
-        def judged(value, row_name):
-            return fmt(value) if meets(value, row_limit(rows_by_name[row_name])) else f"**{fmt(value)}**"
-
-        lines.append(f"| {corner} | {judged(powered['vpeak'], 'hbm_powered_peak')} | {fmt(powered['vdd_5us'])} "
-                     f"| {judged(floating['vpeak'], 'hbm_floating_peak')} "
-                     f"| {judged(floating['vdd_5us'], 'hbm_floating_recovery')} |")
+              "hbm_powered zaps the released rail at 2 kV while it is fed through 1 Ohm and 5 nH. hbm_floating "
+              "zaps it at 40 us while a header that only sources feeds it through 5 nH, with 1 nF of decoupling, "
+              "so only the clamp can pull an overshoot down. hbm_powering gives the same zap 1 us after a 2 us "
+              "ramp, before the release stage has cleared the keeper. Every zap comes from the 10 ns network of "
+              "the hbm bench. The early peak is the peak within 200 ns of the zap. A run counts as unreleased "
+              "when RELB is more than 0.3 V below VDD just before the zap, which means the zap missed the state "
+              "it is meant to test.",
+              ""]
+    lines += corner_table([("hbm_powered peak (V)", judged("hbm_powered_peak")),
+                           ("hbm_powered VDD 5 us later (V)", printed("hbm_powered", "vdd_5us")),
+                           ("hbm_floating early peak (V)", judged("hbm_floating_early")),
+                           ("hbm_floating peak (V)", judged("hbm_floating_peak")),
+                           ("hbm_floating VDD 5 us later (V)", judged("hbm_floating_recovery")),
+                           ("hbm_powering early peak (V)", judged("hbm_powering_early")),
+                           ("hbm_powering RELB at the zap (V)",
+                            printed("hbm_powering", "relb_zap", rows_by_name["hbm_powering_unreleased"].get("at"))),
+                           ("hbm_powering unreleased", judged("hbm_powering_unreleased"))])
     floating_limits = (row_limit(rows_by_name["hbm_floating_peak"]), row_limit(rows_by_name["hbm_floating_recovery"]))
     unmet = [corner for corner in names
-             if not meets(extracted.printed["hbm_floating"][corner]["vpeak"], floating_limits[0])
-             or not meets(extracted.printed["hbm_floating"][corner]["vdd_5us"], floating_limits[1])]
+             if any(not meets(value, floating_limits[0])
+                    for _, value in extracted.entries["hbm_floating_peak"][corner])
+             or any(not meets(value, floating_limits[1])
+                    for _, value in extracted.entries["hbm_floating_recovery"][corner])]
+    zap_rows = ["hbm_powered_peak", "hbm_floating_early", "hbm_floating_peak", "hbm_floating_recovery",
+                "hbm_powering_early", "hbm_powering_unreleased"]
     lines += ["",
-              f"The limits are those of hbm_powered_peak ({limit_text(rows_by_name['hbm_powered_peak'])} V), "
-              f"hbm_floating_peak ({limit_text(rows_by_name['hbm_floating_peak'])} V) and hbm_floating_recovery "
-              f"({limit_text(rows_by_name['hbm_floating_recovery'])} V). "
+              "The limits are those of "
+              + listed(f"{name} ({limit_unit_text(rows_by_name[name])})" for name in zap_rows) + ". "
               + (f"The floating-rail rows are unmet at {listed(unmet)}. " if unmet else
                  "The floating-rail rows are met at every corner. ")
-              + f"Extracted core, `make post` (`{command_text(extracted.source.runs[0])}`), {rev}.",
+              + post_text,
               ""]
+
     zap_comments, zaps = c["zaps"]
     if zaps is None:
         lines += ["The sweep of the zap level is not recorded yet (doc/sweeps/powered_zaps.csv does not exist).",
                   ""]
     else:
-        lines += ["| Bench | Corner | Level (kV) | Peak (V) | VDD 5 us later (V) | Status |",
+        lines += ["The zap level is swept on hbm_powered and hbm_floating.",
+                  "",
+                  "| Bench | Corner | Level (kV) | Peak (V) | VDD 5 us later (V) | Status |",
                   "|---|---|---|---|---|---|"]
         swept, swept_unmet = {}, {}
         for zap in zaps:
@@ -928,16 +1061,81 @@ def write_page(path, context):
                      "Every floating-rail level meets the limits of the floating-rail rows."),
                   ""]
 
+    powering_at = rows_by_name["vftlp_powering_unreleased"].get("at")
+    lines += ["vftlp_powered sends the 1 A pulse of the vftlp bench (1.8 ns rise) into the same rail, fed by the "
+              f"header that only sources. It runs twice at each corner, released at 40 us "
+              f"(at{at_text(rows_by_name['vftlp_powered_peak'].get('at'))}) and 1 us after a 2 us ramp, before the "
+              f"release (at{at_text(powering_at)}). The vftlp bench also runs the unpowered pulse with 100 ps edges "
+              f"(at{at_text(rows_by_name['vftlp_fast_peak'].get('at'))}).",
+              ""]
+    lines += corner_table([("Unpowered, 1.8 ns rise (V)", judged("vftlp_peak")),
+                           ("Unpowered, 100 ps rise (V)", judged("vftlp_fast_peak")),
+                           ("Released rail (V)", judged("vftlp_powered_peak")),
+                           ("Before the release (V)", judged("vftlp_powering_peak")),
+                           ("RELB at the pulse (V)", printed("vftlp_powered", "relb_zap", powering_at)),
+                           ("Unreleased", judged("vftlp_powering_unreleased"))])
+    pulse_rows = ["vftlp_peak", "vftlp_fast_peak", "vftlp_powered_peak", "vftlp_powering_peak"]
+    lines += ["",
+              "The limits are those of "
+              + listed(f"{name} ({limit_unit_text(rows_by_name[name])})"
+                       for name in [*pulse_rows, "vftlp_powering_unreleased"]) + ". "
+              + post_short,
+              ""]
+
+    discharge_at = rows_by_name["dist_pos_powering_rail"].get("at")
+    lines += ["dist_pos and dist_neg repeat the discharges of 200 pF at +10 V and -10 V through 10 Ohm 1 us after a "
+              f"2 us ramp, before the release (at{at_text(discharge_at)}), with the rail held through 1 Ohm. The "
+              "rail error and the clamp current are taken from 2 us after the discharge. The KB drop is the "
+              "largest fall of the keeper node below VDD, which stays small when the keeper does not set.",
+              ""]
+    lines += corner_table([(f"{sign}10 V {label}", judged(f"dist_{polarity}_powering_{name}"))
+                           for sign, polarity in (("+", "pos"), ("-", "neg"))
+                           for label, name in (("rail error (%)", "rail"), ("clamp current (uA)", "current"),
+                                               ("KB drop (V)", "kb"))])
+    discharge_rows = [f"dist_{polarity}_powering_{name}" for polarity in ("pos", "neg")
+                      for name in ("rail", "current", "kb")]
+    lines += ["",
+              "The limits are those of "
+              + listed(f"{name} ({limit_unit_text(rows_by_name[name])})" for name in discharge_rows) + ". "
+              + post_short,
+              ""]
+
+    # function sequence
+    function_rows = [row for row in c["own_rows"] if row["figure"].startswith("function.")]
+    if function_rows:
+        lines += ["## Function sequence",
+                  "",
+                  "The function bench runs the whole macro through an unpowered 1 A stress, a power-up, a powered "
+                  "stress, a 2 kV zap on the sleeping rail left floating on 1 nF, and a wake. Its error count "
+                  "covers the stresses and the power-up, and the rows below judge the hold of the first stress, the "
+                  "zap of the sleeping rail and the wake.",
+                  "",
+                  "| Row | Unit | " + " | ".join(names) + " | Limit |",
+                  "|---|---|" + "---|" * len(names) + "---|"]
+        for row in function_rows:
+            lines.append(f"| {row['name']} | {row.get('unit', '')} | "
+                         + " | ".join(judged(row["name"])(corner) for corner in names)
+                         + f" | {limit_text(row)} |")
+        lines += ["", post_short, ""]
+
     # breakdown
     stress = []
     for row_name, label in (("hbm_peak", "HBM 2 kV, peak"), ("vftlp_peak", "VF-TLP 1 A, peak"),
+                            ("vftlp_fast_peak", "VF-TLP 1 A with 100 ps rise, peak"),
                             ("tlp_mean", "TLP 1 A, mean from 40 to 90 ns"),
                             ("hbm_powered_peak", "2 kV HBM on a fed rail, peak"),
-                            ("hbm_floating_peak", "2 kV HBM on a floating rail, peak"),
-                            ("hbm_floating_recovery", "floating rail 5 us after that zap")):
+                            ("hbm_floating_peak", "2 kV HBM on a rail fed by a header that only sources, peak"),
+                            ("hbm_floating_recovery", "that rail 5 us after the zap"),
+                            ("hbm_powering_early", "2 kV HBM before the release, peak"),
+                            ("vftlp_powered_peak", "VF-TLP 1 A on a released rail, peak"),
+                            ("vftlp_powering_peak", "VF-TLP 1 A before the release, peak"),
+                            ("function_floating_peak", "2 kV HBM on the sleeping rail of the function sequence, peak")):
         found = {corner: values[0][1] for corner, values in extracted.entries[row_name].items()}
         worst = max(found, key=found.get)
-        stress.append((label, found[worst], f"{worst}, extracted core"))
+        where = f"{worst}, extracted core"
+        if row_name == "hbm_peak":
+            where += f", {fmt(run_figure(extracted, 'hbm', 'ipeak', worst))} A peak current"
+        stress.append((label, found[worst], where))
     if zaps:
         for bench, label in (("hbm_powered", "level sweep on a fed rail, highest peak"),
                              ("hbm_floating", "level sweep on a floating rail, highest peak")):
@@ -1042,6 +1240,7 @@ def main(argv=None):
     parser.add_argument("--no-model", action="store_true", help="leave out the model column")
     parser.add_argument("--ramp-map", default="doc/sweeps/ramp_map.csv")
     parser.add_argument("--powered-zaps", default="doc/sweeps/powered_zaps.csv")
+    parser.add_argument("--hbm-rise", default="doc/sweeps/hbm_rise.csv")
     args = parser.parse_args(argv)
     try:
         limits = load_limits()
@@ -1075,13 +1274,15 @@ def main(argv=None):
         ramps = ramp_limits(ramp_path, corners, ramp_limit.high)
         zap_path = ROOT / args.powered_zaps
         zaps = read_zaps(zap_path, corners) if zap_path.is_file() else ([], None)
+        rise_path = ROOT / args.hbm_rise
+        hbm_rise = read_short_network(rise_path, corners) if rise_path.is_file() else None
 
         head, _ = revision(BENCHES + OWN_BENCHES)
         kit_page = ROOT / "doc" / "kit_clamp.md"
         context = dict(root=ROOT, corners=corners, cells=cells, views=views, model=model,
                        no_model=args.no_model, model_rows=model_rows, spec_rows=spec_rows, own_rows=own_rows,
                        every_row=every_row,
-                       areas=areas, ramps=ramps, ramp_limit=ramp_limit, zaps=zaps, head=head,
+                       areas=areas, ramps=ramps, ramp_limit=ramp_limit, zaps=zaps, hbm_rise=hbm_rise, head=head,
                        kit_page=page_title(kit_page) if kit_page.is_file() else None,
                        model_page=model_page(ROOT))
         write_page(ROOT / args.out, context)

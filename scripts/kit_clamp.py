@@ -1,14 +1,15 @@
 #!/usr/bin/env python3
 """fatfet_clamp against the kit's core-supply clamp at tt, written to doc/kit_clamp.md."""
 import argparse
+import math
 import os
 import pathlib
 import re
 import subprocess
 import sys
 
-from simruns import (CONFIG, LIBRARY, ROOT, RunError, finite, fmt, limit_for, load_limits, meets, read_figures,
-                     read_runs, revision, revision_text, run_signoff, view_words)
+from simruns import (CONFIG, LIBRARY, ROOT, RunError, finite, fmt, limit_for, load_limits, meets, param,
+                     read_figures, read_runs, revision, revision_text, run_signoff, view_words)
 
 BENCHES = ["hbm", "vftlp", "tlp", "powerup", "standby"]
 KIT_NETLIST = "ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi"
@@ -17,6 +18,7 @@ KIT_GDS = "ihp-sg13g2/libs.ref/sg13g2_io/gds/sg13g2_io.gds"
 KIT_OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
 DRAWN = ["fc_bigfet_array", "fc_trigger", "fc_gate_driver"]
 UNDRAWN = ["fc_rc_detector", "fc_release"]
+DEFAULT_RISE_NS = 1.8
 
 PAD_CELL = "sg13g2_IOPadVdd"
 CLAMP_CELL = "sg13g2_Clamp_N43N43D4R"
@@ -433,6 +435,14 @@ def tt_runs(out, bench):
     return runs
 
 
+def default_rise(runs):
+    """The vftlp run at the deck's own rise, and the runs that an at with another rise_ns asked for."""
+    chosen = [run for run in runs if math.isclose(param(run, "rise_ns"), DEFAULT_RISE_NS)]
+    if len(chosen) != 1:
+        raise RunError(f"{len(chosen)} vftlp runs at tt have a {fmt(DEFAULT_RISE_NS)} ns rise, not one")
+    return chosen, [run for run in runs if run is not chosen[0]]
+
+
 def compare(ours, kit, bench, folder, names, dropped):
     rows = []
     for name in names:
@@ -465,9 +475,13 @@ def run_both(out, pdk_root):
     wrapper.write_text(wrapper_text(kit, source))
     (kit_dir / ".spiceinit").write_text(spiceinit(pdk_root))
 
-    rows, left_out = [], set()
+    rows, left_out, skipped = [], set(), []
     for bench in BENCHES:
-        for run in tt_runs(out / "ours", bench):
+        runs = tt_runs(out / "ours", bench)
+        if bench == "vftlp":
+            runs, others = default_rise(runs)
+            skipped += [f"{bench} {run.folder}" for run in others]
+        for run in runs:
             print(f"kit clamp, {bench} {run.folder}", flush=True)
             text = (out / "ours" / "spec" / bench / run.folder / "run.sp").read_text()
             deck, dropped = kit_deck(text, wrapper.resolve(), kit["models"], kit["gate"])
@@ -477,7 +491,8 @@ def run_both(out, pdk_root):
             figures = run_ngspice(folder, kit_dir)
             rows += compare(run.figures, figures, bench, run.folder, printed_names(text), dropped)
             left_out.update(dropped)
-    return dict(rows=rows, netlists=netlists, command=command, kit=kit, left_out=sorted(left_out))
+    return dict(rows=rows, netlists=netlists, command=command, kit=kit, left_out=sorted(left_out),
+                skipped=skipped)
 
 
 # page
@@ -621,6 +636,9 @@ def write_page(path, result, sizes, head, changed, out):
     if result["left_out"]:
         lines += [f"The kit clamp has no keeper or release stage, so its decks leave out "
                   f"{', '.join(result['left_out'])}.", ""]
+    if result["skipped"]:
+        lines += [f"The very-fast TLP is compared at its {fmt(DEFAULT_RISE_NS)} ns rise only, so the runs "
+                  f"{', '.join(result['skipped'])} are not repeated on the kit clamp.", ""]
 
     pad_width, pad_height = sizes["pad"]
     lines += ["## Area",

@@ -41,14 +41,15 @@ def cells_text(extracted):
     return "\n".join(lines) + "\n"
 
 
-def add_run(out, bench, folder, corner, figures, extracted=("fc_trigger", "fc_gate_driver", "fc_bigfet_array")):
+def add_run(out, bench, folder, corner, figures, extracted=("fc_trigger", "fc_gate_driver", "fc_bigfet_array"),
+            params=()):
     run = pathlib.Path(out) / "spec" / bench / folder
     run.mkdir(parents=True, exist_ok=True)
     res = corner.get("res", "typ")
     (run / "run.sp").write_text("\n".join([
         f".lib /kit/cornerMOSlv.lib mos_{corner['process']}", f".lib /kit/cornerRES.lib res_{res}",
         f".lib /kit/cornerCAP.lib cap_{corner.get('cap', 'typ')}", ".option seed=1",
-        f".temp {corner['temp']}", ""]))
+        f".temp {corner['temp']}", *(f".param {line}" for line in params), ""]))
     (run / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
     (run / "cells.spice").write_text(cells_text(extracted))
 
@@ -171,6 +172,73 @@ class Runs(unittest.TestCase):
         (self.root / "cells" / "fc_release.sch").write_text("v 2\n")
         with self.assertRaisesRegex(RunError, "rerun make post"):
             self.read(committed.get)
+
+
+AT_ROWS = [
+    {"name": "vftlp_peak", "figure": "vftlp.vpeak", "max": 2.6, "unit": "V"},
+    {"name": "vftlp_fast_peak", "figure": "vftlp.vpeak", "max": 2.6, "unit": "V", "at": {"rise_ns": 0.1}},
+    {"name": "vftlp_powered_peak", "figure": "vftlp_powered.vpeak_powered", "max": 2.6, "unit": "V",
+     "at": {"powering": 0}},
+    {"name": "vftlp_powering_peak", "figure": "vftlp_powered.vpeak_powering", "max": 2.6, "unit": "V",
+     "at": {"powering": 1}},
+]
+AT_SOURCE = Source("extracted", "post", "Extracted core", [RunSet("post", ["vftlp", "vftlp_powered"], "--corner tt")])
+
+
+class RunsPickedByAt(unittest.TestCase):
+    """Two runs of a bench at one corner, as signoff lays them out: the deck's own .param comes first."""
+
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.root = pathlib.Path(folder.name)
+        out = self.root / "post"
+        tt = CORNERS["tt"]
+        add_run(out, "vftlp", "tt", tt, {"vpeak": 1.24, "iflat": 1.03}, params=["rise_ns=1.8"])
+        add_run(out, "vftlp", "tt_rise_ns_0.1", tt, {"vpeak": 1.66, "iflat": 1.02},
+                params=["rise_ns=0.1", "rise_ns=1.8", "rise_ns=0.1"])
+        add_run(out, "vftlp_powered", "tt_powering_0", tt, {"vpeak_powered": 2.59, "relb_zap": 2.6e-5},
+                params=["powering=0", "powering=0", "powering=0"])
+        add_run(out, "vftlp_powered", "tt_powering_1", tt, {"vpeak_powering": 2.52, "relb_zap": 1.27, "errors": 0},
+                params=["powering=1", "powering=0", "powering=1"])
+        write_values(out, ["vftlp_peak,tt,1.24,V,schematic", "vftlp_fast_peak,tt rise_ns=0.1,1.66,V,schematic",
+                           "vftlp_powered_peak,tt powering=0,2.59,V,schematic",
+                           "vftlp_powering_peak,tt powering=1,2.52,V,schematic"])
+
+    def read(self):
+        return datasheet.read_view(self.root, AT_SOURCE, AT_ROWS, {"tt": CORNERS["tt"]}, CELLS, None)
+
+    def test_rows_and_runs_by_at(self):
+        view = self.read()
+        self.assertEqual(view.entries["vftlp_peak"], {"tt": [("tt", 1.24)]})
+        self.assertEqual(view.entries["vftlp_fast_peak"], {"tt": [("tt rise_ns=0.1", 1.66)]})
+        self.assertEqual(datasheet.run_figure(view, "vftlp", "vpeak", "tt"), 1.24)
+        self.assertEqual(datasheet.run_figure(view, "vftlp", "vpeak", "tt", {"rise_ns": 0.1}), 1.66)
+        self.assertEqual(datasheet.run_figure(view, "vftlp", "vpeak", "tt", {"rise_ns": 1.8}), 1.24)
+        self.assertEqual(datasheet.run_figure(view, "vftlp_powered", "relb_zap", "tt", {"powering": 1}), 1.27)
+        self.assertEqual(datasheet.run_figure(view, "vftlp_powered", "relb_zap", "tt", {"powering": 0}), 2.6e-5)
+        table, _ = datasheet.spec_table(AT_ROWS, {"tt": CORNERS["tt"]}, [view], None, True)
+        self.assertIn("| vftlp_fast_peak | V | extracted | 1.66 | at most 2.6 |", table)
+
+    def test_missing_run_fails(self):
+        view = self.read()
+        with self.assertRaisesRegex(RunError, "vftlp_powered at tt powering=2; rerun make post"):
+            datasheet.run_figure(view, "vftlp_powered", "relb_zap", "tt", {"powering": 2})
+        with self.assertRaisesRegex(RunError, "no run of vftlp_powered at tt;"):
+            datasheet.run_figure(view, "vftlp_powered", "relb_zap", "tt")
+        with self.assertRaisesRegex(RunError, "printed no gate_at_1v"):
+            datasheet.run_figure(view, "vftlp", "gate_at_1v", "tt", {"rise_ns": 0.1})
+
+    def test_missing_bench_fails(self):
+        shutil.rmtree(self.root / "post" / "spec" / "vftlp_powered")
+        with self.assertRaisesRegex(RunError, "rerun make post"):
+            self.read()
+
+    def test_value_filed_under_the_other_run_fails(self):
+        write_values(self.root / "post", ["vftlp_peak,tt,1.66,V,schematic",
+                                          "vftlp_fast_peak,tt rise_ns=0.1,1.24,V,schematic"])
+        with self.assertRaises(RunError):
+            self.read()
 
 
 class CellViews(unittest.TestCase):
@@ -378,6 +446,26 @@ class Sweeps(unittest.TestCase):
                 with self.assertRaises(RunError):
                     datasheet.read_zaps(self.edited(old, new, "powered_zaps.csv"), FOUR_CORNERS)
 
+    def test_short_hbm_network(self):
+        comment, points = datasheet.read_short_network(CASES / "hbm_rise.csv", FOUR_CORNERS)
+        self.assertIn("rise sweep", comment)
+        self.assertEqual(sorted(points), ["ss_cold", "ss_hot", "tt"])
+        self.assertEqual(points["ss_hot"]["vpeak_v"], 2.45)
+        self.assertEqual(points["tt"]["rise_ns"], 2.01)
+        self.assertEqual(points["tt"]["ishort_peak_a"], 1.3)
+        self.assertIsNone(points["ss_cold"]["vpeak_v"])
+
+    def test_garbled_hbm_rise_fails(self):
+        for old, new in (("tt,2,2.01", "nokit,2,2.01"), ("tt,10,8.63", "tt,2,8.63"),
+                         ("ss_hot,2,2.01,1.3,2.45", "ss_hot,2,2.01,1.3,x"),
+                         ("ishort_peak_a,vpeak_v", "vpeak_v,ishort_peak_a"), ("# rise sweep", "rise sweep"),
+                         ("ss_cold,2,,,,failed", "ss_cold,,,,,failed")):
+            with self.subTest(old=old):
+                with self.assertRaises(RunError):
+                    datasheet.read_short_network(self.edited(old, new, "hbm_rise.csv"), FOUR_CORNERS)
+        with self.assertRaises(RunError):
+            datasheet.read_short_network(CASES / "nothing.csv", FOUR_CORNERS)
+
     def test_failed_ramp_fails(self):
         with self.assertRaises(RunError):
             datasheet.ramp_limits(self.edited("tt,10,0.0064,0.25,1.78,0,clear", "tt,10,,,,,failed: no run"),
@@ -483,19 +571,54 @@ PAGE_OWN_ROWS = [{"name": "hbm_powered_peak", "figure": "hbm_powered.vpeak", "ma
                  {"name": "hbm_floating_peak", "figure": "hbm_floating.vpeak", "max": 2.4, "unit": "V",
                   "out_of_reach": ["a", "b", "c"]},
                  {"name": "hbm_floating_recovery", "figure": "hbm_floating.vdd_5us", "max": 2.0, "unit": "V",
-                  "out_of_reach": ["a", "b", "c"]}]
+                  "out_of_reach": ["a", "b", "c"]},
+                 {"name": "hbm_floating_early", "figure": "hbm_floating.vpeak_early", "max": 2.4, "unit": "V"},
+                 {"name": "hbm_powering_early", "figure": "hbm_powering.vpeak_early", "max": 2.4, "unit": "V"},
+                 {"name": "hbm_powering_unreleased", "figure": "hbm_powering.errors", "max": 0, "unit": "count"},
+                 {"name": "vftlp_powered_peak", "figure": "vftlp_powered.vpeak_powered", "max": 2.6, "unit": "V",
+                  "at": {"powering": 0}},
+                 {"name": "vftlp_powering_peak", "figure": "vftlp_powered.vpeak_powering", "max": 2.6, "unit": "V",
+                  "at": {"powering": 1}},
+                 {"name": "vftlp_powering_unreleased", "figure": "vftlp_powered.errors", "max": 0, "unit": "count",
+                  "at": {"powering": 1}},
+                 {"name": "vftlp_fast_peak", "figure": "vftlp.vpeak", "max": 2.6, "unit": "V", "at": {"rise_ns": 0.1}},
+                 *({"name": f"dist_{polarity}_powering_{name}", "figure": f"dist_{polarity}.{figure}", "max": limit,
+                    "unit": unit, "at": {"powering": 1}}
+                   for polarity in ("pos", "neg")
+                   for name, figure, limit, unit in (("rail", "vdev_pct", 2, "%"), ("current", "isettle_ua", 100, "uA"),
+                                                     ("kb", "kb_drop", 0.1, "V"))),
+                 {"name": "function_hold", "figure": "function.gate_drop_1u5", "max": 0.1, "unit": "V"},
+                 {"name": "function_floating_peak", "figure": "function.vpeak_floating", "max": 2.4, "unit": "V"},
+                 {"name": "function_sleep_rail", "figure": "function.vdd_sleep_pct", "min": 90, "unit": "%"}]
+AT_OF_ROW = {row["name"]: row["at"] for row in PAGE_OWN_ROWS if "at" in row}
 
 
 class Page(unittest.TestCase):
     def context(self, root):
         figures = {"hbm_peak": [1.30, 1.53, 1.37, 1.29], "vftlp_peak": [1.34, 1.59, 1.40, 1.33],
                    "tlp_mean": [1.22, 1.41, 1.28, 1.19], "hbm_powered_peak": [2.04, 1.94, 2.06, 2.02],
-                   "hbm_floating_peak": [2.70, 2.68, 2.71, 2.29], "hbm_floating_recovery": [2.66, 2.65, 2.63, 2.0]}
+                   "hbm_floating_peak": [2.70, 2.68, 2.71, 2.29], "hbm_floating_recovery": [2.66, 2.65, 2.63, 2.0],
+                   "hbm_floating_early": [2.70, 2.68, 2.71, 2.29], "hbm_powering_early": [2.39, 2.35, 2.39, 2.29],
+                   "hbm_powering_unreleased": [0, 0, 0, 0], "vftlp_powered_peak": [2.59, 2.55, 2.59, 2.5],
+                   "vftlp_powering_peak": [2.52, 2.5, 2.51, 2.44], "vftlp_powering_unreleased": [0, 0, 1, 0],
+                   "vftlp_fast_peak": [1.66, 2.02, 1.76, 1.64],
+                   "dist_pos_powering_rail": [0.0004, 0.0005, 0.0003, 0.0006],
+                   "dist_pos_powering_current": [4.78, 9.1, 0.5, 12.0],
+                   "dist_pos_powering_kb": [0.027, 0.031, 0.025, 0.2],
+                   "dist_neg_powering_rail": [0.0002, 0.0003, 0.0002, 0.0004],
+                   "dist_neg_powering_current": [3.1, 6.2, 0.4, 8.8],
+                   "dist_neg_powering_kb": [0.011, 0.012, 0.01, 0.015],
+                   "function_hold": [0.004, 0.006, 0.005, 0.003],
+                   "function_floating_peak": [2.70, 2.68, 2.71, 2.29], "function_sleep_rail": [97.5, 96.1, 98.2, 85.0]}
+
+        def where(row, corner):
+            return corner + "".join(f" {name}={value}" for name, value in AT_OF_ROW.get(row, {}).items())
+
         views = []
         schematic, extracted = datasheet.sources(list(FULL_CORNERS.values()))
         for source, netlists in ((schematic, "Schematic of " + ", ".join(CELLS)),
                                  (extracted, "Schematic of fc_rc_detector, fc_release")):
-            entries = {row: {corner: [(corner, value)] for corner, value in zip(FULL_CORNERS, values)}
+            entries = {row: {corner: [(where(row, corner), value)] for corner, value in zip(FULL_CORNERS, values)}
                        for row, values in figures.items()}
             printed = {"hbm_powered": {corner: {"vpeak": figures["hbm_powered_peak"][number], "vdd_5us": 1.2}
                                        for number, corner in enumerate(FULL_CORNERS)},
@@ -504,8 +627,15 @@ class Page(unittest.TestCase):
                                         for number, corner in enumerate(FULL_CORNERS)},
                        "function": {corner: {"errors": 0.0 if corner == "ff_hot" else 1.0,
                                              "vpeak_floating": figures["hbm_floating_peak"][number]}
-                                    for number, corner in enumerate(FULL_CORNERS)}}
-            views.append(datasheet.ViewFigures(source, entries, netlists, printed))
+                                    for number, corner in enumerate(FULL_CORNERS)},
+                       "hbm": {corner: {"vpeak": figures["hbm_peak"][number], "ipeak": 1.33 - 0.01 * number}
+                               for number, corner in enumerate(FULL_CORNERS)},
+                       "hbm_powering": {corner: {"relb_zap": 1.27, "errors": 0.0} for corner in FULL_CORNERS},
+                       "vftlp_powered": {f"{corner}_powering_{powering}": {"relb_zap": 1.26 if powering else 3e-5}
+                                         for corner in FULL_CORNERS for powering in (0, 1)}}
+            params = {"vftlp_powered": {f"{corner}_powering_{powering}": {"powering": str(powering)}
+                                        for corner in FULL_CORNERS for powering in (0, 1)}}
+            views.append(datasheet.ViewFigures(source, entries, netlists, printed, params=params))
         drawn = {"fc_bigfet_array": (67.4, 41.2), "fc_trigger": (35.2, 27.2), "fc_gate_driver": (61.1, 22.1)}
         areas = datasheet.estimate_areas(drawn, {cell: CASES / f"{cell}.spice" for cell in CELLS[:4]})
         return dict(root=root, corners=FULL_CORNERS, cells=CELLS, views=views, model=None, no_model=True,
@@ -513,7 +643,8 @@ class Page(unittest.TestCase):
                     every_row=PAGE_ROWS + PAGE_OWN_ROWS,
                     areas=areas, ramps=datasheet.ramp_limits(CASES / "ramp_map.csv", FULL_CORNERS, 20),
                     ramp_limit=datasheet.Limit("powerup.ipeak_ma", None, 20, ["powerup_peak"]),
-                    zaps=datasheet.read_zaps(CASES / "powered_zaps.csv", FULL_CORNERS), head="abc1234",
+                    zaps=datasheet.read_zaps(CASES / "powered_zaps.csv", FULL_CORNERS),
+                    hbm_rise=datasheet.read_short_network(CASES / "hbm_rise.csv", FULL_CORNERS), head="abc1234",
                     kit_page=None, model_page=None)
 
     def test_page_without_model(self):
@@ -535,8 +666,10 @@ class Page(unittest.TestCase):
         self.assertIn("The floating-rail rows are unmet at tt, ss_hot and ss_cold.", text)
         self.assertIn("| hbm_floating | ff_hot | 4 | no figure | no figure | failed: timestep too small |", text)
         self.assertIn("the floating rail is unmet at 2 kV at tt.", text)
-        self.assertIn("| HBM 2 kV, peak | 1.53 | ss_hot, extracted core | 0.47 V |", text)
-        self.assertIn("| 2 kV HBM on a floating rail, peak | 2.71 | ss_cold, extracted core | -0.71 V |", text)
+        self.assertIn("| HBM 2 kV, peak | 1.53 | ss_hot, extracted core, 1.32 A peak current | 0.47 V |", text)
+        self.assertIn("| 2 kV HBM on a rail fed by a header that only sources, peak | 2.71 | ss_cold, extracted core "
+                      "| -0.71 V |", text)
+        self.assertIn("| VF-TLP 1 A with 100 ps rise, peak | 2.02 | ss_hot, extracted core | -0.02 V |", text)
         self.assertIn("hbm_floating_peak and hbm_floating_recovery stay unmet after three recorded attempts", text)
         self.assertIn("The one error of the function sequence at tt, ss_hot and ss_cold is its zap of a sleeping "
                       "rail, which peaks at 2.7, 2.68 and 2.71 V against 2.4 V", text)
@@ -544,6 +677,59 @@ class Page(unittest.TestCase):
         self.assertIn("xclamp VDD VSS fatfet_clamp", text)
         self.assertIn("(doc/plots/tlp_iv.png) is not yet made", text)
         self.assertIn("kit's core-supply clamp is not yet made", text)
+
+    def write(self, context=None):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        path = pathlib.Path(folder.name) / "datasheet.md"
+        datasheet.write_page(path, context or self.context(pathlib.Path(folder.name)))
+        return path.read_text()
+
+    def test_hbm_peak_current_and_short_network(self):
+        text = self.write()
+        self.assertIn("against a limit of at most 2.4 V. The peak current into the macro is 1.33 A and 1.32 A at "
+                      "these corners.", text)
+        self.assertIn("| tt | 1.3 | 1.33 | 1.36 | 2.01 | 1.3 |", text)
+        self.assertIn("| ss_hot | 1.53 | 1.32 | **2.45** | 2.01 | 1.3 |", text)
+        self.assertIn("| ss_cold | 1.37 | 1.31 | failed: timestep too small | no figure | no figure |", text)
+        self.assertIn("| ff_hot | 1.29 | 1.3 | not swept | not swept | not swept |", text)
+        self.assertIn("The 2 ns network is read from doc/sweeps/hbm_rise.csv, whose first line records its run "
+                      "(\"rise sweep of the HBM network, written by a sweep for the datasheet tests\").", text)
+
+    def test_hbm_without_rise_sweep(self):
+        context = self.context(pathlib.Path("/nonexistent"))
+        context["hbm_rise"] = None
+        self.assertIn("The 2 ns network has no run yet (doc/sweeps/hbm_rise.csv does not exist).", self.write(context))
+
+    def test_missing_peak_current_fails(self):
+        context = self.context(pathlib.Path("/nonexistent"))
+        del context["views"][1].printed["hbm"]["ss_hot"]["ipeak"]
+        with self.assertRaisesRegex(RunError, "hbm run of make post at ss_hot printed no ipeak"):
+            self.write(context)
+
+    def test_powered_states(self):
+        text = self.write()
+        self.assertIn("| tt | 2.04 | 1.2 | **2.7** | **2.7** | **2.66** | 2.39 | 1.27 | 0 |", text)
+        self.assertIn("hbm_powering_early (at most 2.4 V) and hbm_powering_unreleased (at most 0).", text)
+        self.assertIn("| Corner | Unpowered, 1.8 ns rise (V) | Unpowered, 100 ps rise (V) | Released rail (V) "
+                      "| Before the release (V) | RELB at the pulse (V) | Unreleased |", text)
+        self.assertIn("| ss_cold | 1.4 | 1.76 | 2.59 | 2.51 | 1.26 | **1** |", text)
+        self.assertIn("released at 40 us (at powering=0) and 1 us after a 2 us ramp, before the release "
+                      "(at powering=1)", text)
+        self.assertIn("| ff_hot | 0.0006 | 12 | **0.2** | 0.0004 | 8.8 | 0.015 |", text)
+        self.assertIn("dist_neg_powering_kb (at most 0.1 V).", text)
+        self.assertIn("| function_sleep_rail | % | 97.5 | 96.1 | 98.2 | **85** | at least 90 |", text)
+        self.assertIn("| function_floating_peak | V | **2.7** | **2.68** | **2.71** | 2.29 | at most 2.4 |", text)
+
+    def test_run_missing_for_an_at_fails(self):
+        context = self.context(pathlib.Path("/nonexistent"))
+        del context["views"][1].printed["vftlp_powered"]["ss_hot_powering_1"]
+        with self.assertRaisesRegex(RunError, "no run of vftlp_powered at ss_hot powering=1"):
+            self.write(context)
+        context = self.context(pathlib.Path("/nonexistent"))
+        del context["views"][1].entries["vftlp_fast_peak"]["ff_hot"]
+        with self.assertRaisesRegex(RunError, "vftlp_fast_peak has no figure at ff_hot"):
+            self.write(context)
 
     def test_floating_sweep_unmet_at_every_level(self):
         with tempfile.TemporaryDirectory() as folder:

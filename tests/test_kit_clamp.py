@@ -1,4 +1,5 @@
 import pathlib
+import shutil
 import sys
 import tempfile
 import unittest
@@ -6,8 +7,9 @@ import unittest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from kit_clamp import (compare, extract_kit_clamp, kit_deck, kit_path, lef_size, limit_words,  # noqa: E402
-                       mim_area_um2, plate_um2, printed_names, spice_number, spiceinit, wrapper_text)
+from kit_clamp import (compare, default_rise, extract_kit_clamp, kit_deck, kit_path, lef_size,  # noqa: E402
+                       limit_words, mim_area_um2, plate_um2, printed_names, spice_number, spiceinit, tt_runs,
+                       wrapper_text)
 from simruns import RunError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "kit_clamp"
@@ -128,6 +130,49 @@ class Figures(unittest.TestCase):
             compare({}, {"vpeak": 7.5}, "hbm", "tt", ["vpeak"], [])
         with self.assertRaises(RunError):
             compare({"t10": 1e-9}, {"t10": 1e-9}, "hbm", "tt", ["t10"], [])
+
+
+class VeryFastRise(unittest.TestCase):
+    def copy(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        target = pathlib.Path(folder.name) / "ours"
+        shutil.copytree(CASES / "ours", target)
+        return target
+
+    def test_run_at_the_default_rise(self):
+        chosen, others = default_rise(tt_runs(CASES / "ours", "vftlp"))
+        self.assertEqual([run.folder for run in chosen], ["tt"])
+        self.assertEqual(chosen[0].figure("vpeak"), 1.239253)
+        self.assertEqual([run.folder for run in others], ["tt_rise_ns_0.1"])
+
+    def test_at_of_the_default_rise_is_taken(self):
+        out = self.copy()
+        shutil.rmtree(out / "spec" / "vftlp" / "tt")
+        run = out / "spec" / "vftlp" / "tt_rise_ns_1.8"
+        shutil.copytree(out / "spec" / "vftlp" / "tt_rise_ns_0.1", run)
+        (run / "run.sp").write_text((run / "run.sp").read_text().replace("rise_ns=0.1", "rise_ns=1.8"))
+        chosen, others = default_rise(tt_runs(out, "vftlp"))
+        self.assertEqual([run.folder for run in chosen], ["tt_rise_ns_1.8"])
+        self.assertEqual([run.folder for run in others], ["tt_rise_ns_0.1"])
+
+    def test_no_or_two_default_runs_fail(self):
+        out = self.copy()
+        shutil.rmtree(out / "spec" / "vftlp" / "tt")
+        with self.assertRaises(RunError):
+            default_rise(tt_runs(out, "vftlp"))
+        out = self.copy()
+        shutil.copytree(out / "spec" / "vftlp" / "tt", out / "spec" / "vftlp" / "tt_rise_ns_1.8")
+        with self.assertRaises(RunError):
+            default_rise(tt_runs(out, "vftlp"))
+
+    def test_garbled_rise_fails(self):
+        out = self.copy()
+        deck = out / "spec" / "vftlp" / "tt_rise_ns_0.1" / "run.sp"
+        self.assertIn("rise_ns=0.1\n.end", deck.read_text())
+        deck.write_text(deck.read_text().replace("rise_ns=0.1\n.end", "rise_ns=fast\n.end"))
+        with self.assertRaises(RunError):
+            default_rise(tt_runs(out, "vftlp"))
 
 
 class Limits(unittest.TestCase):

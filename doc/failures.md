@@ -134,3 +134,7 @@ A 100 kOhm bleed held GATE lower on a floating rail, but with the 2/0.25 um pull
 ## Bleed drained a sleeping rail at ff_hot
 
 With a 100 kOhm rppd bleed, a 2 kV zap on the sleeping rail of the function sequence left it at 0.97 V at ff_hot, 74% of vdd, against the sequence's floor of 90%. Once the discharge is over GATE falls only through the bleed while HOLD still keeps the pull-down off, and at ff_hot the array conducts from a gate of about 0.35 V. A 60 kOhm bleed kept 1.31 V at ff_hot but let a floating rail climb to 2.46 V at ss_cold, and 80 kOhm missed both by a little. A replica of the trigger that ended the hold once DET had caught up made the floating peaks worse (2.6 to 2.7 V), because GATE is held by its own slow fall, not by the trigger, for most of the hold. The bleed is now rhigh of 80 kOhm at 25 C, whose negative temperature coefficient makes it weaker cold and stronger hot: the sleeping rail keeps 1.23 V at ff_hot and a floating rail peaks at 2.32 V at ss_cold (schematic, function bench and a zap 40 us after a 2 us ramp on a supply that only sources).
+
+## Turn-on spike on a floating rail
+
+On the extracted core a 2 kV zap on the released rail, fed by a supply that only sources, peaks at 2.45 V at tt and 2.47 V at ss_cold in its first 4 ns (hbm_floating_early, `make post` on revision e79b71c), where the schematic of the driver with the schematic array gave 2.32 V. The rail rises about 1 V in 3 ns on its 1 nF, GATE stays near 0.1 V for the first 2.5 ns, and PD follows VDD to 2.1 V before HOLD takes it down. The sense PMOS conducts only once SENSE trails VDD by its threshold, the same lag at which the trigger starts, and it then needs about a nanosecond to fill HOLD, so the pull-down holds GATE against the trigger and the 2 pF coupling at the start of the edge. The extracted array's gate bus adds to the load. A small capacitor from VDD onto the gate of a second kill NMOS on PD would act from the first volts of the edge without a threshold. It was not tried in the drawn driver, and the row stays open.
