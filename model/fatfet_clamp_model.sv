@@ -101,7 +101,7 @@ module fatfet_clamp_model #(
 
     // GATE charge from the devices, with their supply currents taken from VDD
     i_trigger = trigger.current(vdd, det, gate);
-    i_gate = i_trigger - driver.sink(vdd, gate, released);
+    i_gate = i_trigger - driver.sink(vdd, gate);
     detector.advance(vdd, DT);
 
     i_fixed = i_trigger + driver.supply_current(vdd, gate) + det_current - share * i_gate;
@@ -111,6 +111,6 @@ module fatfet_clamp_model #(
     i_vdd = (c_rail + c_series) * (vdd - v_old) / DT + array.current(gate, vdd) + i_fixed;
 
     release_stage.advance(vdd, DT);
-    driver.advance(vdd, gate, released, DT);
+    driver.advance(vdd, det, gate, released, DT);
   endtask
 endmodule

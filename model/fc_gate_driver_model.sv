@@ -1,36 +1,36 @@
-// gate driver: the keeper as a set-clear state, and the currents it steers out of GATE
+// gate driver: the keeper as a set-clear state, the fast-edge hold, and the currents they steer out of GATE
 module fc_gate_driver_model #(parameter PARAMS = "") (
   output bit keeper_set
 );
   fc_table #(.PARAMS(PARAMS), .NAME("pulldown")) pull_down ();
-  fc_table #(.PARAMS(PARAMS), .NAME("stack")) stack ();
   fc_table #(.PARAMS(PARAMS), .NAME("feedback")) feedback ();
-  fc_table #(.PARAMS(PARAMS), .NAME("keeper_trip")) keeper_trip ();
+  fc_table #(.PARAMS(PARAMS), .NAME("keeper")) keeper ();
+  fc_table #(.PARAMS(PARAMS), .NAME("arm_trip")) arm_trip ();
+  fc_table #(.PARAMS(PARAMS), .NAME("sense")) sense_pmos ();
+  fc_table #(.PARAMS(PARAMS), .NAME("hold_drain")) hold_drain ();
+  fc_table #(.PARAMS(PARAMS), .NAME("nor"), .LINEAR(1)) nor_gate ();
 
-  real bleed_r, letgo, kb_coupling, kb_recovery;
-  real kb = 0.0, vdd_last = 0.0;
+  real bleed_r, letgo, kb_c, kb_coupling, kb_recovery, sense_tau, sense_coupling, hold_c, hold_vdd_c;
+  real kb_drop = 0.0, kb = 0.0, sense = 0.0, hold = 0.0, pd = 0.0, vdd_last = 0.0;
 
   initial begin
     bleed_r = fc_params::scalar(PARAMS, "bleed_r");
     letgo = fc_params::scalar(PARAMS, "letgo");
+    kb_c = fc_params::scalar(PARAMS, "kb_c");
     kb_coupling = fc_params::scalar(PARAMS, "kb_coupling");
     kb_recovery = fc_params::scalar(PARAMS, "kb_recovery");
+    sense_tau = fc_params::scalar(PARAMS, "sense_tau");
+    sense_coupling = fc_params::scalar(PARAMS, "sense_coupling");
+    hold_c = fc_params::scalar(PARAMS, "hold_c");
+    hold_vdd_c = fc_params::scalar(PARAMS, "hold_vdd_c");
     keeper_set = 0;
   end
 
-  // current drawn out of GATE
-  // set: KB is low, so the feedback PMOS pulls GATE up and the pull-downs are off
-  // clear: KB is high, so the standing pull-down conducts, with the stack until the release acts
-  function automatic real sink(input real vdd, input real gate, input bit released);
-    real total;
-    total = gate / bleed_r;
+  // current drawn out of GATE: the bleed, and the feedback PMOS while set or the pull-down on PD while clear
+  function automatic real sink(input real vdd, input real gate);
     if (keeper_set)
-      total = total - feedback_current(vdd, gate);
-    else begin
-      total = total + pull_down.value(gate, vdd);
-      if (!released) total = total + stack.value(gate, vdd);
-    end
-    return total;
+      return gate / bleed_r - feedback_current(vdd, gate);
+    return gate / bleed_r + pull_down.value(gate, pd);
   endfunction
 
   function automatic real supply_current(input real vdd, input real gate);
@@ -43,18 +43,40 @@ module fc_gate_driver_model #(parameter PARAMS = "") (
     return feedback.value(gate - kb, vdd - kb);
   endfunction
 
-  // set by GATE above the keeper inverter's trip, cleared by the release or by a supply under the let-go voltage
-  // while set, KB follows VDD's steps through its capacitor and recovers towards VSS
-  task automatic advance(input real vdd, input real gate, input bit released, input real dt);
-    if (released || vdd < letgo)
-      keeper_set = 0;
-    else if (gate > keeper_trip.value(0.0, vdd))
-      keeper_set = 1;
+  task automatic advance(input real vdd, input real det, input real gate, input bit released, input real dt);
+    real current;
 
+    // keeper: the inverter's net current at half the supply discharges KB while the set path is armed,
+    // and the latch sets once KB has fallen by half the supply; disarmed, KB can only recover
+    if (released || vdd < letgo) begin
+      keeper_set = 0;
+      kb_drop = 0.0;
+    end
+    else if (!keeper_set) begin
+      current = keeper.value(gate, vdd);
+      if (det >= arm_trip.value(0.0, vdd) && current > 0.0) current = 0.0;
+      kb_drop = kb_drop + dt * current / kb_c;
+      if (kb_drop < 0.0) kb_drop = 0.0;
+      if (kb_drop > 0.5 * vdd) keeper_set = 1;
+    end
+
+    // set KB after the steps of VDD through its capacitor
     if (keeper_set)
       kb = (kb + kb_coupling * (vdd - vdd_last)) * $exp(-dt / kb_recovery);
     else
       kb = 0.0;
+
+    // fast-edge sense and hold
+    sense = sense + (vdd - sense) * (1.0 - $exp(-dt / sense_tau)) + sense_coupling * (vdd - vdd_last);
+    hold = hold + (dt * (sense_pmos.value(vdd - hold, vdd - sense) - hold_drain.value(hold, vdd))
+                   + hold_vdd_c * (vdd - vdd_last)) / hold_c;
+
+    // the junctions of the sense PMOS and of the NMOS drains keep HOLD between the rails
+    if (hold > vdd) hold = vdd;
+    if (hold < 0.0) hold = 0.0;
+
+    // PD is the NOR of HOLD and KBN
+    pd = keeper_set ? 0.0 : nor_gate.value(hold, vdd);
     vdd_last = vdd;
   endtask
 endmodule

@@ -1,30 +1,32 @@
-// release: POR lags VDD, and a Schmitt with two trips releases the keeper once POR is up
+// release: POR lags VDD, the collapse detector drains it, and a Schmitt with two trips releases the keeper
 module fc_release_model #(parameter PARAMS = "") (
   output bit released,
   output real por
 );
-  real tau, trip_rise, trip_fall, loss_offset;
+  fc_table #(.PARAMS(PARAMS), .NAME("collapse")) collapse ();
+
+  real tau, resistance, capacitance, trip_rise, trip_fall;
   real delay_high, delay_low, supply_high, supply_low;
   real progress = 0.0;
 
   initial begin
     tau = fc_params::scalar(PARAMS, "por_tau");
+    resistance = fc_params::scalar(PARAMS, "por_r");
     trip_rise = fc_params::scalar(PARAMS, "trip_rise");
     trip_fall = fc_params::scalar(PARAMS, "trip_fall");
-    loss_offset = fc_params::scalar(PARAMS, "loss_offset");
     delay_high = fc_params::scalar(PARAMS, "switch_delay");
     delay_low = fc_params::scalar(PARAMS, "switch_delay_low");
     supply_high = fc_params::scalar(PARAMS, "switch_supply");
     supply_low = fc_params::scalar(PARAMS, "switch_supply_low");
+    capacitance = tau / resistance;
     released = 0;
     por = 0.0;
   end
 
   task automatic advance(input real vdd, input real dt);
-    por = por + (vdd - por) * (1.0 - $exp(-dt / tau));
-
-    // collapse detector empties POR once it stands above the supply by its offset
-    if (por > vdd + loss_offset) por = vdd + loss_offset;
+    // the collapse detector conducts once POR stands above VDD by about a threshold, and then drains
+    // POR only as fast as its NMOS can, so a short dip of the rail leaves most of the charge
+    por = por + (vdd - por) * (1.0 - $exp(-dt / tau)) - dt * collapse.value(vdd, por) / capacitance;
 
     // trips scale with the supply, as fitted at the corner's own supply; the output turns only after POR
     // has stood past the trip for the switching delay, which grows exponentially as the supply falls, so a

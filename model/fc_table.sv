@@ -1,7 +1,7 @@
 // fitted table on a uniform grid, x a terminal voltage and y the controlling voltage; points beyond
 // the edges extrapolate from the outer cells
-module fc_table #(parameter PARAMS = "", parameter NAME = "") ();
-  localparam int SIZE = 64;
+module fc_table #(parameter PARAMS = "", parameter NAME = "", parameter bit LINEAR = 0) ();
+  localparam int SIZE = 96;
 
   integer nx, ny;
   real x0, dx, y0, dy;
@@ -53,12 +53,14 @@ module fc_table #(parameter PARAMS = "", parameter NAME = "") ();
   endfunction
 
   // linear along x; along y, the control voltage, geometric between points of one sign, since currents
-  // there rise exponentially below threshold and linear interpolation overstates them many times
+  // there rise exponentially below threshold and linear interpolation overstates them many times;
+  // a table of voltages is linear along both
   function real interpolate(input real z00, input real z10, input real z01, input real z11,
                             input real fx, input real fy);
     real low, high;
     low = (1 - fx) * z00 + fx * z10;
     high = (1 - fx) * z01 + fx * z11;
+    if (LINEAR) return (1 - fy) * low + fy * high;
     if (fy >= 0.0 && fy <= 1.0 && low > 0.0 && high > 0.0)
       return $exp((1 - fy) * $ln(low) + fy * $ln(high));
     if (fy >= 0.0 && fy <= 1.0 && low < 0.0 && high < 0.0)

@@ -121,11 +121,11 @@ def fit_scalars(folder, vdd):
     (tau_us,) = need(parse_figures(log, "detector"), ["tau_us"], "detector")
     scalars["det_tau"] = tau_us * 1e-6
 
-    log = spice("benches/blocks/release_tau.sp", folder, "release_tau")
+    log = spice("benches/model/release_tau.sp", folder, "release_tau")
     (tau_us,) = need(parse_figures(log, "release_tau"), ["release_tau_us"], "release_tau")
     scalars["por_tau"] = tau_us * 1e-6
 
-    log = spice("benches/blocks/release_trips.sp", folder, "release_trips")
+    log = spice("benches/model/release_trips.sp", folder, "release_trips")
     rise, fall = need(parse_figures(log, "release_trips"), ["trip_rise_v", "trip_fall_v"], "release_trips")
     if not 0 < fall < rise < vdd:
         raise ModelError(f"release trips {rise} V up and {fall} V down do not make a Schmitt at {vdd} V")
@@ -138,10 +138,6 @@ def fit_scalars(folder, vdd):
         raise ModelError(f"release_delay: {delay} s at {vdd} V and {delay_low} s at 0.5 V")
     scalars.update(switch_delay=delay, switch_delay_low=delay_low, switch_supply=vdd, switch_supply_low=0.5)
 
-    log = spice("benches/model/release_collapse.sp", folder, "release_collapse")
-    (offset,) = need(parse_figures(log, "release_collapse"), ["loss_offset_v"], "release_collapse")
-    scalars["loss_offset"] = offset
-
     log = spice("benches/model/keeper_letgo.sp", folder, "keeper_letgo")
     names = ["letgo_v", "gate_drop", "kb_coupling", "kb_recovery"]
     letgo, drop, coupling, recovery = need(parse_figures(log, "keeper_letgo"), names, "keeper_letgo")
@@ -152,52 +148,112 @@ def fit_scalars(folder, vdd):
     scalars.update(letgo=letgo, kb_coupling=coupling, kb_recovery=recovery)
 
     log = spice("benches/model/passives.sp", folder, "passives")
-    names = ["r_det", "r_bleed", "r_vdd", "r_vss", "c_rail_on", "c_gate_vdd_on", "c_gate_on"]
-    r_det, r_bleed, r_vdd, r_vss, c_rail, c_gate_vdd, c_gate = need(parse_figures(log, "passives"), names, "passives")
+    names = ["r_det", "r_bleed", "r_vdd", "r_vss", "c_rail_off", "c_gate_vdd_off", "c_gate_vdd_on", "c_gate_on"]
+    figures = need(parse_figures(log, "passives"), names, "passives")
+    r_det, r_bleed, r_vdd, r_vss, c_rail, c_gate_vdd_off, c_gate_vdd, c_gate = figures
     scalars.update(det_r=r_det, bleed_r=r_bleed, rail_vdd_r=r_vdd, rail_vss_r=r_vss)
+
+    # the driver's inner nodes: SENSE, HOLD and KB
+    names = ["r_sense", "c_sense", "c_sense_on", "c_sense_vdd_on", "c_hold", "c_hold_vdd", "c_kb"]
+    figures = need(parse_figures(log, "passives"), names, "passives")
+    r_sense, c_sense, c_sense_on, c_sense_vdd_on, c_hold, c_hold_vdd, c_kb = figures
+    if not (r_sense > 0 and 0 < c_sense_vdd_on < c_sense_on and c_sense > 0 and 0 < c_hold_vdd < c_hold and c_kb > 0):
+        raise ModelError(f"passives: the driver's SENSE ({r_sense} Ohm, {c_sense}, {c_sense_on} and "
+                         f"{c_sense_vdd_on} F), HOLD ({c_hold} and {c_hold_vdd} F) and KB ({c_kb} F) are not physical")
+    scalars.update(sense_tau=r_sense * c_sense, sense_coupling=c_sense_vdd_on / c_sense_on)
+    scalars.update(hold_c=c_hold, hold_vdd_c=c_hold_vdd, kb_c=c_kb)
     scalars["gate_vdd_c"] = c_gate_vdd
     scalars["gate_vss_c"] = c_gate - c_gate_vdd
-    scalars["rail_c"] = c_rail - c_gate_vdd
+    # the rail's own share is taken with the array off: once it conducts, its channel hides the drain junctions,
+    # and the few tens of femtofarads left vanish in the difference of two larger figures at ss_cold
+    scalars["rail_c"] = c_rail - c_gate_vdd_off
     if min(scalars["gate_vss_c"], scalars["rail_c"], c_gate_vdd) <= 0:
         raise ModelError(f"passives: capacitances {c_rail}, {c_gate_vdd}, {c_gate} F do not split")
     return scalars
+
+
+def source_referred(rows):
+    """A PMOS sweep with its source at 3 V, rows over the drain and columns over the gate, both rising from 0 V,
+    as a table whose rows run over vsg and columns over vsd, both rising from -0.5 V."""
+    last = len(rows) - 1
+    return [[rows[last - vsd][last - vsg] for vsd in range(len(rows))] for vsg in range(len(rows))]
 
 
 def fit_trigger(folder):
     spice("benches/model/trigger_iv.sp", folder, "trigger_iv")
     det = sweep(0, 3.5, 0.1)
     rows = grid([row[0] for row in read_columns(folder / "trigger_iv.dat", 1)], len(det), len(det), "trigger_iv")
-    # the sweep's rows run over GATE and its columns over DET, both rising; the table's rows run over
-    # vsg and its columns over vsd, both rising from -0.5 V, with the source at 3 V
-    last = len(det) - 1
-    table = [[rows[last - vsd][last - vsg] for vsd in range(len(det))] for vsg in range(len(det))]
-    return {"trigger": (-0.5, 0.1, -0.5, 0.1, table)}
+    return {"trigger": (-0.5, 0.1, -0.5, 0.1, source_referred(rows))}
+
+
+def fit_sense(folder):
+    spice("benches/model/sense_iv.sp", folder, "sense_iv")
+    sense = sweep(0, 3.5, 0.1)
+    rows = grid([row[0] for row in read_columns(folder / "sense_iv.dat", 1)], len(sense), len(sense), "sense_iv")
+    return {"sense": (-0.5, 0.1, -0.5, 0.1, source_referred(sense_only(rows, round(3.0 / 0.1))))}
+
+
+def sense_only(rows, off):
+    """HOLD current less the drain of HOLD, which is the column with SENSE on the source (the PMOS off)."""
+    return [[value - row[off] for value in row] for row in rows]
 
 
 def fit_driver(folder, r_bleed):
     spice("benches/model/driver_iv.sp", folder, "driver_iv")
-    gate, vdd = sweep(0, 3.5, 0.1), sweep(0, 3.2, 0.1)
-    columns = read_columns(folder / "driver_iv.dat", 4)
-    clear, stack, held, kb = (grid([row[index] for row in columns], len(gate), len(vdd), "driver_iv")
-                              for index in range(4))
+    swept, vdd = sweep(-0.5, 3.5, 0.05), sweep(0, 3.2, 0.1)
+    columns = read_columns(folder / "driver_iv.dat", 6)
+    clear, held, keeper, arm, hold, pd_hold = (
+        grid([row[index] for row in columns], len(swept), len(vdd), "driver_iv") for index in range(6))
 
-    # split the grouped currents into devices, all as current drawn out of GATE
-    pulldown = [[clear[row][col] - gate[col] / r_bleed for col in range(len(gate))] for row in range(len(vdd))]
-    extra = [[stack[row][col] - clear[row][col] for col in range(len(gate))] for row in range(len(vdd))]
-    feedback = [[gate[col] / r_bleed - held[row][col] for col in range(len(gate))] for row in range(len(vdd))]
-    trip = [[keeper_trip(gate, kb[row], vdd[row])] for row in range(len(vdd))]
-    return {"pulldown": (0, 0.1, 0, 0.1, pulldown), "stack": (0, 0.1, 0, 0.1, extra),
-            "feedback": (0, 0.1, 0, 0.1, feedback), "keeper_trip": (0, 0, 0, 0.1, trip)}
+    # currents on every other point of the sweep, as current drawn out of GATE, KB or HOLD; the pull-down
+    # is over GATE and PD, the rest over their node and VDD
+    points = range(0, len(swept), 2)
+    pulldown = [[clear[row][col] - swept[col] / r_bleed for col in points] for row in range(len(vdd))]
+    feedback = [[swept[col] / r_bleed - held[row][col] for col in points] for row in range(len(vdd))]
+    setting = [[keeper[row][col] for col in points] for row in range(len(vdd))]
+    drain = [[hold[row][col] for col in points] for row in range(len(vdd))]
+
+    # the arm's trip at half the supply, and PD over HOLD, both on the full sweep
+    arming = [[falling_crossing(swept, arm[row], 0.5 * vdd[row], vdd[row])] for row in range(len(vdd))]
+    return {"pulldown": (-0.5, 0.1, 0, 0.1, pulldown), "feedback": (-0.5, 0.1, 0, 0.1, feedback),
+            "keeper": (-0.5, 0.1, 0, 0.1, setting), "hold_drain": (-0.5, 0.1, 0, 0.1, drain),
+            "arm_trip": (0, 0, 0, 0.1, arming), "nor": (-0.5, 0.05, 0, 0.1, pd_hold)}
 
 
-def keeper_trip(gate, kb, vdd):
-    """GATE at which the keeper inverter's output falls through half the supply, or the supply if it never does."""
-    half = 0.5 * vdd
-    for index in range(1, len(gate)):
-        if kb[index - 1] >= half > kb[index]:
-            share = (kb[index - 1] - half) / (kb[index - 1] - kb[index])
-            return gate[index - 1] + share * (gate[index] - gate[index - 1])
-    return vdd
+def falling_crossing(x, y, level, default):
+    """First x at which y falls through level, interpolated, or the default if it never does."""
+    if not level > 0:
+        return default
+    for index in range(1, len(x)):
+        if y[index - 1] >= level > y[index]:
+            share = (y[index - 1] - level) / (y[index - 1] - y[index])
+            return x[index - 1] + share * (x[index] - x[index - 1])
+    return default
+
+
+def fit_release(folder):
+    spice("benches/model/release_collapse.sp", folder, "release_collapse")
+    vdd, por = sweep(0, 1.6, 0.05), sweep(0, 1.6, 0.05)
+    rows = grid([row[0] for row in read_columns(folder / "release_collapse.dat", 1)], len(vdd), len(por),
+                "release_collapse")
+    resistance, drain = split_release(vdd, por, rows)
+    return {"por_r": resistance}, {"collapse": (0, 0.05, 0, 0.05, drain)}
+
+
+def split_release(vdd, por, rows):
+    """The release resistor, from POR at 0 V, and the collapse detector's drain as the rest of the current
+    drawn out of POR (rows over POR, columns over VDD)."""
+    # least squares through the origin over VDD from 0.5 V
+    points = [(v, i) for v, i in zip(vdd, rows[0]) if v >= 0.5]
+    product = sum(v * i for v, i in points)
+    if not product < 0:
+        raise ModelError("release_collapse: no current from VDD into an empty POR")
+    resistance = -sum(v * v for v, _ in points) / product
+
+    # only a POR above VDD turns the detector on
+    drain = [[max(0.0, rows[row][col] - (por[row] - vdd[col]) / resistance) if por[row] > vdd[col] else 0.0
+              for col in range(len(vdd))] for row in range(len(por))]
+    return resistance, drain
 
 
 def fit_array(folder):
@@ -221,7 +277,10 @@ def fit(folder, path):
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     folder.mkdir(parents=True, exist_ok=True)
     scalars = fit_scalars(folder, vdd)
-    tables = {**fit_trigger(folder), **fit_driver(folder, scalars["bleed_r"]), **fit_array(folder)}
+    release_scalars, release_tables = fit_release(folder)
+    scalars.update(release_scalars)
+    tables = {**fit_trigger(folder), **fit_sense(folder), **fit_driver(folder, scalars["bleed_r"]),
+              **release_tables, **fit_array(folder)}
     heading = [f"fatfet_clamp_model parameters at {corner} ({vdd:g} V, {temp:g} C), generated by scripts/model.py "
                f"from block runs on the netlists of signoff/fatfet_clamp.toml (drawn cells extracted); "
                f"regenerate with make model-corners"]
@@ -280,6 +339,23 @@ def compare_function(model, transistors):
     return out
 
 
+DIP_STATES = ["released_before", "released_1us", "released_9us"]
+DIP_GATES = ["gate_peak", "gate_9us"]
+
+
+def compare_dip(model, transistors):
+    """Checks of the dip where model and transistors disagree: release state, GATE within 0.1 V, clamp on or off."""
+    names = DIP_STATES + DIP_GATES + ["iport_9us_ua", "por_after"]
+    need(model, names, "model dip bench")
+    need(transistors, names, "dip deck")
+    mismatches = sum((model[name] > 0.5) != (transistors[name] > 0.5) for name in DIP_STATES)
+    mismatches += sum(abs(model[name] - transistors[name]) > 0.1 for name in DIP_GATES)
+    mismatches += (abs(model["iport_9us_ua"]) > 100) != (abs(transistors["iport_9us_ua"]) > 100)
+    return {"dip_por_model": model["por_after"], "dip_por_extracted": transistors["por_after"],
+            "dip_gate_model": model["gate_peak"], "dip_gate_extracted": transistors["gate_peak"],
+            "dip_mismatches": mismatches}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("mode", choices=["fit", "check", "testbench"])
@@ -315,6 +391,9 @@ def check(folder, params, vdd):
         "zap_extracted": lambda: spice("benches/hbm_powered.sp", folder, "zap_extracted"),
         "function_model": lambda: icarus("benches/model/function_network.sv", "function_network", folder,
                                          "function_model", {"PARAMS": params, "VDD": vdd}),
+        "dip_extracted": lambda: spice("benches/model/dip.sp", folder, "dip_extracted"),
+        "dip_model": lambda: icarus("benches/model/dip_network.sv", "dip_network", folder, "dip_model",
+                                    {"PARAMS": params, "VDD": vdd}),
         "hbm_extracted": lambda: spice("benches/hbm.sp", folder, "hbm_extracted"),
         "zap_model": lambda: icarus("benches/model/zap_network.sv", "zap_network", folder, "zap_model",
                                     {"PARAMS": params, "VDD": vdd}),
@@ -350,6 +429,7 @@ def check(folder, params, vdd):
                wake_ipeak_ma_model=model_peak, wake_ipeak_ma_extracted=spice_peak)
 
     out.update(compare_function(figures["function_model"], figures["function_extracted"]))
+    out.update(compare_dip(figures["dip_model"], figures["dip_extracted"]))
 
     for name, value in out.items():
         print(f"{name} = {value:.6g}")

@@ -59,13 +59,53 @@ class Columns(unittest.TestCase):
         self.assertAlmostEqual(points[5], 0.0)
 
 
-class KeeperTrip(unittest.TestCase):
-    def test_crossing_of_half_supply(self):
-        gate = [0.0, 0.5, 1.0]
-        self.assertAlmostEqual(model.keeper_trip(gate, [1.2, 1.0, 0.0], 1.2), 0.5 + 0.5 * 0.4 / 1.0)
+class Crossing(unittest.TestCase):
+    def test_interpolated_fall_through_the_level(self):
+        self.assertAlmostEqual(model.falling_crossing([0.0, 0.5, 1.0], [1.2, 1.0, 0.0], 0.6, 9.0), 0.5 + 0.5 * 0.4)
 
-    def test_no_crossing_gives_the_supply(self):
-        self.assertEqual(model.keeper_trip([0.0, 0.5, 1.0], [1.2, 1.2, 1.2], 1.2), 1.2)
+    def test_a_rise_is_not_a_fall(self):
+        self.assertEqual(model.falling_crossing([0.0, 0.5, 1.0], [0.0, 1.0, 1.2], 0.6, 9.0), 9.0)
+
+    def test_no_crossing_or_no_supply_gives_the_default(self):
+        self.assertEqual(model.falling_crossing([0.0, 0.5, 1.0], [1.2, 1.2, 1.2], 0.6, 1.2), 1.2)
+        self.assertEqual(model.falling_crossing([0.0, 0.5], [0.0, -1e-9], 0.0, 0.0), 0.0)
+
+
+class SourceReferred(unittest.TestCase):
+    def test_rows_and_columns_turn_into_vsg_and_vsd(self):
+        # drain (rows) and gate (columns) at 0, 0.1 and 0.2 V below a source at 0.2 V, current 10 * gate + drain
+        rows = [[10 * gate + drain for gate in (0, 1, 2)] for drain in (0, 1, 2)]
+        table = model.source_referred(rows)
+        self.assertEqual(table[0][0], 22)
+        self.assertEqual(table[2][0], 2)
+        self.assertEqual(table[0][2], 20)
+
+    def test_sense_drops_the_drain_column(self):
+        rows = [[5.0, 3.0, 1.0], [7.0, 4.0, 2.0]]
+        self.assertEqual(model.sense_only(rows, 2), [[4.0, 2.0, 0.0], [5.0, 2.0, 0.0]])
+
+
+class Release(unittest.TestCase):
+    vdd = [0.0, 0.5, 1.0, 1.5]
+    por = [0.0, 0.5, 1.0, 1.5]
+
+    def rows(self, resistance, drain):
+        # current drawn out of POR: the resistor to VDD, and the detector once POR stands 0.4 V above VDD
+        return [[(p - v) / resistance + (drain * p if p > v + 0.4 else 0.0) for v in self.vdd] for p in self.por]
+
+    def test_resistor_and_drain_recovered(self):
+        resistance, drain = model.split_release(self.vdd, self.por, self.rows(2e6, 20e-6))
+        self.assertAlmostEqual(resistance, 2e6, delta=1)
+        self.assertAlmostEqual(drain[3][1], 20e-6 * 1.5)
+        self.assertAlmostEqual(drain[2][0], 20e-6 * 1.0)
+        self.assertAlmostEqual(drain[2][2], 0.0)
+        self.assertEqual(drain[1][3], 0.0)
+
+    def test_current_of_the_wrong_sign_fails(self):
+        rows = self.rows(2e6, 20e-6)
+        rows[0] = [-value for value in rows[0]]
+        with self.assertRaises(model.ModelError):
+            model.split_release(self.vdd, self.por, rows)
 
 
 class Compare(unittest.TestCase):
@@ -104,6 +144,34 @@ class Compare(unittest.TestCase):
         del figures["vdd_letgo"]
         with self.assertRaises(model.ModelError):
             model.compare_function(figures, function_figures())
+
+
+
+def dip_figures(**changes):
+    figures = {name: 1.0 for name in model.DIP_STATES}
+    figures.update(gate_peak=0.05, gate_9us=0.0, iport_9us_ua=0.1, por_after=0.8)
+    figures.update(changes)
+    return figures
+
+
+class CompareDip(unittest.TestCase):
+    def test_agreement_counts_nothing(self):
+        result = model.compare_dip(dip_figures(gate_peak=0.12, por_after=0.7), dip_figures())
+        self.assertEqual(result["dip_mismatches"], 0)
+        self.assertAlmostEqual(result["dip_por_model"], 0.7)
+        self.assertAlmostEqual(result["dip_por_extracted"], 0.8)
+
+    def test_release_state_gate_and_current_in_both_orders(self):
+        first = model.compare_dip(dip_figures(released_1us=0.0, gate_peak=0.2), dip_figures())
+        second = model.compare_dip(dip_figures(), dip_figures(released_9us=0.0, iport_9us_ua=-250.0))
+        self.assertEqual(first["dip_mismatches"], 2)
+        self.assertEqual(second["dip_mismatches"], 2)
+
+    def test_missing_dip_figure_fails(self):
+        figures = dip_figures()
+        del figures["released_9us"]
+        with self.assertRaises(model.ModelError):
+            model.compare_dip(dip_figures(), figures)
 
 
 if __name__ == "__main__":

@@ -1,37 +1,45 @@
-driver_iv: gate driver currents into GATE with KB forced, and the keeper trip
+driver_iv: gate driver currents and trips over a swept voltage and VDD, with KB, PD or HOLD forced
 .option reltol=1e-4
 
+* vsweep sets GATE, DET or HOLD, one instance each, from below VSS for the junctions on GATE
 vvdd vdd 0 0
-vgate gate 0 0
+vsweep sweep 0 0
 
-* keeper clear, release done: standing pull-down and bleed
-vclear gate gate_clear 0
-xclear vdd gate_clear 0 0 fc_gate_driver
-eclear_kb xclear.kb 0 vdd 0 1
+* keeper clear on a 3.5 V supply, PD on the swept VDD: pull-down and bleed, with no GATE junction forward
+vclear_vdd clear_vdd 0 3.5
+vclear sweep gate_clear 0
+xclear clear_vdd clear_vdd gate_clear 0 0 fc_gate_driver
+eclear_kb xclear.kb 0 clear_vdd 0 1
+eclear_pd xclear.pd 0 vdd 0 1
 
-* keeper clear, release not done: the stack adds to it
-vstack gate gate_stack 0
-estack_relb relb_stack 0 vdd 0 1
-xstack vdd gate_stack relb_stack 0 fc_gate_driver
-estack_kb xstack.kb 0 vdd 0 1
-
-* keeper set: feedback PMOS against the bleed
-vset gate gate_set 0
-eset_relb relb_set 0 vdd 0 1
-xset vdd gate_set relb_set 0 fc_gate_driver
+* keeper set, PD at VSS: feedback PMOS against the bleed
+vset sweep gate_set 0
+xset vdd vdd gate_set vdd 0 fc_gate_driver
 vset_kb xset.kb 0 0
+vset_pd xset.pd 0 0
 
-* keeper inverter left free for its trip, release not done
-vtrip gate gate_trip 0
-etrip_relb relb_trip 0 vdd 0 1
-xtrip vdd gate_trip relb_trip 0 fc_gate_driver
+* KB held at half the supply, set path armed (DET at VSS), release not done: net current out of KB
+vkeeper sweep gate_keeper 0
+xkeeper vdd 0 gate_keeper vdd 0 fc_gate_driver
+ekeeper_kb kb_half 0 vdd 0 0.5
+vkeeper_kb kb_half xkeeper.kb 0
+
+* arm inverter on a swept DET
+xarm vdd sweep 0 vdd 0 fc_gate_driver
+
+* HOLD forced with the keeper clear: its drain, and the NOR's trip on PD
+vhold sweep xhold.hold 0
+xhold vdd vdd 0 0 0 fc_gate_driver
+ehold_kb xhold.kb 0 vdd 0 1
 
 .control
-dc vgate 0 3.5 0.1 vvdd 0 3.2 0.1
+dc vsweep -0.5 3.5 0.05 vvdd 0 3.2 0.1
 let iclear = i(vclear)
-let istack = i(vstack)
 let iset = i(vset)
-let kb = v(xtrip.kb)
-wrdata driver_iv.dat iclear istack iset kb
+let ikeeper = i(vkeeper_kb)
+let arm = v(xarm.arm)
+let ihold = i(vhold)
+let pd_hold = v(xhold.pd)
+wrdata driver_iv.dat iclear iset ikeeper arm ihold pd_hold
 .endc
 .end

@@ -13,7 +13,7 @@ cdecouple vdd 0 1n
 erelb relb 0 vdd 0 1
 xdet vdd det 0 fc_rc_detector
 xtrig vdd det gate fc_trigger
-xdrv vdd gate relb 0 fc_gate_driver
+xdrv vdd det gate relb 0 fc_gate_driver
 xbig vdd gate 0 fc_bigfet_array
 
 .tran 2n 5u uic

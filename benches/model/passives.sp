@@ -1,4 +1,4 @@
-passives: detector and bleed resistance, rail resistance and node capacitances of the whole clamp
+passives: resistors of the detector, bleed and sense, rail resistance, and node capacitances of the clamp and driver
 .option reltol=1e-4
 .include spice/fatfet_clamp.spice
 
@@ -7,23 +7,39 @@ vdet_vdd det_vdd 0 {vdd}
 xdet det_vdd det_node 0 fc_rc_detector
 vdet_hold det_node 0 0
 
-* bleed with VDD, KB and RELB at 0, so only the rppd conducts
+* bleed with VDD, DET, KB and RELB at 0, so only the rhigh conducts
 vbleed_gate bleed_gate 0 0.2
-xbleed 0 bleed_gate 0 0 fc_gate_driver
+xbleed 0 0 bleed_gate 0 0 fc_gate_driver
 vbleed_kb xbleed.kb 0 0
 
 * whole clamp for its capacitances, GATE held by a source
+* PD is held low as it is whenever GATE is high, so the pull-down's gain from VDD through the NOR stays out
 vrail rail 0 dc {vdd} ac 0
 xdut rail 0 fatfet_clamp
 vhold xdut.gate 0 dc 0 ac 0
+vhold_pd xdut.xdrv.pd 0 0
+
+* SENSE, HOLD and KB of a powered, idle driver, held at their idle levels
+vidle_vdd idle_vdd 0 dc {vdd} ac 0
+xidle idle_vdd idle_vdd 0 0 0 fc_gate_driver
+vidle_sense xidle.sense 0 dc {vdd} ac 0
+vidle_hold xidle.hold 0 dc 0 ac 0
+vidle_kb xidle.kb 0 dc {vdd} ac 0
+
+* sense resistor, and SENSE's coupling to VDD while the sense PMOS conducts: SENSE and HOLD held at 0 V
+vsense_vdd sense_vdd 0 dc {vdd} ac 0
+xsense sense_vdd sense_vdd 0 0 0 fc_gate_driver
+vsense_hold xsense.sense 0 dc 0 ac 0
+vsense_drain xsense.hold 0 0
 
 .control
 op
 let r_det = v(det_vdd)/(-i(vdet_vdd))
 let r_bleed = 0.2/(-i(vbleed_gate))
+let r_sense = v(sense_vdd)/i(vsense_hold)
 let r_vdd = @r.xdut.rvdd[resistance]
 let r_vss = @r.xdut.rvss[resistance]
-print r_det r_bleed r_vdd r_vss
+print r_det r_bleed r_sense r_vdd r_vss
 
 * capacitances at 100 MHz, GATE held at 0 V (off) and at the supply (on)
 * a printed vector loses its plot at the next analysis, so each is echoed at once
@@ -56,5 +72,42 @@ alter @vhold[acmag] = 1
 ac lin 1 100meg 100meg
 let c_gate = imag(-i(vhold))/(2*pi*100e6)
 echo "c_gate_on = $&c_gate"
+
+alter @vhold[acmag] = 0
+alter @vidle_hold[acmag] = 1
+ac lin 1 100meg 100meg
+let c_hold = imag(-i(vidle_hold))/(2*pi*100e6)
+echo "c_hold = $&c_hold"
+alter @vidle_hold[acmag] = 0
+alter @vidle_vdd[acmag] = 1
+ac lin 1 100meg 100meg
+let c_hold_vdd = imag(i(vidle_hold))/(2*pi*100e6)
+echo "c_hold_vdd = $&c_hold_vdd"
+alter @vidle_hold[acmag] = 0
+alter @vidle_sense[acmag] = 1
+ac lin 1 100meg 100meg
+let c_sense = imag(-i(vidle_sense))/(2*pi*100e6)
+echo "c_sense = $&c_sense"
+alter @vidle_sense[acmag] = 0
+alter @vidle_vdd[acmag] = 1
+ac lin 1 100meg 100meg
+let c_sense_vdd = imag(i(vidle_sense))/(2*pi*100e6)
+echo "c_sense_vdd = $&c_sense_vdd"
+alter @vidle_vdd[acmag] = 0
+alter @vsense_hold[acmag] = 1
+ac lin 1 100meg 100meg
+let c_sense = imag(-i(vsense_hold))/(2*pi*100e6)
+echo "c_sense_on = $&c_sense"
+alter @vsense_hold[acmag] = 0
+alter @vsense_vdd[acmag] = 1
+ac lin 1 100meg 100meg
+let c_sense_vdd = imag(i(vsense_hold))/(2*pi*100e6)
+echo "c_sense_vdd_on = $&c_sense_vdd"
+alter @vsense_vdd[acmag] = 0
+alter @vidle_hold[acmag] = 0
+alter @vidle_kb[acmag] = 1
+ac lin 1 100meg 100meg
+let c_kb = imag(-i(vidle_kb))/(2*pi*100e6)
+echo "c_kb = $&c_kb"
 .endc
 .end

@@ -1,22 +1,18 @@
-release_collapse: supply lowered in 2 us under a charged POR, for the collapse detector's offset
-.option method=gear reltol=1e-4
+release_collapse: current drawn out of POR over VDD and POR, for the collapse detector's drain
+.option reltol=1e-4
 
-* powered for 40 us, then down to 0 V over 2 us
-vsupply supply 0 pwl(0 0 10n {vdd} 40u {vdd} 42u 0)
-rsupply supply vdd 1
+vvdd vdd 0 0
+vpor por 0 0
+vforce por xrel.por 0
 xrel vdd relb 0 fc_release
-crelb relb 0 10f
-xdriver vdd 0 relb 0 fc_gate_driver
 
-.tran 5n 46u uic
-.save v(vdd) v(xrel.por) v(relb)
+* next stage on RELB, as in the clamp
+crelb relb 0 10f
+xdriver vdd vdd 0 relb 0 fc_gate_driver
 
 .control
-run
-let excess = v(xrel.por) - v(vdd)
-meas tran loss_offset_v max excess from=40u to=46u
-meas tran por_40u find v(xrel.por) at=40u
-meas tran por_end find v(xrel.por) at=46u
-print loss_offset_v por_40u por_end
+dc vvdd 0 1.6 0.05 vpor 0 1.6 0.05
+let ipor = i(vforce)
+wrdata release_collapse.dat ipor
 .endc
 .end

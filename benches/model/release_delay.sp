@@ -7,7 +7,7 @@ vnominal nominal_source 0 {vdd}
 rnominal nominal_source nominal 1
 xnominal nominal nominal_relb 0 fc_release
 cnominal_relb nominal_relb 0 10f
-xnominal_driver nominal 0 nominal_relb 0 fc_gate_driver
+xnominal_driver nominal nominal 0 nominal_relb 0 fc_gate_driver
 vnominal_force nominal_force 0 pwl(0 0 20u 0 20.001u {0.9*vdd})
 rnominal_force nominal_force xnominal.por 1k
 
@@ -15,7 +15,7 @@ vlow low_source 0 {low_supply}
 rlow low_source low 1
 xlow low low_relb 0 fc_release
 clow_relb low_relb 0 10f
-xlow_driver low 0 low_relb 0 fc_gate_driver
+xlow_driver low low 0 low_relb 0 fc_gate_driver
 vlow_force low_force 0 pwl(0 0 20u 0 20.001u {0.9*low_supply})
 rlow_force low_force xlow.por 1k
 

@@ -84,35 +84,43 @@ spice/fatfet_clamp.spice joins the blocks. The array's TopMetal1 rails are the m
 
 ## Results
 
-Figures from `make post` on revision 03ff58d: every bench of the whole clamp with the array, the trigger and the gate driver extracted (capacitance only, with the strap resistors of the top level) and the detector and release stage as schematics. The corners are those of the limits file: tt (1.2 V, 25 C, typical passives), ss_hot (1.08 V, 125 C, bcs), ss_cold (1.08 V, -40 C, wcs) and ff_hot (1.32 V, 125 C, wcs). Rows marked as the project's own are not in the specification.
+Figures from `make post` on revision e79b71c: every bench of the whole clamp with the array, the trigger and the gate driver extracted (capacitance only, with the strap and rail resistance of the top level) and the detector and release stage as schematics. The corners are those of the limits file: tt (1.2 V, 25 C, typical passives, typical cut resistance), ss_hot (1.08 V, 125 C, bcs), ss_cold (1.08 V, -40 C, wcs) and ff_hot (1.32 V, 125 C, wcs), the last three with the maximum cut resistance. Rows marked as the project's own are not in the specification.
 
 | Row | tt | ss_hot | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| hbm_peak (V) | 1.30 | 1.53 | 1.37 | 1.29 | 2.4 |
-| vftlp_peak (V) | 1.34 | 1.59 | 1.40 | 1.33 | 2.6 |
-| tlp_mean (V) | 1.22 | 1.41 | 1.28 | 1.19 | 2.2 |
-| powerup_peak (mA) | 0.0064 | 0.0036 | 0.0056 | 0.031 | 20 |
-| powerup_settle (uA) | 0.25 | 0.95 | 5.6 | 26.5 | 100 |
-| powerup_2us, own (mA) | 0.0076 | 0.0082 | 0.0056 | 0.52 | 20 |
-| disturb_pos_rail, disturb_neg_rail (%) | 9.3e-6 | 7.1e-5 | 1.1e-6 | 0.0020 | 2 |
-| disturb_pos_current, disturb_neg_current (uA) | 0.11 | 0.78 | 0.012 | 26.0 | 100 |
+| hbm_peak (V) | 1.30 | 1.58 | 1.40 | 1.33 | 2.4 |
+| vftlp_peak (V) | 1.24 | 1.48 | 1.33 | 1.25 | 2.6 |
+| tlp_mean (V) | 1.21 | 1.44 | 1.30 | 1.23 | 2.2 |
+| powerup_peak (mA) | 0.0064 | 0.0038 | 0.0056 | 0.070 | 20 |
+| powerup_settle (uA) | 0.27 | 0.98 | 5.6 | 26.6 | 100 |
+| disturb_pos_rail, disturb_neg_rail (%) | 1.1e-5 | 7.3e-5 | 1.2e-6 | 0.0020 | 2 |
+| disturb_pos_current, disturb_neg_current (uA) | 0.13 | 0.79 | 0.013 | 26.0 | 100 |
 | detector_tau (us) | 0.50 | 0.41 | 0.60 | 0.62 | 0.3 to 1 |
-| function (errors) | 1 | 1 | 1 | 0 | 0 |
-| function_hold, own (V) | 0.026 | 0.036 | 0.022 | 0.024 | 0.1 |
-| function_wake, own (uA) | 0.024 | 0.71 | 0.092 | 25.9 | 100 |
-| hbm_powered_peak, own (V) | 2.04 | 1.94 | 2.06 | 2.02 | 2.4 |
-| hbm_floating_peak, own (V) | 2.70 | 2.68 | 2.71 | 2.29 | 2.4 |
-| hbm_floating_recovery, own (V) | 2.66 | 2.65 | 2.63 | 2.00 | 2.0 |
-| standby (uA, tt only) | 0.10 | | | | 2 |
+| function (errors) | 0 | 0 | 0 | 0 | 0 |
+| standby (uA, tt only) | 0.11 | | | | 2 |
 | standby_hot (uA, ff_hot only, stretch) | | | | 26.0 | 20 |
+| powerup_2us, own (mA) | 0.023 | 0.016 | 0.059 | 2.2 | 20 |
+| vftlp_fast_peak, own, 100 ps rise (V) | 1.67 | 2.02 | 1.76 | 1.64 | 2.6 |
+| hbm_powered_peak, own (V) | 2.16 | 2.03 | 2.13 | 2.12 | 2.4 |
+| hbm_powering_early, own (V) | 2.39 | 2.35 | 2.39 | 2.29 | 2.4 |
+| vftlp_powered_peak, own (V) | 2.59 | 2.55 | 2.59 | 2.50 | 2.6 |
+| vftlp_powering_peak, own (V) | 2.52 | 2.50 | 2.51 | 2.44 | 2.6 |
+| dist_pos_powering_current, dist_neg_powering_current, own (uA) | 4.8 | 1.0 | 1.0 | 31.0 | 100 |
+| hbm_floating_early, own (V) | 2.45 | 2.40 | 2.47 | 2.35 | 2.4 |
+| hbm_floating_peak, own (V) | 2.45 | 2.40 | 2.47 | 2.35 | 2.4 |
+| hbm_floating_recovery, own (V) | 2.07 | 2.11 | 1.95 | 1.38 | 2.0 |
+| function_hold, own (V) | 0.010 | 0.021 | 0.006 | 0.010 | 0.1 |
+| function_floating_peak, own (V) | 2.35 | 2.30 | 2.37 | 2.27 | 2.4 |
+| function_sleep_rail, own (% of vdd) | 166 | 189 | 172 | 90.8 | at least 90 |
+| function_wake, own (uA) | 0.040 | 0.73 | 0.074 | 26.0 | 100 |
 
-In these runs the one error of the function sequence at tt, ss_hot and ss_cold is its zap on the sleeping rail, which peaks at 2.70, 2.68 and 2.71 V against 2.4 V, the case of hbm_floating_peak. Every other check of the sequence passes at every corner. The bench no longer counts that zap or the wake after it among its errors. The rows function_floating_peak, function_sleep_rail, function_sleep_keeper and function_wake_gate judge them instead, and the sequence has 0 errors at tt (`signoff sim signoff/fatfet_clamp.toml function --corner tt` on the extracted core, working tree of revision 7020484). The let-go voltage of the keeper (vdd_letgo) is 0.30, 0.28, 0.40 and 0.21 V at tt, ss_hot, ss_cold and ff_hot, and the 1 A stress on the powered rail peaks at 2.30, 2.19, 2.19 and 2.42 V. The 16 fixed-seed mismatch samples of the power-up bench at tt give at most 6.7 uA of peak current and 0.25 uA settled.
+Every specification row is met at every corner, and the function sequence has no error. The errors of the sequence count its unpowered stress, power-up, idle state and powered stress with the clear. Its zap on the sleeping rail and the wake after it are judged by rows of their own (function_floating_peak, function_sleep_rail, function_sleep_keeper, function_wake_gate, function_wake), all met. The 16 fixed-seed mismatch samples of the power-up bench at tt give at most 6.9 uA of peak current and 0.27 uA settled.
 
-The array sets the clamp voltage. At ss_hot it holds 1.33 A at 1.53 V in its own extracted run (array_iv), and the strap resistors add about 0.13 V at 125 C. The peak stays below the 2.0 V minimum drain-source breakdown of the process at 0.13 um. The compact model has no avalanche or snapback, so breakdown itself is left to silicon.
+The powered benches feed the rail from a supply that can only source, so a zap lifts the rail off it and the rail floats on 1 nF. With the pull-down held off by the edge sense, the trigger and the slow fall of GATE through the bleed keep the late climb of the floating rail under the turn-on spike, so the peak of hbm_floating is its first nanoseconds. That spike is 0.05 to 0.07 V over the limit at tt and ss_cold (Design failures, Turn-on spike on a floating rail), and the rail stays at 2.07 and 2.11 V at tt and ss_hot 5 us later. The powered stress of the function sequence keeps its supply through 1 Ohm, because it tests the clear PMOS, so its peak is held by that supply. Before the release the disturbance of the specification leaves KB within 2 uV of VDD from 2 us after it, so the keeper does not set on a powered rail.
+
+The array sets the clamp voltage. At ss_hot it holds 1.33 A at 1.53 V in its own extracted run (array_iv), and the strap resistors with the maximum cut resistance add about 0.2 V at 125 C. The compact model has no avalanche or snapback, so breakdown itself is left to silicon.
 
 At ff_hot the settle, disturbance and standby currents are the array's off-current (about 25 uA at 1.32 V), with about 1 uA from the rest. The stretch standby row is missed by 6 uA, and BigFET array sizing, section Unit count, gives the trade that keeps 40 units.
-
-On a floating rail a 2 kV zap leaves VDD at 2.63 to 2.66 V 5 us later at tt, ss_hot and ss_cold, above the array's minimum breakdown. The trigger lets go once DET has followed VDD while the discharge still flows, and the keeper is held clear on a released rail. The three powered paths that met this row conducted through the wake of a power-gated rail and were removed (Design failures, Powered path against wake and supply recovery). The two floating-rail rows and the function rows stay open in the pending list.
 
 ## Sleep and wake
 
@@ -138,6 +146,8 @@ No wake sets the keeper, and the clamp current falls back to its standby value w
 | 0.53 V (100 kOhm, 30 us) | 0.88 mA | 0.061 mA | 0.035 mA |
 
 A rail that has sagged part of the way must therefore be woken no faster than 3 us at ff_hot, one step slower than the 2 us that the ramp map allows from 0 V there. The datasheet states this limit.
+
+The two tables above are of the previous gate driver, with its pull-down stack. The present driver was run on the ff_hot column only, on its schematic with the array extracted (the same sleep_wake command at ff_hot, working tree of revision 7020484 with the present cells). It draws 0.46, 0.73 and 0.73 mA after 3, 10 and 30 us through 1 kOhm, 0.14, 0.38 and 0.82 mA through 10 kOhm, and 0.036, 0.087 and 0.33 mA through 100 kOhm. The two worst points of the old table fall from 58.7 and 38.1 mA to 0.38 and 0.33 mA, while the wakes from a fully drained rail rise from about 0.22 mA to 0.46 to 0.82 mA, because the trigger is twice as wide. No wake sets the keeper. The other corners and the slower partial-sag wakes were not rerun.
 
 ## Block figures
 

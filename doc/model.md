@@ -35,17 +35,43 @@ Compile model/fc_params.sv first, then model/fc_table.sv, the five block models 
 
 ## Equations
 
-Each block is one module with the equations below. Currents are tables on a 0.1 V grid, interpolated linearly along the terminal voltage and geometrically along the controlling voltage, because currents below threshold rise by about a decade for every 80 mV and linear interpolation overstates them up to twice.
+Each block is one module with the equations below. Currents are tables on a grid of 0.1 V (0.05 V for the release and the NOR), interpolated linearly along the terminal voltage and geometrically along the controlling voltage, because currents below threshold rise by about a decade for every 80 mV and linear interpolation overstates them up to twice. Tables of voltages are interpolated linearly along both.
 
 | Block | Module | Model |
 |---|---|---|
 | fc_rc_detector | fc_rc_detector_model | DET is a first-order lag of VDD with the fitted time constant; its resistor draws (VDD - DET) / R from VDD |
 | fc_trigger | fc_trigger_model | drain current of the PMOS into GATE as a table of vsg = VDD - DET and vsd = VDD - GATE |
-| fc_gate_driver | fc_gate_driver_model | keeper as a set-clear state; currents out of GATE from the bleed resistor, the standing pull-down, the pull-down stack and the feedback PMOS |
-| fc_release | fc_release_model | POR is a first-order lag of VDD, held to at most VDD plus the collapse detector's offset; a Schmitt with its two trips as shares of VDD and a switching delay that grows as VDD falls |
+| fc_gate_driver | fc_gate_driver_model | keeper as a set-clear state armed by DET; SENSE and HOLD as nodes of the fast-edge hold; PD as the NOR of HOLD and KBN; currents out of GATE from the bleed, the pull-down on PD and the feedback PMOS |
+| fc_release | fc_release_model | POR is a first-order lag of VDD, drained by the collapse detector's table; a Schmitt with its two trips as shares of VDD and a switching delay that grows as VDD falls |
 | fc_bigfet_array | fc_bigfet_array_model | drain current as a table of drain-source and gate-source voltage, seen through the strap and rail resistance from the pins |
 
-The keeper is set when GATE rises above the trip of its inverter at the present VDD while the release has not acted. It is cleared when the release acts or when VDD falls below the let-go voltage. While it is set, KB follows steps of VDD through its capacitor and recovers towards VSS with a fitted time constant, and the feedback PMOS pulls GATE towards VDD. While it is clear, the standing pull-down conducts, and the stack adds to it until the release acts.
+### Gate driver
+
+While the keeper is clear, its inverter's net current at KB = VDD / 2 (table keeper, over GATE and VDD) discharges KB from VDD:
+
+C_kb d(VDD - KB) / dt = I_keeper(GATE, VDD), with VDD - KB held at 0 or above
+
+The set path is armed only while DET is below the arm inverter's trip (table arm_trip, over VDD). Disarmed, a positive I_keeper is taken as zero, so KB can recover but not fall. The keeper sets once VDD - KB exceeds VDD / 2, and KBN then holds the set path closed whatever DET does. It is cleared when the release acts or when VDD falls below the let-go voltage. While it is set, KB follows steps of VDD through its capacitor and recovers towards VSS with a fitted time constant, and the feedback PMOS pulls GATE towards VDD.
+
+The fast-edge sense is a lag of VDD with the time constant R_sense C_sense, plus the share of each step of VDD that the sense PMOS's gate couples onto SENSE:
+
+dSENSE = (VDD - SENSE) (1 - exp(-dt / tau_sense)) + k_sense dVDD
+
+HOLD is a charge node filled by the sense PMOS (table sense, over vsg = VDD - SENSE and vsd = VDD - HOLD) and emptied by the long NMOS and by M16 (table hold_drain, over HOLD and VDD). The long NMOS's channel also couples HOLD to VDD:
+
+C_hold dHOLD = (I_sense - I_drain) dt + C_hold_vdd dVDD
+
+The sense PMOS conducts only once VDD runs ahead of SENSE by its threshold, so a ramp of a microsecond or slower leaves HOLD empty and a 10 ns edge fills it within a few nanoseconds. The junctions of the sense PMOS and of the NMOS drains keep HOLD between VSS and VDD. PD is the NOR's DC output over HOLD and VDD (table nor) while the keeper is clear, and 0 V while it is set. The current drawn out of GATE is
+
+I_driver = GATE / R_bleed + I_pulldown(GATE, PD) while clear, and GATE / R_bleed - I_feedback(GATE, VDD) while set.
+
+### Release
+
+POR is held by the release resistor and capacitor, and the collapse detector drains it once POR stands above VDD by about a threshold. The drain comes from a table over VDD and POR (collapse), so a short dip of the rail takes only the charge that M12 can remove in that time:
+
+dPOR = (VDD - POR) (1 - exp(-dt / tau_por)) - I_collapse(VDD, POR) dt / C_por, with C_por = tau_por / R_por
+
+### GATE and VDD
 
 GATE is a charge node. Its charge changes by the device currents and by the coupling to VDD through the trigger's capacitor and the array's overlap:
 
@@ -64,15 +90,19 @@ C_series is the series value of the two GATE capacitances, I_other holds the tri
 | Parameter | Deck | Run |
 |---|---|---|
 | det_tau | benches/detector.sp | VDD stepped in 1 ns, DET loaded by the trigger; time to 63% |
-| por_tau | benches/blocks/release_tau.sp | VDD stepped in 1 ns; time for POR to reach 63% |
-| trip_rise, trip_fall | benches/blocks/release_trips.sp | POR forced up and down in 100 us each way |
+| por_tau | benches/model/release_tau.sp | VDD stepped in 1 ns; time for POR to reach 63% |
+| trip_rise, trip_fall | benches/model/release_trips.sp | POR forced up and down in 100 us each way |
 | switch_delay, switch_delay_low | benches/model/release_delay.sp | POR stepped to 90% of the supply, at the corner's supply and at 0.5 V; time to RELB at half the supply |
-| loss_offset | benches/model/release_collapse.sp | VDD lowered in 2 us under a charged POR; largest POR - VDD |
+| por_r, collapse | benches/model/release_collapse.sp | nested DC sweep of VDD and POR (0 to 1.6 V); the resistor from POR at 0 V, and the rest of the current out of POR where POR is above VDD |
 | letgo, kb_coupling, kb_recovery | benches/model/keeper_letgo.sp | the clamp drains its own 1 nF rail after a 1.6 us, 1 A stress with the release held off; VDD where GATE falls through 0.3 V, and KB's step and recovery |
-| det_r, bleed_r, rail_vdd_r, rail_vss_r, rail_c, gate_vdd_c, gate_vss_c | benches/model/passives.sp | operating point and 100 MHz AC of the whole clamp with GATE held at VDD |
+| det_r, bleed_r, rail_vdd_r, rail_vss_r, rail_c, gate_vdd_c, gate_vss_c | benches/model/passives.sp | operating point and 100 MHz AC of the whole clamp with GATE held at VDD and PD at VSS; rail_c with GATE at VSS, because the conducting array hides the drain junctions and leaves a rail share too small to split from the gate's at ss_cold |
+| sense_tau, sense_coupling, hold_c, hold_vdd_c, kb_c | benches/model/passives.sp | operating point and 100 MHz AC of a powered driver, SENSE, HOLD and KB held at their idle levels, and with SENSE and HOLD at 0 V for the sense PMOS conducting |
 | trigger | benches/model/trigger_iv.sp | nested DC sweep of DET and GATE with the source at 3 V |
-| pulldown, stack, feedback, keeper_trip | benches/model/driver_iv.sp | nested DC sweep of GATE and VDD with KB forced to VDD or VSS, and with KB free for the inverter's trip |
+| sense | benches/model/sense_iv.sp | nested DC sweep of SENSE and HOLD with the source at 3 V, less the column with SENSE on the source |
+| pulldown, feedback, keeper, arm_trip, hold_drain, nor | benches/model/driver_iv.sp | nested DC sweep (0 to 3.5 V in 0.05 V, VDD 0 to 3.2 V) of GATE with PD or KB forced, of GATE with KB held at VDD / 2, of DET, and of HOLD with KB at VDD |
 | array | benches/model/array_iv.sp | nested DC sweep of drain (-1 to 3.2 V) and gate (-0.5 to 3.2 V) |
+
+The AC runs of the whole clamp hold PD low, as it is whenever GATE is high, because with PD on VDD the pull-down's gain from VDD through the NOR reads as a capacitance from GATE to VDD (about 1 pF too much at tt, more than the rail's own at ss_cold). The pull-down is swept on a driver powered at 3.5 V with PD on the swept VDD, because the pull-down sees only GATE and PD and a driver at 0 V would add the forward current of GATE into VDD. The arm's trip is DET where ARM falls through half the supply.
 
 The let-go voltage is taken where the clamp itself drains the rail, as after an unpowered event. A supply lowered slowly under a set keeper would let go where the keeper's inverter trips, at a higher VDD, but the keeper is never set on a powered rail, so that case does not arise in use.
 
@@ -80,7 +110,7 @@ model/params/ holds the fitted files of the four corners, copied by `make model-
 
 ## Agreement
 
-The bench model fits the parameters, runs four networks on the model in Icarus and the same networks on the extracted transistors, and prints the errors below. The networks are those of the benches hbm (2 kV, 10 ns rise, unpowered), hbm_powered (the released rail fed through 1 Ohm and 5 nH), powerup with a 0.2 us ramp (fast enough to set the keeper at every corner) and function (unpowered 1 A stress, power-up, powered 1 A stress, sleep, zap on the floating rail, wake).
+The bench model fits the parameters, runs four networks on the model in Icarus and the same networks on the extracted transistors, and prints the errors below. The networks are those of the benches hbm (2 kV, 10 ns rise, unpowered), hbm_powered (the released rail fed through 1 Ohm and 5 nH), powerup with a 0.2 us ramp (fast enough to set the keeper at every corner), function (unpowered 1 A stress, power-up, powered 1 A stress, sleep, zap on the floating rail, wake) and a 40 ns dip of the released rail.
 
 | Row | Figure | Limit | Reason for the limit |
 |---|---|---|---|
@@ -92,29 +122,29 @@ The bench model fits the parameters, runs four networks on the model in Icarus a
 | model_function_current | clamp current in the two stresses | 10% | the same as the HBM peak |
 | model_function_letgo | VDD where the keeper lets go of a drained rail | 0.1 V | this sets the charge left on the domain after an event; 0.1 V is half the let-go's spread over the corners (0.21 to 0.40 V, extracted, `make post` on revision 03ff58d) |
 | model_function_states | checks where the clamp is on in one and off in the other | 0 | a model that shows a released clamp conducting, or the reverse, gives the wrong wake current |
+| model_dip | checks of a 40 ns dip of a released rail where model and transistors disagree | 0 | a model that empties POR on a short dip shows a released rail unreleased, with the keeper armed, for a release time |
 | model_testbench | errors of the power-gating testbench | 0 | below |
 
-The table gives the run of `make model-corners` on revision 5ba451f (model against the extracted core, with the detector and release as schematics, since they are not drawn).
+The table gives the run of `make model-corners` on the working tree of revision 98abab3 with the refitted model (model against the extracted array, trigger and gate driver, with the detector and release as schematics, since they are not drawn).
 
 | Figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| HBM peak, model and transistors (V) | 1.308, 1.305 | 1.521, 1.534 | 1.387, 1.373 | 1.274, 1.286 |
-| model_agreement (%) | 0.23 | 0.88 | 1.06 | 0.93 |
-| powered zap peak, model and transistors (V) | 2.141, 2.042 | 2.034, 1.941 | 2.173, 2.062 | 2.071, 2.023 |
-| model_zap (%) | 4.9 | 4.8 | 5.4 | 2.4 |
-| held after the 0.2 us wake, model and transistors (us) | 6.29, 6.26 | 3.36, 3.55 | 9.66, 10.20 | 8.04, 7.22 |
-| model_wake_held (%) | 0.4 | 5.3 | 5.3 | 11.2 |
-| mean current of that wake, model and transistors (mA) | 224, 232 | 90, 98 | 339, 360 | 318, 295 |
-| model_wake_current (%) | 3.4 | 8.6 | 5.8 | 7.7 |
-| model_function_gate (V) | 0.003 | 0.012 | 0.011 | 0.011 |
-| model_function_current (%) | 7.1 | 7.2 | 20.9 | 2.7 |
-| model_function_letgo (V) | 0.020 | 0.027 | 0.026 | 0.010 |
+| HBM peak, model and transistors (V) | 1.304, 1.301 | 1.552, 1.579 | 1.418, 1.397 | 1.305, 1.333 |
+| model_agreement (%) | 0.19 | 1.69 | 1.53 | 2.13 |
+| powered zap peak, model and transistors (V) | 2.184, 2.163 | 2.059, 2.028 | 2.165, 2.131 | 2.114, 2.116 |
+| model_zap (%) | 0.9 | 1.5 | 1.6 | 0.1 |
+| model_wake_held (%) | 0.4 | 6.7 | 5.5 | 1.3 |
+| model_wake_current (%) | 2.3 | 9.0 | 6.6 | 6.6 |
+| model_function_gate (V) | 0.003 | 0.022 | 0.019 | 0.025 |
+| model_function_current (%) | 5.7 | 7.6 | 7.8 | 0.8 |
+| model_function_letgo (V) | 0.014 | 0.019 | 0.014 | 0.016 |
 | model_function_states | 0 | 0 | 0 | 0 |
+| model_dip | 0 | 0 | 0 | 0 |
 | model_testbench errors | 0 | 0 | 0 | 0 |
 | fitted det_tau, por_tau (us) | 0.50, 5.08 | 0.41, 2.72 | 0.60, 8.08 | 0.62, 5.72 |
-| fitted let-go voltage (V) | 0.30 | 0.28 | 0.40 | 0.20 |
+| fitted let-go voltage (V) | 0.30 | 0.28 | 0.40 | 0.21 |
 
-model_function_current misses at ss_cold. Its figure is the mean clamp current from 0.5 to 1.5 us into the powered stress, and that window holds the tail of the clamp letting go as DET catches up with the rail, about 40 mA falling to 0.1 mA within 100 ns. At -40 C the model's GATE runs 9 mV under the transistors' on that edge (0.597 against 0.606 V at 0.5 us, from that corner's function deck and model bench rerun with the nodes written out), and the mean follows it exponentially. The row is open in the pending list with this figure. Every other row holds at every corner.
+Every row holds at every corner. model_function_current missed at ss_cold in its first attempt (20.9% against 10%, previous driver), where the window from 0.5 to 1.5 us into the powered stress held the tail of the clamp letting go as DET caught up with the rail. With the present driver and its refit the same figure is 7.8% at ss_cold, the second attempt. The dip of model_dip pulls the released rail to about 0.1 V for 40 ns through a switch and lets it go, and the row counts the checks where model and transistors disagree: the release state before, 1 us after and 9 us after the dip, GATE within 0.1 V at its peak after the dip and 9 us later, and the clamp on or off at the end.
 
 ## Power-gating testbench
 
