@@ -103,7 +103,7 @@ check: netlists layout test
 
 # outside CI: block decks, power-up ramp map and corner crossings, each into doc/
 blocks: netlists layout
-	python3 scripts/blocks.py --jobs 2
+	python3 scripts/blocks.py --jobs $(JOBS)
 
 ramps: netlists layout
 	python3 scripts/ramps.py --jobs 2 --out $(RAMPS_OUT)

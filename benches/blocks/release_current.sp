@@ -12,7 +12,7 @@ rforce force xrel.por 1k
 
 * next stage on RELB, the keeper cleared as on a powered chip
 crelb relb 0 10f
-xdriver rail 0 relb 0 fc_gate_driver
+xdriver rail rail 0 relb 0 fc_gate_driver
 
 .save v(vdd) v(relb) v(xrel.por) i(vsense)
 

@@ -9,7 +9,7 @@ xrel vdd relb 0 fc_release
 * the array's gate is the GATE load; its drain sits on VSS so that it draws no rail current
 crelb relb 0 10f
 xtrigger vdd 0 gate fc_trigger
-xdriver vdd gate relb 0 fc_gate_driver
+xdriver vdd 0 gate relb 0 fc_gate_driver
 cgate gate 0 300f
 xarray 0 gate 0 fc_bigfet_array
 

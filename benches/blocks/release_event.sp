@@ -7,7 +7,7 @@ revent event_source event 1
 xevent event event_relb 0 fc_release
 cevent_relb event_relb 0 10f
 xevent_trigger event 0 event_gate fc_trigger
-xevent_driver event event_gate event_relb 0 fc_gate_driver
+xevent_driver event 0 event_gate event_relb 0 fc_gate_driver
 cevent_gate event_gate 0 300f
 
 * rising trip on a steady 2 V rail, POR forced up through 1 kohm in 100 us
@@ -15,7 +15,7 @@ vtrip trip_source 0 2
 rtrip trip_source trip 1
 xtrip trip trip_relb 0 fc_release
 ctrip_relb trip_relb 0 10f
-xtrip_driver trip 0 trip_relb 0 fc_gate_driver
+xtrip_driver trip trip 0 trip_relb 0 fc_gate_driver
 vforce force 0 pwl(0 0 2u 0 102u 2)
 rforce force xtrip.por 1k
 

@@ -8,7 +8,7 @@ vnominal nominal 0 {vdd}
 
 * next stage on RELB, the clamp off
 crelb relb 0 10f
-xdriver vdd 0 relb 0 fc_gate_driver
+xdriver vdd 0 0 relb 0 fc_gate_driver
 
 .tran 5n 40u uic
 .save v(vdd) v(xrel.por) v(nominal)

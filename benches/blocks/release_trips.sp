@@ -12,7 +12,7 @@ rforce force xrel.por 1k
 
 * next stage on RELB, the keeper cleared as on a powered chip
 crelb relb 0 10f
-xdriver vdd 0 relb 0 fc_gate_driver
+xdriver vdd vdd 0 relb 0 fc_gate_driver
 
 .tran 20n 203u
 .save v(vdd) v(relb) v(xrel.por) v(nominal)

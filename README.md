@@ -35,7 +35,7 @@ model/ holds the real-number SystemVerilog model fatfet_clamp_model, one module 
 
 ## Results
 
-The figures are from `make post` on revision e79b71c: every bench of the whole clamp with the array, the trigger and the gate driver extracted from their layouts (capacitance only, with the strap and rail resistance of the top level) and the detector and release stage as schematics. The worst case is taken over tt, ss_hot, ss_cold and ff_hot, and ss_hot, ss_cold and ff_hot carry the maximum contact and via resistance (corner parameter wire). The schematic column of earlier revisions was not rerun on the new trigger and gate driver. The real-number model is being refitted to them, and its figures are in fatfet-clamp model, section Agreement. Rows marked as the project's own are not in the specification.
+The figures are from `make post` on revision e79b71c: every bench of the whole clamp with the array, the trigger and the gate driver extracted from their layouts (capacitance only, with the strap and rail resistance of the top level) and the detector and release stage as schematics. The worst case is taken over tt, ss_hot, ss_cold and ff_hot, and ss_hot, ss_cold and ff_hot carry the maximum contact and via resistance (corner parameter wire). The schematic column of earlier revisions was not rerun on the new trigger and gate driver. The real-number model was refitted to them with `make model-corners`, and every model row holds at every corner (HBM peak within 0.2 to 2.1% of the transistors, fatfet-clamp model, section Agreement). Rows marked as the project's own are not in the specification. The datasheet, the comparison with the kit's core-supply clamp, Corner crossings, the sweeps and the plots still show the previous gate driver and stand in the pending list.
 
 | Row | Extracted, tt | Extracted, worst corner | Limit |
 |---|---|---|---|
@@ -94,7 +94,7 @@ The benches of the whole clamp are hbm, vftlp (with a 100 ps rise for vftlp_fast
 | signoff/fc_bigfet_array.toml | SIGNOFF PASS | none |
 | signoff/fc_trigger.toml | SIGNOFF PASS | none |
 | signoff/fc_gate_driver.toml | SIGNOFF PASS | none |
-| signoff/fatfet_clamp.toml | SIGNOFF OPEN | the three floating-rail rows, the model's function current row, and the detector, release and macro configurations that come with the drawing of the whole macro |
+| signoff/fatfet_clamp.toml | SIGNOFF OPEN | the three floating-rail rows, and the detector, release and macro configurations that come with the drawing of the whole macro |
 
 Everything that is not met or not built stands in signoff/pending with its reason. The floating-rail peak and recovery rows are unmet after four recorded attempts (Design failures, Powered path against wake and supply recovery, and the record of the fourth attempt), and the turn-on row on the same rail after its first. The function rows are met at every corner.
 
