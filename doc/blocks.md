@@ -4,15 +4,15 @@
 
 These figures come from decks that run one or two leaf cells of fatfet-clamp alone, each fed through a real source impedance and loaded by its next stage. They size and check the trigger, the gate driver and the release stage, and CI does not run them. The decks instantiate the cells by name, so they always run the schematics as drawn in cells/.
 
-Every figure is from the schematic netlists, run by `make blocks` (runs in build/block-benches/run) on revision 3ecb7f2. The corners are those of the specification's limits: tt (1.2 V, 25 C, typical passives), ss_hot (1.08 V, 125 C, bcs), ss_cold (1.08 V, -40 C, wcs) and ff_hot (1.32 V, 125 C, wcs). The budgets are those of the fatfet-clamp architecture, sections Operation and Blocks.
+Every figure is from the schematic netlists, run by `make blocks` (runs in build/block-benches/run) on revision 725ac07. The corners are those of the specification's limits: tt (1.2 V, 25 C, typical passives), ss_hot (1.08 V, 125 C, bcs), ss_cold (1.08 V, -40 C, wcs) and ff_hot (1.32 V, 125 C, wcs). The budgets are those of the fatfet-clamp architecture, sections Operation and Blocks.
 
 | Figure | Deck | tt | ss_hot | ss_cold | ff_hot | Budget | Source |
 |---|---|---|---|---|---|---|---|
-| trigger to pull-down current ratio on a powered bump | powered_edge | 7.2 (0.88 / 0.12 mA) | 8.2 (0.72 / 0.09 mA) | 5.6 (0.65 / 0.12 mA) | 11.8 (1.26 / 0.11 mA) | at least 4 | schematic |
+| trigger to driver current ratio on an edge to 2 V: unpowered, before the release, released | powered_edge | 1835, 212, 212 | 824, 158, 158 | 2586, 368, 368 | 2000, 203, 203 | at least 4 each | schematic |
 | fc_release supply current, worst over POR and supply | release_current | 7.2 uA at 1.32 V | 5.3 uA at 1.32 V | 7.0 uA at 1.32 V | 7.1 uA at 1.32 V | at most 10 uA | schematic |
 | release time constant | release_tau | 5.1 us | 2.7 us | 8.1 us | 5.7 us | about 5 us at tt | schematic |
 | Schmitt rising and falling trip at vdd | release_trips | 0.84, 0.46 V | 0.73, 0.43 V | 0.74, 0.39 V | 0.95, 0.55 V |  | schematic |
-| largest VDD - RELB on a 1.8 ns edge to 2.6 V | release_edge | 0.20 V | 0.22 V | 0.18 V | 0.20 V | at most 0.3 V | schematic |
+| largest VDD - RELB on a 1.8 ns edge to 2.6 V | release_edge | 0.18 V | 0.20 V | 0.16 V | 0.18 V | at most 0.3 V | schematic |
 | POR after a 1.6 us event at 2 V, rising trip at 2 V, margin | release_event | 0.55, 1.49, 0.94 V | 0.89, 1.48, 0.59 V | 0.37, 1.47, 1.11 V | 0.51, 1.51, 1.01 V | margin above 0 | schematic |
 
 Every figure is within its budget at every corner.
@@ -21,7 +21,7 @@ Every figure is within its budget at every corner.
 
 | Deck | Condition |
 |---|---|
-| powered_edge | fc_trigger and fc_gate_driver on a rail stepped from vdd to vdd + 0.8 V through 1 Ohm, the height of a small powered bump. DET is held at vdd and GATE at half the rail through 1 Ohm, with the array's gate as load. RELB is on VSS, so the clear PMOS holds KB high. The figures are the trigger current into GATE and the current leaving GATE into the driver (pull-down and bleed) 39 ns after the step, and their ratio. |
+| powered_edge | fc_trigger and fc_gate_driver in three states, each on its own rail stepped to 2 V with a 1 ns edge through 1 Ohm: unpowered (from 0 V, DET at 0 V, RELB on the rail), before the release (from vdd, DET at vdd, RELB on the rail) and released (from vdd, DET at vdd, RELB on VSS, so the clear PMOS holds KB high). GATE is held at half the rail through 1 Ohm, with the array's gate as load. The figures are the trigger current into GATE over the current leaving GATE into the driver (pull-down and bleed) 39 ns after the step. |
 | release_current | fc_release with POR forced through 1 kOhm and swept from 0 to VDD and back at VDD of 1.08, 1.2 and 1.32 V. The figure is the largest current into the release stage's own VDD port. |
 | release_tau | VDD stepped from 0 to vdd with a 1 ns edge through 1 Ohm. The figure is the time from the middle of the edge until POR reaches 63% of vdd. |
 | release_trips | POR forced from 0 to vdd and back in 100 us each way at vdd. The trips are POR where RELB crosses half the rail, rising first and then falling. |
