@@ -34,10 +34,16 @@ meas tran imean avg iclamp from=1u to=10u
 let imean_ua = imean*1e6
 
 * time from the start of the ramp until the clamp current last falls through 100 uA
+* a clamp still above 100 uA at the end of the run reads the whole run, since it never let go in it
 let release_us = 0
-if ipeak gt 100e-6
-  meas tran trelease when iclamp=100e-6 fall=last
-  let release_us = trelease*1e6
+let iclamp_last = iclamp[length(time) - 1]
+if iclamp_last gt 100e-6
+  let release_us = time[length(time) - 1]*1e6
+else
+  if ipeak gt 100e-6
+    meas tran trelease when iclamp=100e-6 fall=last
+    let release_us = trelease*1e6
+  end
 end
 
 meas tran gate_max max v(xdut.gate)

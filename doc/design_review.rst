@@ -122,7 +122,7 @@ clamp through a sleep and a wake of its rail.
      - The function bench adds a 1 A stress on the powered rail, and a sleep, a 2 kV zap
        and a wake of the rail on its decoupling, with checks of GATE and clamp current
        afterwards.
-     - function_typ; fault driver_clear_disabled
+     - function_typ; powerup_fast_release and its fault driver_clear_disabled
    * - Zaps on a powered rail. Through 1 Ohm and 5 nH the peak is 2.1 to 2.3 V. On a rail
        floating on 1 nF the clamp lets go while the discharge flows, and the rail stays
        at 2.0 to 2.74 V 5 us later.

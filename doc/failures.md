@@ -138,3 +138,7 @@ With a 100 kOhm rppd bleed, a 2 kV zap on the sleeping rail of the function sequ
 ## Turn-on spike on a floating rail
 
 On the extracted core a 2 kV zap on the released rail, fed by a supply that only sources, peaks at 2.45 V at tt and 2.47 V at ss_cold in its first 4 ns (hbm_floating_early, `make post` on revision e79b71c), where the schematic of the driver with the schematic array gave 2.32 V. The rail rises about 1 V in 3 ns on its 1 nF, GATE stays near 0.1 V for the first 2.5 ns, and PD follows VDD to 2.1 V before HOLD takes it down. The sense PMOS conducts only once SENSE trails VDD by its threshold, the same lag at which the trigger starts, and it then needs about a nanosecond to fill HOLD, so the pull-down holds GATE against the trigger and the 2 pF coupling at the start of the edge. The extracted array's gate bus adds to the load. A small capacitor from VDD onto the gate of a second kill NMOS on PD would act from the first volts of the edge without a threshold. It was not tried in the drawn driver, and the row stays open.
+
+## Clear fault no longer seen by the function sequence
+
+With the set path armed only while DET is low, the zap on the sleeping rail of the function sequence no longer sets the keeper, so the wake after it read the same with the clear PMOS's gate on VDD, and the planted fault driver_clear_disabled failed no row (clean-clone CI on revision 01b84b7). A keeper that is set only by an unpowered start or a fast power-up is cleared only by the release. The row powerup_fast_release now ramps VDD to 1.32 V in 0.2 us, which sets the keeper at every corner, and holds the time until the clamp lets go to 15 us (3.5 to 10.1 us over the corners, extracted). With the fault the clamp is still on at the end of the 20.2 us run.

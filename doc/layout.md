@@ -161,4 +161,4 @@ The figures are from `signoff run signoff/fc_gate_driver.toml`, which ended in S
 
 ## Planted layout faults
 
-tests/faults/array_missing_source_via.patch leaves out the Via3 array of one array unit's source strap and must fail LVS of fc_bigfet_array. tests/faults/driver_clear_disabled.patch ties the clear PMOS's gate to VDD in both the driver's schematic and its layout script, so LVS still matches and the fault must show in the whole clamp's function_wake row.
+tests/faults/array_missing_source_via.patch leaves out the Via3 array of one array unit's source strap and must fail LVS of fc_bigfet_array. tests/faults/driver_clear_disabled.patch ties the clear PMOS's gate to VDD in both the driver's schematic and its layout script, so LVS still matches and the fault must show in the whole clamp's powerup_fast_release row, where a 0.2 us ramp sets the keeper and only the clear lets it go.
