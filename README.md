@@ -51,6 +51,7 @@ The figures are from `make post` on revision e79b71c: every bench of the whole c
 | Detector time constant | 0.50 us | 0.41 to 0.62 us | 0.3 to 1 us |
 | Function sequence, errors | 0 | 0 (every corner) | 0 |
 | Power-up to 1.32 V in 2 us, peak clamp current (own) | 23 uA | 2.2 mA (ff_hot) | at most 20 mA |
+| Power-up to 1.32 V in 0.2 us, which sets the keeper: time until the clamp lets go (own) | 6.2 us | 10.1 us (ss_cold) | at most 15 us |
 | VF-TLP 1 A, 100 ps rise, peak (own) | 1.67 V | 2.02 V (ss_hot) | at most 2.6 V |
 | 2 kV HBM on a rail fed through 1 Ohm and 5 nH, peak (own) | 2.16 V | 2.16 V (tt) | at most 2.4 V |
 | 2 kV HBM 1 us after a 2 us ramp, before the release, first 200 ns (own) | 2.39 V | 2.39 V (ss_cold) | at most 2.4 V |
@@ -62,7 +63,7 @@ The figures are from `make post` on revision e79b71c: every bench of the whole c
 | 2 kV HBM on the sleeping rail of the function sequence, peak (own) | 2.35 V | 2.37 V (ss_cold) | at most 2.4 V |
 | Sleeping rail kept after that zap (own) | 166 % of vdd | 90.8 % (ff_hot) | at least 90 % |
 
-The supply of the powered benches can only source current, so a zap lifts the rail off it and the rail floats on 1 nF of decoupling. The first 200 ns show the turn-on, and the three rows on the floating rail miss by up to 0.07 V on its first nanoseconds and by 0.11 V at 5 us (Design failures, Turn-on spike on a floating rail). The powered stress of the function sequence keeps its supply through 1 Ohm, because it tests the clear PMOS, so its printed peak is held by that supply. The disturbance rows before the release were run in the same `make post`, and the KB drop there is the figure of a separate run after its window was moved to 2 us after the disturbance (`signoff sim signoff/fatfet_clamp.toml dist_pos dist_neg --at powering=1`, working tree of revision e79b71c, extracted core). The figures at every corner and the sleep and wake runs are in the design description, sections Results and Sleep and wake.
+The supply of the powered benches can only source current, so a zap lifts the rail off it and the rail floats on 1 nF of decoupling. The first 200 ns show the turn-on, and the three rows on the floating rail miss by up to 0.07 V on its first nanoseconds and by 0.11 V at 5 us (Design failures, Turn-on spike on a floating rail). The powered stress of the function sequence keeps its supply through 1 Ohm, because it tests the clear PMOS, so its printed peak is held by that supply. The row on the 0.2 us power-up was added after that run and its figures are from `signoff sim signoff/fatfet_clamp.toml powerup --at ramp_us=0.2` at the four corners on the extracted core (working tree of revision 01b84b7). The disturbance rows before the release were run in the same `make post`, and the KB drop there is the figure of a separate run after its window was moved to 2 us after the disturbance (`signoff sim signoff/fatfet_clamp.toml dist_pos dist_neg --at powering=1`, working tree of revision e79b71c, extracted core). The figures at every corner and the sleep and wake runs are in the design description, sections Results and Sleep and wake.
 
 ## Use
 

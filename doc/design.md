@@ -100,6 +100,7 @@ Figures from `make post` on revision e79b71c: every bench of the whole clamp wit
 | standby (uA, tt only) | 0.11 | | | | 2 |
 | standby_hot (uA, ff_hot only, stretch) | | | | 26.0 | 20 |
 | powerup_2us, own (mA) | 0.023 | 0.016 | 0.059 | 2.2 | 20 |
+| powerup_fast_release, own, 0.2 us ramp (us) | 6.2 | 3.5 | 10.1 | 8.5 | 15 |
 | vftlp_fast_peak, own, 100 ps rise (V) | 1.67 | 2.02 | 1.76 | 1.64 | 2.6 |
 | hbm_powered_peak, own (V) | 2.16 | 2.03 | 2.13 | 2.12 | 2.4 |
 | hbm_powering_early, own (V) | 2.39 | 2.35 | 2.39 | 2.29 | 2.4 |
@@ -114,7 +115,7 @@ Figures from `make post` on revision e79b71c: every bench of the whole clamp wit
 | function_sleep_rail, own (% of vdd) | 166 | 189 | 172 | 90.8 | at least 90 |
 | function_wake, own (uA) | 0.040 | 0.73 | 0.074 | 26.0 | 100 |
 
-Every specification row is met at every corner, and the function sequence has no error. The errors of the sequence count its unpowered stress, power-up, idle state and powered stress with the clear. Its zap on the sleeping rail and the wake after it are judged by rows of their own (function_floating_peak, function_sleep_rail, function_sleep_keeper, function_wake_gate, function_wake), all met. The 16 fixed-seed mismatch samples of the power-up bench at tt give at most 6.9 uA of peak current and 0.27 uA settled.
+Every specification row is met at every corner, and the function sequence has no error. The errors of the sequence count its unpowered stress, power-up, idle state and powered stress with the clear. Its zap on the sleeping rail and the wake after it are judged by rows of their own (function_floating_peak, function_sleep_rail, function_sleep_keeper, function_wake_gate, function_wake), all met. The 16 fixed-seed mismatch samples of the power-up bench at tt give at most 6.9 uA of peak current and 0.27 uA settled. powerup_fast_release was added after that run, and its figures are from `signoff sim signoff/fatfet_clamp.toml powerup --at ramp_us=0.2` on the working tree of revision 01b84b7, extracted core. A 0.2 us ramp sets the keeper at every corner, and only the release, through the clear PMOS, lets it go.
 
 The powered benches feed the rail from a supply that can only source, so a zap lifts the rail off it and the rail floats on 1 nF. With the pull-down held off by the edge sense, the trigger and the slow fall of GATE through the bleed keep the late climb of the floating rail under the turn-on spike, so the peak of hbm_floating is its first nanoseconds. That spike is 0.05 to 0.07 V over the limit at tt and ss_cold (Design failures, Turn-on spike on a floating rail), and the rail stays at 2.07 and 2.11 V at tt and ss_hot 5 us later. The powered stress of the function sequence keeps its supply through 1 Ohm, because it tests the clear PMOS, so its peak is held by that supply. Before the release the disturbance of the specification leaves KB within 2 uV of VDD from 2 us after it, so the keeper does not set on a powered rail.
 
