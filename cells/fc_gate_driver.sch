@@ -289,3 +289,76 @@ C {lab_pin.sym} 3000 -150 0 0 {name=l81 lab=GATE}
 C {lab_pin.sym} 3000 -90 0 0 {name=l82 lab=VSS}
 T {80 kohm bleed: holds gate low at the start of a ramp
 rhigh, so it is weaker cold, where a floating rail needs the gate held, and stronger hot, where a slow gate drains it} 3030 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -300 0 0 {name=M21
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 -330 0 1 {name=l83 lab=HOLD}
+C {lab_pin.sym} 3580 -300 0 0 {name=l84 lab=ARM}
+C {lab_pin.sym} 3620 -270 0 1 {name=l85 lab=VSS}
+C {lab_pin.sym} 3620 -300 0 1 {name=l86 lab=VSS}
+T {empties HOLD while the set path is armed, so an unpowered zap leaves nothing for the next ramp} 3680 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3600 -120 0 0 {name=R3
+w=0.5e-6
+l=1750e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 3600 -150 0 0 {name=l87 lab=KBN}
+C {lab_pin.sym} 3600 -90 0 0 {name=l88 lab=TIMER}
+T {keeper timer, 0.9 mohm with C4: rppd, whose spread is small, so the set keeper lets go after 2 to 4 us} 3630 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 20 0 0 {name=C4
+model=cap_cmim
+w=44e-6
+l=44e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 3600 -10 0 0 {name=l89 lab=TIMER}
+C {lab_pin.sym} 3600 50 0 0 {name=l90 lab=VSS}
+T {2.9 pf} 3630 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -300 0 0 {name=M22
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4220 -330 0 1 {name=l91 lab=VDD}
+C {lab_pin.sym} 4180 -300 0 0 {name=l92 lab=TIMER}
+C {lab_pin.sym} 4220 -270 0 1 {name=l93 lab=TIMERB}
+C {lab_pin.sym} 4220 -300 0 1 {name=l94 lab=VDD}
+T {short, so TIMERB follows a fast edge and M24 stays off while the keeper sets} 4280 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -160 0 0 {name=M23
+l=2u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4220 -190 0 1 {name=l95 lab=TIMERB}
+C {lab_pin.sym} 4180 -160 0 0 {name=l96 lab=TIMER}
+C {lab_pin.sym} 4220 -130 0 1 {name=l97 lab=VSS}
+C {lab_pin.sym} 4220 -160 0 1 {name=l98 lab=VSS}
+T {long: limits the crowbar while TIMER passes the trip} 4280 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -20 0 0 {name=M24
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4220 -50 0 1 {name=l99 lab=VDD}
+C {lab_pin.sym} 4180 -20 0 0 {name=l100 lab=TIMERB}
+C {lab_pin.sym} 4220 10 0 1 {name=l101 lab=KB}
+C {lab_pin.sym} 4220 -20 0 1 {name=l102 lab=VDD}
+T {timer clear: wins over the keeper n once the time is up} 4280 -40 0 0 0.2 0.2 {}
