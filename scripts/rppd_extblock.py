@@ -3,7 +3,9 @@
 Magic's IHP rules write rppd and rhigh without EXTBlock (111/0), and rhigh without nSD (7/0).
 Without them the kit's DRC deck and Magic's own extraction see plain poly instead of a
 resistor. EXTBlock is drawn in each resistor cell as its GatPoly and PolyRes grown by 0.18 um
-(Rppd.d, Rhi.e), which keeps it inside the cell's pSD. The rhigh's nSD is grown by 0.23 um:
+(Rppd.d, Rhi.e), which keeps it inside the cell's pSD. In a cell of several bars side by side the
+gaps between the grown bars are narrower than the EXTBlock space (EXTB.b), so they are filled.
+The rhigh's nSD is grown by 0.23 um:
 the cell's pSD runs on over its own ptap guard ring, and an nSD edge that met EXTBlock's would
 leave pSD without nSD against the resistor (Rhi.b). The margin still clears the guard ring.
 """
@@ -17,6 +19,7 @@ POLY_LAYERS = [(5, 0), (128, 0)]
 EXTBLOCK = (111, 0)
 NSD = (7, 0)
 EXTBLOCK_GROW_UM = 0.18
+EXTBLOCK_SPACE_UM = 0.31
 NSD_GROW_UM = 0.23
 
 
@@ -46,8 +49,9 @@ def mend(layout):
         if not missing:
             continue
         body = resistor_body(layout, cell)
+        close = round(EXTBLOCK_SPACE_UM / 2 / layout.dbu)
         for index, grow in missing:
-            cell.shapes(index).insert(body.sized(round(grow / layout.dbu)))
+            cell.shapes(index).insert(body.sized(round(grow / layout.dbu)).sized(close).sized(-close))
         mended.append(cell.name)
     return mended
 

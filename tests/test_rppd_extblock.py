@@ -50,6 +50,16 @@ class Mend(unittest.TestCase):
         self.assertIsNone(box_of(layout, "rppd_B2", rppd_extblock.NSD))
         self.assertIsNone(box_of(layout, "sg13_lv_nmos_C3", rppd_extblock.EXTBLOCK))
 
+    def test_bars_side_by_side_share_one_extblock(self):
+        layout = resistor_layout([])
+        cell = layout.create_cell("rppd_D4")
+        for x in (0.0, 0.98):
+            cell.shapes(layout.layer(*GATPOLY)).insert(db.DBox(x - 0.25, -1.5, x + 0.25, 1.5))
+        self.assertEqual(rppd_extblock.mend(layout), ["rppd_D4"])
+        extblock = db.Region(cell.shapes(layout.find_layer(*rppd_extblock.EXTBLOCK)))
+        self.assertEqual(extblock.count(), 1)
+        self.assertEqual(extblock.bbox().to_dtype(layout.dbu), db.DBox(-0.43, -1.68, 1.41, 1.68))
+
     def test_drawn_layers_are_kept(self):
         layout = resistor_layout(["rhigh_A1"])
         cell = layout.cell("rhigh_A1")
