@@ -304,7 +304,7 @@ C {lab_pin.sym} 3620 -300 0 1 {name=l86 lab=VSS}
 T {empties HOLD while the set path is armed, so an unpowered zap leaves nothing for the next ramp} 3680 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3600 -120 0 0 {name=R3
 w=0.5e-6
-l=1750e-6
+l=87.5e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -312,12 +312,12 @@ b=0
 m=1
 }
 C {lab_pin.sym} 3600 -150 0 0 {name=l87 lab=KBN}
-C {lab_pin.sym} 3600 -90 0 0 {name=l88 lab=TIMER}
+C {lab_pin.sym} 3600 -90 0 0 {name=l88 lab=CHAIN1}
 T {keeper timer, 0.9 mohm with C4: rppd, whose spread is small, so the set keeper lets go after 2 to 4 us} 3630 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 20 0 0 {name=C4
 model=cap_cmim
-w=44e-6
-l=44e-6
+w=88e-6
+l=22e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 3600 -10 0 0 {name=l89 lab=TIMER}
@@ -362,3 +362,213 @@ C {lab_pin.sym} 4180 -20 0 0 {name=l100 lab=TIMERB}
 C {lab_pin.sym} 4220 10 0 1 {name=l101 lab=KB}
 C {lab_pin.sym} 4220 -20 0 1 {name=l102 lab=VDD}
 T {timer clear: wins over the keeper n once the time is up} 4280 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 440 0 0 {name=R4
+w=0.5e-6
+l=87.5e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 0 410 0 0 {name=l103 lab=CHAIN1}
+C {lab_pin.sym} 0 470 0 0 {name=l104 lab=CHAIN2}
+C {sg13g2_pr/rppd.sym} 200 440 0 0 {name=R5
+w=0.5e-6
+l=87.5e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 200 410 0 0 {name=l105 lab=CHAIN2}
+C {lab_pin.sym} 200 470 0 0 {name=l106 lab=CHAIN3}
+C {sg13g2_pr/rppd.sym} 400 440 0 0 {name=R6
+w=0.5e-6
+l=87.5e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 400 410 0 0 {name=l107 lab=CHAIN3}
+C {lab_pin.sym} 400 470 0 0 {name=l108 lab=CHAIN4}
+C {sg13g2_pr/rppd.sym} 600 440 0 0 {name=R7
+w=0.5e-6
+l=87.5e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 600 410 0 0 {name=l109 lab=CHAIN4}
+C {lab_pin.sym} 600 470 0 0 {name=l110 lab=CHAIN5}
+C {sg13g2_pr/rppd.sym} 800 440 0 0 {name=R8
+w=0.5e-6
+l=87.5e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 800 410 0 0 {name=l111 lab=CHAIN5}
+C {lab_pin.sym} 800 470 0 0 {name=l112 lab=CHAIN6}
+C {sg13g2_pr/rppd.sym} 1000 440 0 0 {name=R9
+w=0.5e-6
+l=87.5e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1000 410 0 0 {name=l113 lab=CHAIN6}
+C {lab_pin.sym} 1000 470 0 0 {name=l114 lab=CHAIN7}
+C {sg13g2_pr/rppd.sym} 1200 440 0 0 {name=R10
+w=0.5e-6
+l=87.5e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1200 410 0 0 {name=l115 lab=CHAIN7}
+C {lab_pin.sym} 1200 470 0 0 {name=l116 lab=CHAIN8}
+C {sg13g2_pr/rppd.sym} 1400 440 0 0 {name=R11
+w=0.5e-6
+l=87.5e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1400 410 0 0 {name=l117 lab=CHAIN8}
+C {lab_pin.sym} 1400 470 0 0 {name=l118 lab=CHAIN9}
+C {sg13g2_pr/rppd.sym} 1600 440 0 0 {name=R12
+w=0.5e-6
+l=87.5e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1600 410 0 0 {name=l119 lab=CHAIN9}
+C {lab_pin.sym} 1600 470 0 0 {name=l120 lab=CHAIN10}
+C {sg13g2_pr/rppd.sym} 1800 440 0 0 {name=R13
+w=0.5e-6
+l=87.5e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1800 410 0 0 {name=l121 lab=CHAIN10}
+C {lab_pin.sym} 1800 470 0 0 {name=l122 lab=CHAIN11}
+C {sg13g2_pr/rppd.sym} 2000 440 0 0 {name=R14
+w=0.5e-6
+l=87.5e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2000 410 0 0 {name=l123 lab=CHAIN11}
+C {lab_pin.sym} 2000 470 0 0 {name=l124 lab=CHAIN12}
+C {sg13g2_pr/rppd.sym} 2200 440 0 0 {name=R15
+w=0.5e-6
+l=87.5e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2200 410 0 0 {name=l125 lab=CHAIN12}
+C {lab_pin.sym} 2200 470 0 0 {name=l126 lab=CHAIN13}
+C {sg13g2_pr/rppd.sym} 2400 440 0 0 {name=R16
+w=0.5e-6
+l=87.5e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2400 410 0 0 {name=l127 lab=CHAIN13}
+C {lab_pin.sym} 2400 470 0 0 {name=l128 lab=CHAIN14}
+C {sg13g2_pr/rppd.sym} 2600 440 0 0 {name=R17
+w=0.5e-6
+l=87.5e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2600 410 0 0 {name=l129 lab=CHAIN14}
+C {lab_pin.sym} 2600 470 0 0 {name=l130 lab=CHAIN15}
+C {sg13g2_pr/rppd.sym} 2800 440 0 0 {name=R18
+w=0.5e-6
+l=87.5e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2800 410 0 0 {name=l131 lab=CHAIN15}
+C {lab_pin.sym} 2800 470 0 0 {name=l132 lab=CHAIN16}
+C {sg13g2_pr/rppd.sym} 3000 440 0 0 {name=R19
+w=0.5e-6
+l=87.5e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 3000 410 0 0 {name=l133 lab=CHAIN16}
+C {lab_pin.sym} 3000 470 0 0 {name=l134 lab=CHAIN17}
+C {sg13g2_pr/rppd.sym} 3200 440 0 0 {name=R20
+w=0.5e-6
+l=87.5e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 3200 410 0 0 {name=l135 lab=CHAIN17}
+C {lab_pin.sym} 3200 470 0 0 {name=l136 lab=CHAIN18}
+C {sg13g2_pr/rppd.sym} 3400 440 0 0 {name=R21
+w=0.5e-6
+l=87.5e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 3400 410 0 0 {name=l137 lab=CHAIN18}
+C {lab_pin.sym} 3400 470 0 0 {name=l138 lab=CHAIN19}
+C {sg13g2_pr/rppd.sym} 3600 440 0 0 {name=R22
+w=0.5e-6
+l=87.5e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 3600 410 0 0 {name=l139 lab=CHAIN19}
+C {lab_pin.sym} 3600 470 0 0 {name=l140 lab=TIMER}
+T {R3 to R22: the 1750 um timer resistor in twenty series bars of 87.5 um, as drawn} 0 520 0 0 0.2 0.2 {}

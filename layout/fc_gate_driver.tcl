@@ -29,11 +29,12 @@ proc place_device {name generator x y args} {
     return [list [expr {$contact_right - 0.08 - $centre_x}] [expr {($poly_bottom + $poly_top) / 2.0 - $centre_y}]]
 }
 
-# x y is the lower left corner of the bottom plate
-proc place_cap {name size x y} {
+# x y is the lower left corner of the bottom plate. The generator stops at 30 um a side unless its
+# limits are raised.
+proc place_cap {name width length x y} {
     load fc_gate_driver
     box values 0 0 0 0
-    magic::gencell sg13g2::cap_cmim $name w $size l $size doports 0
+    magic::gencell sg13g2::cap_cmim $name w $width l $length wmax 90 lmax 90 doports 0
     load fc_gate_driver
     select cell $name
     move to [snap $x]um [snap $y]um
@@ -53,6 +54,30 @@ proc place_resistor {name l x y} {
     rotate 90
     move to [snap [expr {$x + $own_bottom}]]um [snap [expr {$y + $own_left}]]um
     select clear
+}
+
+# rppd bars side by side, turned to lie horizontally with their poly's upper left corner on x y.
+# Returns the poly length and the distance of the end contacts from the poly ends.
+proc place_bars {name count l x y} {
+    load fc_gate_driver
+    box values 0 0 0 0
+    magic::gencell sg13g2::rppd $name w 0.5 l $l nx $count bar 0 vias 0 guard 0 doports 0
+    load [instance list celldef $name]
+    select top cell
+    lassign [box values] - own_bottom own_right
+    box values -200um -200um 200um 200um
+    select area poly
+    lassign [select bbox] poly_left poly_bottom poly_right poly_top
+    select clear
+    select area polycont
+    set contact_bottom [lindex [select bbox] 1]
+    select clear
+    load fc_gate_driver
+    select cell $name
+    rotate 90
+    move to [snap [expr {$x - $poly_bottom + $own_bottom}]]um [snap [expr {$y - $own_right + $poly_left}]]um
+    select clear
+    return [list [expr {$poly_top - $poly_bottom}] [expr {$contact_bottom - $poly_bottom + 0.08}]]
 }
 
 proc via_at {layer x y} {
@@ -89,6 +114,8 @@ set nmos_row {
     M16              0.3  1    VSS  HOLD PD   {}
     M20              0.3  0.13 VSS  PD   KBN  {gate_to_polycont 0.35}
     M19              2    0.13 VSS  PD   HOLD {}
+    M21              0.3  0.13 VSS  HOLD ARM  {gate_to_polycont 0.35}
+    M23              0.3  2    VSS  TIMERB TIMER {}
     M1               6    0.13 VSS  GATE PD   {}
     nmos_dummy_right 6    0.13 VSS  VSS  VSS  {}
 }
@@ -102,6 +129,8 @@ set pmos_row {
     M14              8    0.13 VDD  HOLD SENSE {}
     M17              0.3  0.13 VDD  PDA  HOLD  {gate_to_polycont 0.35}
     M18              0.3  0.13 PDA  PD   KBN   {gate_to_polycont 0.35}
+    M22              0.5  0.13 VDD  TIMERB TIMER {gate_to_polycont 0.35}
+    M24              2    0.13 VDD  KB   TIMERB {}
     pmos_dummy_right 0.3  0.13 VDD  VDD  VDD   {gate_to_polycont 0.35}
 }
 
@@ -114,7 +143,7 @@ set pmos_left 1.45
 set device_gap 0.7
 set track_pitch 0.6
 set bottom_nets {SET KB KBN ARM HOLD PD GATE}
-set middle_nets {SENSE RELB DET GATE ARM KBN KB PD HOLD}
+set middle_nets {SENSE RELB DET GATE ARM KBN KB PD HOLD TIMER TIMERB}
 set top_nets {KB GATE KBN ARM HOLD PDA PD}
 foreach net $bottom_nets index [lsearch -all $bottom_nets *] {
     set track(bottom,$net) [expr {$nmos_y - 0.75 - $track_pitch * $index}]
@@ -125,6 +154,9 @@ foreach net $middle_nets index [lsearch -all $middle_nets *] {
 foreach net $top_nets index [lsearch -all $top_nets *] {
     set track(top,$net) [expr {$pmos_y + 0.75 + $track_pitch * $index}]
 }
+# TIMERB shares a track with SET below and PDA above, which have no spine and end left of the timer devices
+set track(bottom,TIMERB) $track(bottom,SET)
+set track(top,TIMERB) $track(top,PDA)
 
 set ny1 -4.8
 set ny2 3.9
@@ -213,7 +245,7 @@ paint_ring metal1 $px1 $py1 $px2 $py2 0.15 0.65
 
 # spines on Metal4, one a net, right of the rings
 set spine_left [expr {$nx2 + 1.6}]
-set spine_nets {GATE KB KBN ARM PD HOLD SENSE}
+set spine_nets {GATE KB KBN TIMER ARM PD HOLD SENSE TIMERB}
 foreach net $spine_nets index [lsearch -all $spine_nets *] {
     set spine($net) [expr {$spine_left + 0.8 * $index}]
 }
@@ -234,8 +266,47 @@ paint_box metal1 [expr {$hold_x - 0.13}] [expr {$long_y - 0.45}] [expr {$hold_x 
 stub $hold_x $long_y $track(bottom,HOLD) via2
 lappend reach(bottom,HOLD) $hold_x
 paint_box metal1 [expr {$long_x + $long_offset - 0.12}] [expr {$long_y - 0.1}] [expr {$long_x + $long_ring + 0.4}] [expr {$long_y + 0.1}]
+# the stack leaves a gap where the KBN and TIMER spines pass down to R3
 foreach via {via1 via2 via3 via4} {
-    paint_box $via [expr {$long_x - 45}] [expr {$my1 - 0.6}] [expr {$long_x + 45}] [expr {$my1 - 0.2}]
+    paint_box $via [expr {$long_x - 45}] [expr {$my1 - 0.6}] [expr {$spine(KBN) - 0.6}] [expr {$my1 - 0.2}]
+    paint_box $via [expr {$spine(TIMER) + 0.6}] [expr {$my1 - 0.6}] [expr {$long_x + 45}] [expr {$my1 - 0.2}]
+}
+
+# R3 is drawn as twenty rppd bars of 87.5 um joined in series on Metal1, because Magic extracts the
+# generator's bent rppd as one shorted device. The bars lie below M15 in a ptap ring whose top side
+# is the bottom side of the ring of M15.
+set bar_count 20
+set bar_pitch 0.98
+set bars_left [expr {$long_x - $long_ring + 0.5}]
+set bars_top [expr {$my1 - 1.3}]
+lassign [place_bars R3 $bar_count 87.5 $bars_left $bars_top] bars_length bar_end
+set bars_bottom [expr {$bars_top - $bar_count * $bar_pitch + 0.48}]
+set ring_left [expr {$bars_left - 0.5}]
+set ring_right [expr {$bars_left + $bars_length + 0.5}]
+set ring_bottom [expr {$bars_bottom - 0.5}]
+paint_ring psd $ring_left $ring_bottom $ring_right [expr {$my1 - 0.8}] 0 0.8
+paint_ring psc $ring_left $ring_bottom $ring_right [expr {$my1 - 0.8}] 0.2 0.6
+paint_ring metal1 $ring_left $ring_bottom $ring_right [expr {$my1 - 0.8}] 0.15 0.65
+
+# links at alternate ends, so both free ends are on the left
+set left_contact [expr {$bars_left + $bar_end}]
+set right_contact [expr {$bars_left + $bars_length - $bar_end}]
+for {set bar 0} {$bar < $bar_count - 1} {incr bar} {
+    set x [expr {$bar % 2 ? $left_contact : $right_contact}]
+    set y [expr {$bars_top - 0.25 - $bar_pitch * $bar}]
+    paint_box metal1 [expr {$x - 0.13}] [expr {$y - $bar_pitch - 0.23}] [expr {$x + 0.13}] [expr {$y + 0.23}]
+}
+
+# free ends onto the KBN and TIMER spines
+foreach {net bar} [list KBN 0 TIMER [expr {$bar_count - 1}]] {
+    set x $left_contact
+    set y [expr {$bars_top - 0.25 - $bar_pitch * $bar}]
+    paint_box metal1 [expr {$x - 0.13}] [expr {$y - 0.23}] [expr {$x + 0.13}] [expr {$y + 0.23}]
+    paint_box metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via_at via1 $x $y
+    via_at via2 $x $y
+    paint_box metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$spine($net) + 0.15}] [expr {$y + 0.15}]
+    lappend tie($net) $y
 }
 
 # gate onto the VDD spine near the right end
@@ -248,7 +319,7 @@ via_at via3 $vdd_spine $long_gate
 # capacitors right of the spines: C2 and C3 with their bottom plates on the VSS rail, C1 on the VDD rail
 set cell_left [expr {$long_x - $long_ring - 0.8}]
 set cell_right [expr {$long_x + $long_ring + 0.8}]
-set cell_bottom [expr {$my1 - 0.8}]
+set cell_bottom [expr {$ring_bottom - 0.8}]
 set cell_top [expr {$py2 + 1.9}]
 set vss_rail_top -4.6
 set vdd_rail_bottom [expr {$cell_top - 3.0}]
@@ -257,14 +328,26 @@ set c2_x $cap_left
 set c3_x [expr {$c2_x + 12.7 + 0.6}]
 set c1_x [expr {$c3_x + 19.2 + 0.6}]
 set cap_bottom [expr {$vss_rail_top - 0.3}]
-place_cap C2 11.5 $c2_x $cap_bottom
-place_cap C3 18 $c3_x $cap_bottom
-place_cap C1 5.7 $c1_x [expr {$vdd_rail_bottom + 0.3 - 6.9}]
+place_cap C2 11.5 11.5 $c2_x $cap_bottom
+place_cap C3 18 18 $c3_x $cap_bottom
+place_cap C1 5.7 5.7 $c1_x [expr {$vdd_rail_bottom + 0.3 - 6.9}]
 
-# top plates reach their spines on TopMetal1 tabs, stacked apart by the TopMetal1 space
-foreach {net plate tab} [list SENSE $c2_x 0.5 HOLD $c3_x 9.0 KB $c1_x [expr {$vdd_rail_bottom - 2.4}]] {
+# C4 over R3, its bottom plate in the VSS rail and its top plate a TopMetal1 space below those of C2 and C3
+set c4_width 88
+set c4_length 22
+set c4_x [expr {$long_x - $long_ring}]
+set c4_y [expr {$cap_bottom - 0.1 - $c4_length - 1.2}]
+place_cap C4 $c4_width $c4_length $c4_x $c4_y
+
+# top plates reach their spines on TopMetal1 tabs, stacked apart by the TopMetal1 space. The tab of
+# TIMER runs down over the VSS rail onto C4.
+foreach {net plate tab} [list SENSE $c2_x 0.5 HOLD $c3_x 9.0 KB $c1_x [expr {$vdd_rail_bottom - 2.4}] TIMER {} [expr {$vss_rail_top + 0.3}]] {
     set x $spine($net)
-    paint_box metal6 [expr {$x - 0.85}] $tab [expr {$plate + 1.5}] [expr {$tab + 1.7}]
+    if {$net eq "TIMER"} {
+        paint_box metal6 [expr {$x - 0.85}] [expr {$c4_y + $c4_length}] [expr {$x + 0.85}] [expr {$tab + 1.7}]
+    } else {
+        paint_box metal6 [expr {$x - 0.85}] $tab [expr {$plate + 1.5}] [expr {$tab + 1.7}]
+    }
     paint_box metal5 [expr {$x - 0.85}] [expr {$tab + 0.1}] [expr {$x + 0.85}] [expr {$tab + 1.5}]
     paint_box via5 [expr {$x - 0.31}] [expr {$tab + 0.7}] [expr {$x + 0.31}] [expr {$tab + 1.32}]
     via_at via4 $x [expr {$tab + 0.3}]
@@ -341,7 +424,7 @@ foreach via {via1 via2 via3 via4} {
 }
 
 # inner nets are labelled, not made ports, so that the extraction keeps the names that testbenches probe
-foreach {net channel} {KB middle KBN middle ARM middle PD middle HOLD middle SENSE middle SET bottom PDA top} {
+foreach {net channel} {KB middle KBN middle ARM middle PD middle HOLD middle SENSE middle TIMER middle TIMERB middle SET bottom PDA top} {
     set x [lindex [lsort -real $reach($channel,$net)] 0]
     box values [snap $x]um [snap [expr {$track($channel,$net) - 0.15}]]um [snap [expr {$x + 0.3}]]um [snap [expr {$track($channel,$net) + 0.15}]]um
     label $net c metal3
