@@ -10,7 +10,7 @@ The picture is drawn from the GDS by `make layout-png` (scripts/layout_png.py).
 |---|---|---|
 | fc_bigfet_array | 67.4 x 41.2 | 2777.7 um2 |
 | fc_trigger | 47.7 x 38.2 | 1822.1 um2 |
-| fc_gate_driver | 103.8 x 29.2 | 3025.8 um2 |
+| fc_gate_driver | 103.8 x 50.1 | 5197.3 um2 |
 
 The areas are printed by the sign-off runs of the three block configurations. The detector and the release stage are not drawn.
 
@@ -131,7 +131,7 @@ The figures are from `signoff run signoff/fc_trigger.toml`, which ended in SIGNO
 
 ## Gate driver (fc_gate_driver)
 
-The driver is drawn by layout/fc_gate_driver.tcl. Its NMOS row (a dummy, the keeper's M3, M8, M9 and M11, then M13, M16, M20, M19, the pull-down M1 and a dummy) sits in a ptap ring on VSS. The PMOS row (a dummy, the keeper's M2, M4, M5 and M10, then M12, M14, M17, M18 and a dummy) sits in an ntap ring round its NWell on VDD. Every device of a row is drawn in the same orientation, and the keeper's devices stand side by side with a dummy at the row's end. M15 (0.15/100 um) is one device along the bottom of the cell, in a ptap ring of its own whose top side is the bottom side of the NMOS ring.
+The driver is drawn by layout/fc_gate_driver.tcl. Its NMOS row (a dummy, the keeper's M3, M8, M9 and M11, then M13, M16, M20, M19, M21, the timer's M23, the pull-down M1 and a dummy) sits in a ptap ring on VSS. The PMOS row (a dummy, the keeper's M2, M4, M5 and M10, then M12, M14, M17, M18, the timer's M22 and M24 and a dummy) sits in an ntap ring round its NWell on VDD. Every device of a row is drawn in the same orientation, and the keeper's devices stand side by side with a dummy at the row's end. M15 (0.15/100 um) is one device below the rows, in a ptap ring of its own whose top side is the bottom side of the NMOS ring. The timer's R3 and C4 take the bottom of the cell, below M15.
 
 Right of the rows, the two rhigh resistors lie horizontally in their own ptap guard rings, R2 (0.5 x 50 um) below R1 (0.5 x 24.5 um), and the guard rings are tied to the ring of M15 on Metal1. C2 and C3 sit over them with their bottom plates in the VSS rail, and C1 sits at the top with its bottom plate in the VDD rail.
 
@@ -141,24 +141,42 @@ Right of the rows, the two rhigh resistors lie horizontally in their own ptap gu
 | DET | Metal3 | left |
 | GATE | Metal3 | left |
 | RELB | Metal3 | left |
-| VSS | Metal5 rail, 3.9 um high, across the full width | bottom |
+| VSS | Metal5, 24.9 um high, across the full width | bottom |
 
-The wiring between devices runs on Metal3 tracks in three channels: below the NMOS row for its drains and sources, between the rows for the gates, and above the PMOS row for its drains and sources. Each terminal reaches its track on a Metal2 stub, and rail terminals reach their ring on Metal1. Nets that appear in more than one channel (GATE, KB, KBN, ARM, PD, HOLD and SENSE) are joined by Metal4 spines right of the rings, which also take R1, R2, M15 and the capacitors' top plates. The top plates reach their spines on TopMetal1 tabs. A further Metal4 spine near the right edge carries the gate of M15 and the VDD end of R2 up to the VDD rail.
+The cell is 103.8 x 50.1 um.
 
-Each ring reaches its rail through a Via1 to Via4 stack (48 cuts a level on the NMOS ring, 220 on the ring of M15, 36 on the ntap ring). KB, KBN, SET, ARM, PD, PDA, HOLD and SENSE carry internal labels, so the extracted nets keep their names for testbench probes such as v(xdut.xdrv.kb). Magic writes rhigh without EXTBlock and nSD, so the layout rule of the Makefile runs scripts/rppd_extblock.py on the GDS after Magic. It draws EXTBlock over each rppd and rhigh body (its GatPoly and PolyRes grown by 0.18 um) and nSD over each rhigh. The nSD is grown by 0.23 um, because the cell's pSD runs on over the guard ring, and an nSD edge on top of EXTBlock's would break Rhi.b.
+### Wiring
 
-The testbench benches/driver_hold.sp holds VDD at 1.0 V with RELB on VDD, sets GATE through a bench switch from 100 to 200 ns, lets it go and reads VDD - GATE at 1.1 us. DET charges from 0 V through 200 kOhm and 2.5 pF of bench elements, as the detector node would. It reads 0.32 V at the end of the set, below an NMOS threshold, so the set path is armed, and 0.88 V at the check, so only the latch holds GATE there.
+The wiring between devices runs on Metal3 tracks in three channels: below the NMOS row for its drains and sources, between the rows for the gates, and above the PMOS row for its drains and sources. Each terminal reaches its track on a Metal2 stub, and rail terminals reach their ring on Metal1. TIMERB shares the bottom track of SET and the top track of PDA. Those two nets have no spine and end left of the timer devices, so neither channel needs another track. Nets that appear in more than one channel or reach a resistor or a capacitor (GATE, KB, KBN, TIMER, ARM, PD, HOLD, SENSE and TIMERB) are joined by Metal4 spines right of the rings, which also take R1, R2, R3, M15 and the capacitors' top plates. The KBN and TIMER spines run down to the ends of R3 through a gap in the via stack of the ring of M15. The top plates reach their spines on TopMetal1 tabs, and the tab of TIMER runs down over the VSS rail onto C4. A further Metal4 spine near the right edge carries the gate of M15 and the VDD end of R2 up to the VDD rail.
+
+Each ring reaches its rail through a Via1 to Via4 stack (60 cuts a level on the NMOS ring, 215 on the ring of M15, 44 on the ntap ring, counted in build/gds/fc_gate_driver.gds from `make layout`). KB, KBN, SET, ARM, PD, PDA, HOLD, SENSE, TIMER and TIMERB carry internal labels, so the extracted nets keep their names for testbench probes such as v(xdut.xdrv.kb) or v(xdriver.timer).
+
+### Keeper timer (R3 and C4)
+
+R3 is 1750 um of rppd at a width of 0.5 um, drawn as twenty straight bars of 87.5 um. The bars lie horizontally at a pitch of 0.98 um and are joined in series on Metal1 at alternate ends, so both free ends are on the left, where Metal3 runs to the KBN and TIMER spines. They share a ptap ring whose top side is the bottom side of the ring of M15. The kit's generator can also draw a bent rppd, but Magic extracts it as one device with both terminals on one net, so it is not used.
+
+The schematic carries the same twenty devices, R3 to R22, each 0.5 x 87.5 um, in series from KBN through the nodes CHAIN1 to CHAIN19 to TIMER. LVS therefore matches them one for one, and a schematic simulation sees the same 40 bar ends as the extraction.
+
+C4 lies over the bars as an 88 x 22 um cap_cmim, the area of a 44 um square, and the schematic gives it the same w and l. Its bottom plate is part of the VSS Metal5. Its top plate ends 1.7 um below those of C2 and C3, which clears the TopMetal1 space of 1.64 um (TM1.b).
+
+Magic writes rppd and rhigh without EXTBlock, and rhigh without nSD, so the layout rule of the Makefile runs scripts/rppd_extblock.py on the GDS after Magic. It draws EXTBlock over each rppd and rhigh body (its GatPoly and PolyRes grown by 0.18 um) and nSD over each rhigh. The nSD is grown by 0.23 um, because the cell's pSD runs on over the guard ring, and an nSD edge on top of EXTBlock's would break Rhi.b. Between bars that stand side by side, as in R3, the grown EXTBlock would leave gaps narrower than 0.31 um (EXTB.b), so the script fills them and the bars share one EXTBlock.
+
+### Sign-off figures
+
+The testbench benches/driver_hold.sp holds VDD at 1.0 V, sets GATE through a bench switch from 100 to 200 ns, lets it go and reads VDD - GATE at 1.1 us (driver_hold). DET charges from 0 V through 200 kOhm and 2.5 pF of bench elements, as the detector node would. It reads 0.32 V at the end of the set, below an NMOS threshold, so the set path is armed, and 0.88 V at the check, so only the latch holds GATE there. At 1.2 us RELB is pulled down through 30 kOhm, and GATE is read 0.3 us later (driver_clear), before the keeper's own timer would let go.
 
 | Check or row | Result | Limit |
 |---|---|---|
 | DRC (kit KLayout deck, main and extra rules) | 0 errors | 0 |
-| LVS | 23 devices and 5 ports match | match |
-| Area (fc_gate_driver.area_um2) | 3026 um2 (103.8 x 29.2 um) | reported |
-| Wiring capacitance (fc_gate_driver.wiring_fF) | 164.5 fF | reported |
+| LVS | 48 devices and 5 ports match | match |
+| Area (fc_gate_driver.area_um2) | 5197 um2 (103.8 x 50.1 um) | reported |
+| Wiring capacitance (fc_gate_driver.wiring_fF) | 435.8 fF (208 fF on the bodies of the R3 bars) | reported |
 | driver_hold at tt, ss_hot, ss_cold, ff_hot | 0.010, 0.022, 0.007, 0.010 V | at most 0.1 V |
+| driver_clear at tt, ss_hot, ss_cold, ff_hot | 0.16, 0.40, 0.05, 3.3 uV | at most 0.1 V |
+| Fault driver_clear_disabled | caught by driver_clear, 0.974 to 0.988 V | caught |
 
-The figures are from `signoff run signoff/fc_gate_driver.toml`, which ended in SIGNOFF PASS, on the extracted driver with the array's own extraction as the GATE load.
+The figures are from `signoff run signoff/fc_gate_driver.toml` on revision 59f3cf6, which ended in SIGNOFF PASS, on the extracted driver with the array's own extraction as the GATE load. Magic extracts the body of each R3 bar as a floating net of its own, which the run ties off through 1e15 Ohm. These nets hold 208 fF of the wiring capacitance, 163 fF of it to VSS, and couple to the driver's nets by less than 1 fF each. In a copy of the tt deck of that run with RELB held at the rail until 8 us, on the same extracted netlists, the keeper's own timer lets GATE fall through 0.6 V at 2.01 us, with TIMER at 0.49 V. The same deck on the schematic netlist of the driver gives 1.96 us.
 
 ## Planted layout faults
 
-tests/faults/array_missing_source_via.patch leaves out the Via3 array of one array unit's source strap and must fail LVS of fc_bigfet_array. tests/faults/driver_clear_disabled.patch ties the clear PMOS's gate to VDD in both the driver's schematic and its layout script, so LVS still matches and the fault must show in the whole clamp's powerup_fast_release row, where a 0.2 us ramp sets the keeper and only the clear lets it go.
+tests/faults/array_missing_source_via.patch leaves out the Via3 array of one array unit's source strap and must fail LVS of fc_bigfet_array. tests/faults/driver_clear_disabled.patch ties the clear PMOS's gate to VDD in both the driver's schematic and its layout script, so LVS still matches and the fault must fail the driver's own driver_clear row, where only the clear can let the set keeper go before its timer does.
