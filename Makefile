@@ -120,7 +120,7 @@ plots: netlists layout
 kit-clamp: netlists layout
 	python3 scripts/kit_clamp.py --out build/kitclamp
 
-# outside CI: level and rise sweeps of the ESD benches and the ramp map, as tables in doc/sweeps/
+# outside CI: level and rise sweeps of the ESD benches, the supply steps and the ramp map, as tables in doc/sweeps/
 # the ramp page is written under build/, so doc/ramps.md stays that of make ramps
 sweeps: netlists layout
 	python3 scripts/sweeps.py --jobs 3 --out build/sweeps

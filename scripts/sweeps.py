@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Pulse-level and rise sweeps of the ESD benches on the extracted core, written as CSV files to doc/sweeps/."""
+"""Pulse-level and rise sweeps of the ESD benches and the supply-step sweep on the extracted core, written as
+CSV files to doc/sweeps/."""
 import argparse
 import csv
 import math
@@ -9,11 +10,12 @@ import sys
 import time
 from dataclasses import dataclass, field
 
-from simruns import (CONFIG, ROOT, Run, RunError, fmt, load_limits, param, read_conditions, read_figures,
+from simruns import (CONFIG, ROOT, Run, RunError, finite, fmt, load_limits, param, read_conditions, read_figures,
                      revision, revision_text, run_signoff, view_words)
 
 CLAMP_LIMIT_V = 2.6
 RISE_INDUCTANCES = {2: 1.5e-6, 5: 4e-6, 10: 7.5e-6}
+SUPPLY_STEPS_V = [round(0.05 * number, 2) for number in range(2, 17)]
 
 
 @dataclass
@@ -117,6 +119,13 @@ SWEEPS = [
           "1 Ohm and 5 nH (hbm_powered) or through a header that only sources, 5 nH and 1 nF of "
           "decoupling, so that the rail floats once the zap lifts it (hbm_floating); vdd_5us_v is VDD "
           "5 us after the zap"),
+    Sweep("supply_step", ["supply_step"], "step", SUPPLY_STEPS_V, "step_v",
+          [("vpeak_v", "vpeak"), ("gate_peak_v", "gate_peak"), ("ipeak_ma", "ipeak_ma"), ("imean_ua", "imean_ua"),
+           ("iend_ua", "iend_ua")],
+          "supply ramped to vdd in 10 us and raised by step_v in 2 ns at 40 us, fed through 1 Ohm and 5 nH "
+          "with 1 nF of decoupling; vpeak_v, gate_peak_v and ipeak_ma are the peaks of VDD, GATE and the "
+          "clamp current after the step, imean_ua the mean clamp current over the 2 us after it, and iend_ua "
+          "the clamp current at the end of the run, 4 us after the step"),
 ]
 BY_NAME = {sweep.name: sweep for sweep in SWEEPS}
 
@@ -268,6 +277,67 @@ def rows_of(sweep, points, corners):
     return rows
 
 
+# largest quiet supply step
+
+@dataclass
+class QuietStep:
+    """Largest step that leaves the clamp off; bound 'below' or 'at least' when the sweep does not reach it."""
+    step: float
+    bound: str | None = None
+    quiet_above: list = field(default_factory=list)
+
+    def text(self):
+        return f"{self.bound} {fmt(self.step)}" if self.bound else fmt(self.step)
+
+
+def reading(row, name, where):
+    value = row.get(name)
+    if value is None or not str(value).strip():
+        raise RunError(f"{where}: no {name}")
+    return finite(value, f"{where}: {name}")
+
+
+def largest_quiet_step(rows, limit_ua):
+    """Largest step whose imean_ua, and that of every smaller step, is at most limit_ua.
+
+    rows are those of one corner of supply_step.csv, as strings or numbers. A failed run at or
+    below the first step over the limit leaves the answer open and fails; one above it does not
+    change the answer."""
+    rows = list(rows)
+    if not rows:
+        raise RunError("no step to pick from")
+    corners = {row.get("corner") for row in rows}
+    if len(corners) != 1:
+        raise RunError(f"the steps come from more than one corner: {', '.join(sorted(map(str, corners)))}")
+    currents = {}
+    for row in rows:
+        step = reading(row, "step_v", "supply step")
+        where = f"the {fmt(step)} V step"
+        if step in currents:
+            raise RunError(f"{where} is listed twice")
+        status = str(row.get("status", "")).strip()
+        if status.startswith("failed"):
+            currents[step] = None
+        elif status == "ok":
+            currents[step] = reading(row, "imean_ua", where)
+        else:
+            raise RunError(f"{where} has the status '{status}'")
+
+    steps = sorted(currents)
+    quiet = None
+    for number, step in enumerate(steps):
+        if currents[step] is None:
+            raise RunError(f"the {fmt(step)} V step failed, so the largest step under {fmt(limit_ua)} uA is open")
+        if currents[step] > limit_ua:
+            above = [larger for larger in steps[number + 1:]
+                     if currents[larger] is not None and currents[larger] <= limit_ua]
+            if quiet is None:
+                return QuietStep(step, "below", above)
+            return QuietStep(quiet, quiet_above=above)
+        quiet = step
+    return QuietStep(quiet, "at least")
+
+
 def write_table(path, comment, header, rows):
     if "\n" in comment:
         raise RunError("the comment of a sweep table must be one line")
@@ -278,7 +348,7 @@ def write_table(path, comment, header, rows):
         writer.writerows(rows)
 
 
-def arguments_of(sweep, corners, jobs):
+def arguments_of(sweep, corners, jobs, schematic=False):
     # a row with an at of its own would add runs outside the sweep, so every condition is set here
     settings = {sweep.parameter: sweep.levels, **{name: [value] for name, value in sweep.held.items()}}
     if sweep.series:
@@ -286,18 +356,22 @@ def arguments_of(sweep, corners, jobs):
     conditions = [word for name, values in settings.items()
                   for word in ("--at", f"{name}={','.join(f'{value:g}' for value in values)}")]
     return [CONFIG, *sweep.benches, "--corner", ",".join(corner["name"] for corner in corners),
-            *conditions, "-j", str(jobs)]
+            *conditions, *(["--schematic"] if schematic else []), "-j", str(jobs)]
 
 
-def run_sweep(sweep, corners, out, folder, jobs):
-    arguments = arguments_of(sweep, corners, jobs)
+def run_sweep(sweep, corners, out, folder, jobs, schematic=False):
+    arguments = arguments_of(sweep, corners, jobs, schematic)
     head, changed = revision(sweep.benches)
     netlists = simulate(arguments, out / sweep.name, out / f"{sweep.name}.log")
     views, _ = view_words(netlists)
-    if views == "schematic netlists":
+    if schematic and views != "schematic netlists":
+        raise RunError(f"the {sweep.name} sweep ran on the {views}, not on the schematics")
+    if not schematic and views == "schematic netlists":
         raise RunError(f"the {sweep.name} sweep ran on the schematics, not on the extracted core")
     points = read_points(out / sweep.name, out / f"{sweep.name}.log", sweep, corners)
-    comment = (f"generated by scripts/sweeps.py (make sweeps, or python3 scripts/sweeps.py --only {sweep.name}) "
+    how = (f"python3 scripts/sweeps.py --only {sweep.name} --schematic" if schematic
+           else f"make sweeps, or python3 scripts/sweeps.py --only {sweep.name}")
+    comment = (f"generated by scripts/sweeps.py ({how}) "
                f"on {revision_text(head, changed)}; {views}; signoff sim {' '.join(arguments)}; {sweep.note}")
     rows = rows_of(sweep, points, corners)
     write_table(folder / f"{sweep.name}.csv", comment, sweep.header(), rows)
@@ -309,10 +383,14 @@ def main(argv=None):
     parser.add_argument("--only", action="append", choices=list(BY_NAME),
                         help="this sweep alone; may be given more than once")
     parser.add_argument("--out", default="build/sweeps")
-    parser.add_argument("--folder", default="doc/sweeps")
+    parser.add_argument("--folder", help="where the tables go; doc/sweeps, or the --out folder with --schematic")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at a time")
+    parser.add_argument("--schematic", action="store_true",
+                        help="every cell as its schematic, for a trial run; the recorded tables are extracted")
     args = parser.parse_args(argv)
-    out, folder = ROOT / args.out, ROOT / args.folder
+    # a trial on the schematics must not replace the recorded tables unless asked to
+    tables = args.folder or (args.out if args.schematic else "doc/sweeps")
+    out, folder = ROOT / args.out, ROOT / tables
     chosen = [BY_NAME[name] for name in args.only] if args.only else SWEEPS
     errors = []
     try:
@@ -330,13 +408,13 @@ def main(argv=None):
         print(f"sweep {sweep.name}", flush=True)
         start = time.monotonic()
         try:
-            rows = run_sweep(sweep, corners, out, folder, args.jobs)
+            rows = run_sweep(sweep, corners, out, folder, args.jobs, args.schematic)
         except RunError as error:
             print(f"error: {sweep.name}: {error}", file=sys.stderr)
             errors.append(sweep.name)
             continue
         failed = [row for row in rows if row[-1] != "ok"]
-        print(f"wrote {args.folder}/{sweep.name}.csv: {len(rows)} points, {len(failed)} failed, "
+        print(f"wrote {tables}/{sweep.name}.csv: {len(rows)} points, {len(failed)} failed, "
               f"{time.monotonic() - start:.0f} s", flush=True)
         for row in failed:
             print(f"  {' '.join(cell for cell in row[:-1] if cell)}: {row[-1]}")

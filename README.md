@@ -82,7 +82,7 @@ The macro has no logic: its keeper and release are analog state held on capacito
 | `make model-corners` | the same at every corner, and copies the fitted parameters to model/params/ |
 | `make schematic` | every bench of the whole clamp on the schematic at every corner, as `make post` does on the extracted core |
 | `make datasheet` | writes doc/datasheet.md from the runs of `make post`, `make schematic`, `make model-corners` and `make sweeps`, which it does not rerun |
-| `make sweeps` | the pulse-level, negative-stress, powered-zap and ramp-rate sweeps on the extracted core, as CSV files in doc/sweeps/ |
+| `make sweeps` | the pulse-level, negative-stress, powered-zap, supply-step and ramp-rate sweeps on the extracted core, as CSV files in doc/sweeps/. `python3 scripts/sweeps.py --only supply_step` runs one sweep alone, and `--schematic` runs it on the schematics into build/ |
 | `make plots`, `make kit-clamp` | the datasheet's plots in doc/plots/, and the comparison with the kit's core-supply clamp |
 | `make blocks`, `make ramps`, `make crossings` | runs outside CI that regenerate Block figures, Power-up ramp map and Corner crossings in doc/ |
 
