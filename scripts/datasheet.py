@@ -15,6 +15,7 @@ from ramps import check_corner, fastest_safe_ramp, slowest_setting_ramp
 from simruns import (CONFIG, ROOT, Limit, RunError, check_values, finite, fmt, limit_for, load_config,
                      load_limits, meets, read_figures, read_runs, read_values, revision, revision_text,
                      view_words)
+from sweeps import BY_NAME as SWEEPS_BY_NAME, largest_quiet_step
 
 BENCHES = ["hbm", "vftlp", "tlp", "dist_pos", "dist_neg", "detector", "function", "hbm_powered", "hbm_floating",
            "hbm_powering", "vftlp_powered"]
@@ -42,6 +43,7 @@ LATCHUP_FACTOR = 1.5
 RAMP_COLUMNS = ["corner", "ramp_us", "ipeak_ma", "isettle_ua", "imean_ua", "release_us", "status"]
 ZAP_COLUMNS = ["bench", "corner", "kv", "vpeak_v", "vdd_5us_v", "status"]
 RISE_COLUMNS = ["corner", "rise_ns_set", "rise_ns", "ishort_peak_a", "vpeak_v", "status"]
+STEP_COLUMNS = SWEEPS_BY_NAME["supply_step"].header()
 SHORT_RISE_NS = 2
 PLOTS = [("doc/plots/hbm_waveform.png", "HBM waveform"),
          ("doc/plots/tlp_iv.png", "TLP current against voltage"),
@@ -472,6 +474,42 @@ def read_short_network(path, corners):
         if row["rise_ns_set"] == SHORT_RISE_NS:
             points[row["corner"]] = row
     return comments[0], points
+
+
+def sweep_view(comment, path):
+    """'schematic' or 'extracted' from the views that sweeps.py records in the first line of a table."""
+    views = [part for part in comment.split("; ")
+             if part == "schematic netlists" or part.startswith("extracted core, with ")]
+    if len(views) != 1:
+        raise RunError(f"{path}: its first line does not say whether it ran on the schematics or the extracted core")
+    return "schematic" if views[0] == "schematic netlists" else "extracted"
+
+
+def quiet_steps(path, corners, limit_ua):
+    """{corner: QuietStep} of the supply-step sweep, with its record, its view and the steps it ran."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise RunError(f"{path} is missing; the supply-step sweep (make sweeps) writes it")
+    comments, rows = read_sweep(path, STEP_COLUMNS, 1, ["step_v"])
+    view = sweep_view(comments[0], path)
+    by_corner = {corner: [] for corner in corners}
+    for row in rows:
+        if row["corner"] not in by_corner:
+            raise RunError(f"{path} names an unknown corner {row['corner']}")
+        by_corner[row["corner"]].append(row)
+
+    # a step left out at one corner would let a larger step stand for it
+    steps = sorted({row["step_v"] for row in rows})
+    quiet = {}
+    for corner, corner_rows in by_corner.items():
+        missing = sorted(set(steps) - {row["step_v"] for row in corner_rows})
+        if missing:
+            raise RunError(f"{path} holds no {listed(fmt(step) for step in missing)} V step at {corner}")
+        try:
+            quiet[corner] = largest_quiet_step(corner_rows, limit_ua)
+        except RunError as error:
+            raise RunError(f"{path} at {corner}: {error}") from None
+    return comments[0], view, quiet, steps
 
 
 # area
@@ -973,6 +1011,38 @@ def write_page(path, context):
               "tt, ss_hot and ss_cold a 2 us wake from the same sags stays under 0.01 mA.",
               ""]
 
+    # supply steps
+    step_comment, step_view, quiet, steps = c["steps"]
+    step_limit = c["step_limit"]
+    lines += ["## Supply step",
+              "",
+              "A step of the powered supply is a fast edge to the detector as well, and a step that is large "
+              "enough turns the clamp on. The supply_step bench ramps the supply to that of the corner in 10 us "
+              "and raises it by the step in 2 ns at 40 us, fed through 1 Ohm and 5 nH with 1 nF of decoupling. "
+              f"The clamp counts as off when its mean current over the 2 us after the step is at most "
+              f"{fmt(step_limit.high)} uA, the limit of {listed(step_limit.rows)}. The table gives the largest "
+              "step of the sweep that leaves the clamp off while every smaller step of the sweep does too.",
+              "",
+              "| Corner | Largest step with the clamp off (V) |",
+              "|---|---|"]
+    lines += [f"| {corner} | {quiet[corner].text()} |" for corner in names]
+    lines.append("")
+    meanings = {"below": "even the smallest step of the sweep turns the clamp on",
+                "at least": "the largest step of the sweep leaves the clamp off"}
+    bounds = [bound for bound in meanings if any(step.bound == bound for step in quiet.values())]
+    if bounds:
+        lines += [" ".join(f"A figure given as \"{bound}\" is a bound, because {meanings[bound]}." for bound in bounds),
+                  ""]
+    relapses = [f"{listed(fmt(step) for step in quiet[corner].quiet_above)} V at {corner}"
+                for corner in names if quiet[corner].quiet_above]
+    if relapses:
+        lines += [f"The clamp is off again at some steps above one that turned it on ({listed(relapses)}). "
+                  "The table does not count them.", ""]
+    lines += [f"{'Schematic' if step_view == 'schematic' else 'Extracted core'} figures from {len(steps)} steps "
+              f"of {fmt(steps[0])} to {fmt(steps[-1])} V, read from doc/sweeps/supply_step.csv, whose first line "
+              f"records its run (\"{step_comment}\").",
+              ""]
+
     # powered zaps
     rows_by_name = {row["name"]: row for row in c["every_row"]}
 
@@ -1241,6 +1311,7 @@ def main(argv=None):
     parser.add_argument("--ramp-map", default="doc/sweeps/ramp_map.csv")
     parser.add_argument("--powered-zaps", default="doc/sweeps/powered_zaps.csv")
     parser.add_argument("--hbm-rise", default="doc/sweeps/hbm_rise.csv")
+    parser.add_argument("--supply-step", default="doc/sweeps/supply_step.csv")
     args = parser.parse_args(argv)
     try:
         limits = load_limits()
@@ -1276,13 +1347,18 @@ def main(argv=None):
         zaps = read_zaps(zap_path, corners) if zap_path.is_file() else ([], None)
         rise_path = ROOT / args.hbm_rise
         hbm_rise = read_short_network(rise_path, corners) if rise_path.is_file() else None
+        step_limit = limit_for(every_row, "supply_step.imean_ua")
+        if step_limit.high is None:
+            raise RunError("the supply-step row sets no maximum")
+        steps = quiet_steps(ROOT / args.supply_step, corners, step_limit.high)
 
         head, _ = revision(BENCHES + OWN_BENCHES)
         kit_page = ROOT / "doc" / "kit_clamp.md"
         context = dict(root=ROOT, corners=corners, cells=cells, views=views, model=model,
                        no_model=args.no_model, model_rows=model_rows, spec_rows=spec_rows, own_rows=own_rows,
                        every_row=every_row,
-                       areas=areas, ramps=ramps, ramp_limit=ramp_limit, zaps=zaps, hbm_rise=hbm_rise, head=head,
+                       areas=areas, ramps=ramps, ramp_limit=ramp_limit, zaps=zaps, hbm_rise=hbm_rise,
+                       steps=steps, step_limit=step_limit, head=head,
                        kit_page=page_title(kit_page) if kit_page.is_file() else None,
                        model_page=model_page(ROOT))
         write_page(ROOT / args.out, context)
