@@ -252,3 +252,52 @@ recorded runs.
      - The LVS netlist shorts the wire resistors, and each circuit fault patches the
        block's layout script too.
      - open in the pending list until the whole macro is drawn
+
+Review of the edge-sensed driver
+--------------------------------
+
+The clamp with the pull-down on PD, the edge sense on HOLD and the keeper armed only while
+DET is low was cloned and run with decks outside the project on the extracted array,
+trigger and driver, with the detector and release as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - HOLD keeps its charge once an unpowered zap has collapsed the rail, because both
+       of its drains need the supply. A 2 us ramp closed 3 us after the zap finds the
+       pull-down off and draws 24 mA at ff_hot.
+     - high
+     - M21 empties HOLD whenever the keeper's set path is armed, which is during an
+       unpowered event and at the start of every ramp. A resistor that needs no supply
+       was tried and dropped, because one fast enough to empty HOLD within 3 us also
+       cut the hold after a powered zap short (Design failures, Edge hold kept its
+       charge on a collapsed rail).
+     - powerup_zapped_peak (ramp through 1 Ohm) and powerup_zapped_header_peak (through
+       a switch that only sources) at every corner
+   * - A zap early in a power-up ramp, while the set path is armed, sets the keeper, and
+       only the release clears it, so the clamp holds the supply for 8.5 to 10 us.
+     - high
+     - A timer on the keeper (R3, C4, M22 to M24) clears it 2.2 to 4 us after it sets,
+       longer than the 1.6 us unpowered stress and short of the release. The clear PMOS
+       on RELB stays, and is tested on the driver alone, because the timer now clears
+       every keeper set by a fast power-up before the release does.
+     - hbm_ramp_20_hold, hbm_ramp_40_hold, hbm_ramp_20_peak, hbm_ramp_40_peak;
+       function_hold for the lower bound; driver_clear and its fault
+       driver_clear_disabled
+   * - A supply step of 0.5 V in 2 ns on the released rail fires the clamp at ff_hot
+       (0.3 A for 0.77 us), while 0.3 V leaves it off. The datasheet gave no limit.
+     - medium
+     - A limit of use, not a fault. The largest step that leaves the clamp off is swept
+       at every corner for the datasheet.
+     - supply_step_current at 0.3 V; the supply-step sweep of make sweeps
+   * - hbm_powering_early keeps only 10 mV of margin at ss_cold, and 16 fixed-seed
+       mismatch samples reach 2.390 to 2.405 V against 2.4 V.
+     - medium
+     - None in this revision. The turn-on spike of powered zaps is the open work of the
+       floating-rail rows, and the row has no mismatch samples.
+     - hbm_powering_early (corners only); open in the pending list

@@ -8,7 +8,9 @@ Unpowered, every node is at VSS. An ESD edge lifts VDD while DET stays low, and 
 
 The keeper lets go by itself once the clamp has drained the rail to the point where the feedback PMOS can no longer hold GATE against the bleed. The function bench drains 1 nF of decoupling through the clamp after its unpowered stress and reads VDD where GATE falls through 0.3 V (vdd_letgo, Results). A power-up that follows an event therefore starts with the latch cleared.
 
-At a power-up DET lags VDD by tau times dV/dt, and the trigger conducts in weak inversion. The bleed and the pull-down NMOS sink that current. The pull-down's gate PD is the output of a NOR of HOLD and KBN, so it follows VDD while the latch is clear. The keeper is skewed, with a strong PMOS and a weak NMOS, so it sets only with GATE close to VDD, and KB rises with VDD through 50 fF to VDD. Once DET has passed an NMOS threshold the set path is disarmed, so the rest of the ramp cannot latch the clamp whatever GATE does. About 5 us after VDD is up POR crosses the Schmitt threshold, RELB falls, and the clear PMOS holds KB at VDD from then on.
+A set keeper is also bounded in time. While KBN is high, TIMER charges through 0.9 MOhm of rppd onto 2.9 pF, and once it passes the trip of the inverter M22 and M23 (about half the supply), M24 pulls KB high as the clear PMOS does. The keeper then lets go 2.2 to 4 us after it has set, which is longer than the 1.6 us unpowered stress that the function sequence holds and shorter than the release. Two cases need this bound. A zap early in a power-up ramp, while the set path is still armed, would otherwise hold the supply until the release, and at ss_cold a rail that the clamp has drained to 0.4 V no longer reaches the let-go voltage, because the array stops conducting there. The timer resistor is rppd because its spread over the corners is small (rhigh spread the first timer from 2.2 to 6.2 us, Design failures, Keeper timer on rhigh spread too far).
+
+At a power-up DET lags VDD by tau times dV/dt, and the trigger conducts in weak inversion. The bleed and the pull-down NMOS sink that current. The pull-down's gate PD is the output of a NOR of HOLD and KBN, so it follows VDD while the latch is clear. The keeper is skewed, with a strong PMOS and a weak NMOS, so it sets only with GATE close to VDD, and KB rises with VDD through 50 fF to VDD. Once DET has passed an NMOS threshold the set path is disarmed, so the rest of the ramp cannot latch the clamp whatever GATE does. About 5 us after VDD is up POR crosses the Schmitt threshold, RELB falls, and the clear PMOS holds KB at VDD from then on. While the set path is armed, M21 also empties HOLD, so a hold left by an unpowered zap cannot keep the pull-down off at the start of the next ramp.
 
 On a powered rail DET and POR already sit at VDD, so a lagging node cannot tell a zap from a ramp. A fast-edge sense can: SENSE lies behind 160 kOhm and 0.2 pF (about 30 ns), and the PMOS on it charges HOLD within a nanosecond of any edge of 10 ns or faster, while a 1 us ramp leaves SENSE only about 40 mV behind. HOLD turns PD off, so the pull-down is absent for the trigger from the first volts of the edge, in every state, and it stays absent for about a microsecond while a long NMOS empties HOLD, which covers the tail of an HBM discharge. While PD is high a further NMOS keeps HOLD empty, so the leakage of the sense PMOS during a ramp cannot creep it up. The 2 pF from GATE to VDD in the trigger lifts GATE in the first nanosecond, before the trigger has turned on. The trigger then carries the zap alone. The keeper cannot set, because DET sits at VDD and the set path is disarmed, before the release as after it. GATE falls through the bleed once DET has caught up with the rail.
 
@@ -56,6 +58,11 @@ All devices are kit devices. MOS junction areas are left to the kit's subcircuit
 | M17 to M20, NOR of HOLD and KBN to PD | PMOS 0.3 / 0.13 um in series, NMOS 2 / 0.13 um on HOLD, 0.3 / 0.13 um on KBN | weak pull-ups, so HOLD takes PD down from an NMOS threshold |
 | M1, pull-down NMOS, GATE to VSS, gate PD | 6 / 0.13 um | sinks the trigger's weak-inversion current at the detector lag of a 1 us ramp (2 us at ff_hot) |
 | R1, rhigh bleed, GATE to VSS | w 0.5 um, l 24.5 um (80 kOhm at 25 C) | holds GATE low at the start of a ramp, below the pull-down's threshold |
+| M21, NMOS, HOLD to VSS, gate ARM | 0.3 / 0.13 um | empties HOLD while the set path is armed, so an unpowered zap leaves no hold for the next ramp; off on a powered rail |
+| R3, rppd, KBN to TIMER | w 0.5 um, l 1750 um (0.9 MOhm) | keeper timer with C4; rppd for its small spread over the corners |
+| C4, cap_cmim, TIMER to VSS | 44 x 44 um (2.9 pF) | |
+| M22, M23, inverter TIMER to TIMERB | PMOS 0.5 / 0.13 um, NMOS 0.3 / 2 um | short PMOS, so TIMERB follows a fast edge and M24 stays off while the keeper sets; long NMOS against crowbar current |
+| M24, timer clear PMOS, VDD to KB, gate TIMERB | 2 / 0.13 um | clears the keeper once TIMER passes the trip |
 
 ### fc_release (VDD RELB VSS)
 

@@ -142,3 +142,21 @@ On the extracted core a 2 kV zap on the released rail, fed by a supply that only
 ## Clear fault no longer seen by the function sequence
 
 With the set path armed only while DET is low, the zap on the sleeping rail of the function sequence no longer sets the keeper, so the wake after it read the same with the clear PMOS's gate on VDD, and the planted fault driver_clear_disabled failed no row (clean-clone CI on revision 01b84b7). A keeper that is set only by an unpowered start or a fast power-up is cleared only by the release. The row powerup_fast_release now ramps VDD to 1.32 V in 0.2 us, which sets the keeper at every corner, and holds the time until the clamp lets go to 15 us (3.5 to 10.1 us over the corners, extracted). With the fault the clamp is still on at the end of the 20.2 us run.
+
+## Edge hold kept its charge on a collapsed rail
+
+After an unpowered 2 kV zap on a rail with 1 nF, the clamp drains the rail to its let-go voltage and leaves it there, and HOLD keeps 0.2 to 0.7 V because both of its drains (M15 on VDD and M16 on PD) need the supply. A 2 us ramp that closed 3 us later through 1 Ohm found the pull-down disabled and drew 28 mA at ff_hot on the extracted driver (`signoff sim signoff/fatfet_clamp.toml powerup_zapped --corner ff_hot` on the working tree of revision aa568e4 with that deck added). Through a power switch that only sources, the same ramp drew 155 mA at ff_hot (driver as schematic, trigger and array extracted).
+
+An rhigh of 2 MOhm from HOLD to VSS emptied HOLD but also shortened the hold after a powered zap, so the pull-down came back while the HBM current still flowed. On a floating rail the zap then peaked at 2.71 V at tt and 3.15 V at ss_hot instead of 2.44 and 2.38 V, and the rail stayed at 2.67 and 3.07 V 5 us later. An 8 MOhm resistor kept the hold within 0.03 V but needed 2.5 mm of rhigh and still left 0.19 V on HOLD at ff_hot. With M15 replaced by a resistor and a capacitor from HOLD to VDD, a 2 us ramp at ff_hot latched the keeper (439 mA with 0.3 pF). These runs had the driver as schematic and the trigger and array extracted. The fix is M21, an NMOS from HOLD to VSS gated by ARM. It empties HOLD whenever the set path is armed, which is during an unpowered event and at the start of every ramp, and it is off on a powered rail, so the hold after a powered zap is unchanged.
+
+## Keeper held on a collapsed rail
+
+At ss_cold the clamp stops draining the rail after an unpowered zap at 0.39 to 0.48 V, where the array no longer conducts. The rail never reaches the keeper's let-go voltage, so the keeper stayed set. A power switch that closed 3 us later found the clamp on and was held at 345 mA until the release cleared the keeper (driver as schematic, trigger and array extracted). Only the keeper's own timer ends this state.
+
+## Keeper timer on rhigh spread too far
+
+The first keeper timer used 560 um of rhigh and 2.4 pF. It let go of a keeper set by a 0.2 us ramp after 2.2 us at ss_hot, but after 5.4 us at ff_hot and 6.2 us at ss_cold, because rhigh moves by 25% over its corners and falls 2300 ppm/K. A zap 2 us into a 10 us ramp then held the supply for 7.5 us at ff_hot. The timer resistor is now rppd (10% over its corners, 170 ppm/K), 1750 um with 2.9 pF, which lets go after 2.2 to 4.0 us (driver as schematic, trigger and array extracted).
+
+## Zap inside a ramp stalled the timestep
+
+The first hbm_ramp deck stopped with "timestep too small" at the instant its tester switch closed at tt and ss_cold, with a 2 ns step bound. A 1 ns bound lets it through.
