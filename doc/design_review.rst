@@ -282,7 +282,7 @@ trigger and driver, with the detector and release as schematics.
    * - A zap early in a power-up ramp, while the set path is armed, sets the keeper, and
        only the release clears it, so the clamp holds the supply for 8.5 to 10 us.
      - high
-     - A timer on the keeper (R3, C4, M22 to M24) clears it 2.2 to 4 us after it sets,
+     - A timer on the keeper (R3, C4, M22 to M24) clears it 1.9 to 4.1 us after it sets,
        longer than the 1.6 us unpowered stress and short of the release. The clear PMOS
        on RELB stays, and is tested on the driver alone, because the timer now clears
        every keeper set by a fast power-up before the release does.

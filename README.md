@@ -1,6 +1,6 @@
 # fatfet-clamp
 
-fatfet-clamp is an initial-on power-rail ESD clamp hard macro for the 1.2 V core domain of IHP SG13G2. It sits between VDD and VSS and has no other port. A 2.4 mm sg13_lv NMOS (the BigFET) carries the discharge. A PMOS trigger pulls the BigFET gate up from VDD whenever the macro is unpowered or the rail edge is fast, as in the PMOS-triggered initial-on concept (Implementation of Initial-On ESD Protection Concept With PMOS-Triggered SCR Devices in Deep-Submicron CMOS Technology, Section II). A weak keeper holds the clamp on through an unpowered event, and a release stage clears the keeper about 5 us after VDD is established, so a powered chip sees the clamp only for the detector time of a fast edge.
+fatfet-clamp is an initial-on power-rail ESD clamp hard macro for the 1.2 V core domain of IHP SG13G2. It sits between VDD and VSS and has no other port. A 2.4 mm sg13_lv NMOS (the BigFET) carries the discharge. A PMOS trigger pulls the BigFET gate up from VDD whenever the macro is unpowered or the rail edge is fast, as in the PMOS-triggered initial-on concept (Implementation of Initial-On ESD Protection Concept With PMOS-Triggered SCR Devices in Deep-Submicron CMOS Technology, Section II). A weak keeper holds the clamp on through an unpowered event and lets go on its own timer about 2 to 4 us later, and a release stage clears it about 5 us after VDD is established, so a powered chip sees the clamp only for the detector time of a fast edge.
 
 The main figure is the VDD-VSS peak under a 2 kV HBM discharge.
 
@@ -11,8 +11,8 @@ The main figure is the VDD-VSS peak under a 2 kV HBM discharge.
        │               │                  │                     │              │
   fc_rc_detector   fc_trigger        fc_gate_driver         fc_release    fc_bigfet_array
   rppd 200 kOhm    PMOS 48/0.13,    edge sense, pull-down, rhigh 2 MOhm,   40 x NMOS
-  cmim 2.5 pF      2 pF to VDD      armed keeper, feedback, cmim 2.5 pF,   60/0.13
-       │           gate on DET      clear, 80 kOhm bleed   Schmitt,         │
+  cmim 2.5 pF      2 pF to VDD      armed keeper, timer,   cmim 2.5 pF,   60/0.13
+       │           gate on DET      feedback, clear, bleed Schmitt,         │
        │               │             ▲    │    ▲           collapse reset   │
        └── DET ────────┴─────────────┘    │    │                │           │
                        └──── GATE ────────┴────┼────────────────┼───────────┘
@@ -23,7 +23,7 @@ The main figure is the VDD-VSS peak under a 2 kV HBM discharge.
 |---|---|---|---|
 | fc_rc_detector | VDD DET VSS | rppd 200 kOhm over cap_cmim 2.5 pF (tau 0.5 us at tt) | schematic |
 | fc_trigger | VDD DET GATE | sg13_lv_pmos 48 um, L 0.13 um, gate on DET, and 2 pF from GATE to VDD | drawn, extracted |
-| fc_gate_driver | VDD DET GATE RELB VSS | a pull-down that a 30 ns edge sense turns off for about 1 us on every fast edge, a skewed keeper whose set path is armed only while DET is low, feedback PMOS, clear PMOS on RELB, 80 kOhm rhigh bleed, 50 fF from KB to VDD | drawn, extracted |
+| fc_gate_driver | VDD DET GATE RELB VSS | a pull-down that a 30 ns edge sense turns off for about 1 us on every fast edge, with its hold emptied while the set path is armed, a skewed keeper whose set path is armed only while DET is low, a keeper timer (0.9 MOhm rppd, 2.9 pF) that clears a set keeper after about 2 to 4 us, feedback PMOS, clear PMOS on RELB, 80 kOhm rhigh bleed, 50 fF from KB to VDD | drawn, extracted |
 | fc_release | VDD RELB VSS | rhigh 2 MOhm and cap_cmim 2.5 pF (tau 5 us at tt) into a six-transistor Schmitt inverter, and a collapse detector that empties POR when VDD falls below it | schematic |
 | fc_bigfet_array | VDD GATE VSS | 40 repeated sg13_lv_nmos of 60 um (12 x 5 um), L 0.13 um, drawn as 8 x 5 units | drawn, extracted |
 
@@ -35,7 +35,7 @@ model/ holds the real-number SystemVerilog model fatfet_clamp_model, one module 
 
 ## Results
 
-The figures are from `make post` on revision e79b71c: every bench of the whole clamp with the array, the trigger and the gate driver extracted from their layouts (capacitance only, with the strap and rail resistance of the top level) and the detector and release stage as schematics. The worst case is taken over tt, ss_hot, ss_cold and ff_hot, and ss_hot, ss_cold and ff_hot carry the maximum contact and via resistance (corner parameter wire). The schematic column of earlier revisions was not rerun on the new trigger and gate driver. The real-number model was refitted to them with `make model-corners`, and every model row holds at every corner (HBM peak within 0.2 to 2.1% of the transistors, fatfet-clamp model, section Agreement). Rows marked as the project's own are not in the specification. The datasheet, the comparison with the kit's core-supply clamp, Corner crossings, the sweeps and the plots still show the previous gate driver and stand in the pending list.
+Most figures are from `make post` on revision e79b71c, before the HOLD drain M21 and the keeper timer were added to the gate driver, and that run was not repeated on the present driver. It ran every bench of the whole clamp with the array, the trigger and the gate driver extracted from their layouts (capacitance only, with the strap and rail resistance of the top level) and the detector and release stage as schematics. The worst case is taken over tt, ss_hot, ss_cold and ff_hot, and ss_hot, ss_cold and ff_hot carry the maximum contact and via resistance (corner parameter wire). The schematic column of earlier revisions was not rerun on the new trigger and gate driver. The real-number model was refitted to them with `make model-corners`, and every model row holds at every corner (HBM peak within 0.2 to 2.1% of the transistors, fatfet-clamp model, section Agreement). Rows marked as the project's own are not in the specification. The datasheet, the comparison with the kit's core-supply clamp, Corner crossings, the sweeps and the plots still show the previous gate driver and stand in the pending list.
 
 | Row | Extracted, tt | Extracted, worst corner | Limit |
 |---|---|---|---|
@@ -49,9 +49,9 @@ The figures are from `make post` on revision e79b71c: every bench of the whole c
 | Standby current at 1.2 V (tt only) | 0.11 uA | | at most 2 uA |
 | Standby current at 1.32 V, 125 C (ff_hot only, stretch) | | 26.0 uA | at most 20 uA |
 | Detector time constant | 0.50 us | 0.41 to 0.62 us | 0.3 to 1 us |
-| Function sequence, errors | 0 | 0 (every corner) | 0 |
+| Function sequence, errors (present driver) | 0 | 0 (every corner) | 0 |
 | Power-up to 1.32 V in 2 us, peak clamp current (own) | 23 uA | 2.2 mA (ff_hot) | at most 20 mA |
-| Power-up to 1.32 V in 0.2 us, which sets the keeper: time until the clamp lets go (own) | 6.2 us | 10.1 us (ss_cold) | at most 15 us |
+| Power-up to 1.32 V in 0.2 us, which sets the keeper: time until the clamp lets go (own, present driver) | 2.0 us | 4.1 us (ff_hot), shortest 1.9 us (ss_hot) | at most 15 us |
 | VF-TLP 1 A, 100 ps rise, peak (own) | 1.67 V | 2.02 V (ss_hot) | at most 2.6 V |
 | 2 kV HBM on a rail fed through 1 Ohm and 5 nH, peak (own) | 2.16 V | 2.16 V (tt) | at most 2.4 V |
 | 2 kV HBM 1 us after a 2 us ramp, before the release, first 200 ns (own) | 2.39 V | 2.39 V (ss_cold) | at most 2.4 V |
@@ -62,8 +62,13 @@ The figures are from `make post` on revision e79b71c: every bench of the whole c
 | The same rail 5 us after the zap (own) | 2.07 V | 2.11 V (ss_hot) | at most 2.0 V |
 | 2 kV HBM on the sleeping rail of the function sequence, peak (own) | 2.35 V | 2.37 V (ss_cold) | at most 2.4 V |
 | Sleeping rail kept after that zap (own) | 166 % of vdd | 90.8 % (ff_hot) | at least 90 % |
+| 2 us ramp through 1 Ohm, closed 3 us after a 2 kV zap on the unpowered rail, peak clamp current (own, present driver) | 0.015 mA | 0.42 mA (ff_hot) | at most 20 mA |
+| The same ramp through a switch that only sources (own, present driver) | 0.014 mA | 345 mA (ss_cold) | at most 20 mA |
+| 2 kV HBM 2 us into the 10 us power-up ramp, first 200 ns, and time until the clamp lets go (own, present driver) | 1.30 V, 1.3 us | 1.58 V (ss_hot), 4.2 us (ss_cold) | 2.4 V, 5 us |
+| The same zap 4 us into the ramp (own, present driver) | 1.55 V, 1.7 us | 1.58 V (ss_hot), 4.1 us (ff_hot) | 2.4 V, 5 us |
+| Supply step of 0.3 V in 2 ns on the released rail, mean clamp current over 2 us (own, present driver) | 2.0 uA | 48 uA (ff_hot) | at most 100 uA |
 
-The supply of the powered benches can only source current, so a zap lifts the rail off it and the rail floats on 1 nF of decoupling. The first 200 ns show the turn-on, and the three rows on the floating rail miss by up to 0.07 V on its first nanoseconds and by 0.11 V at 5 us (Design failures, Turn-on spike on a floating rail). The powered stress of the function sequence keeps its supply through 1 Ohm, because it tests the clear PMOS, so its printed peak is held by that supply. The row on the 0.2 us power-up was added after that run and its figures are from `signoff sim signoff/fatfet_clamp.toml powerup --at ramp_us=0.2` at the four corners on the extracted core (working tree of revision 01b84b7). The disturbance rows before the release were run in the same `make post`, and the KB drop there is the figure of a separate run after its window was moved to 2 us after the disturbance (`signoff sim signoff/fatfet_clamp.toml dist_pos dist_neg --at powering=1`, working tree of revision e79b71c, extracted core). The figures at every corner and the sleep and wake runs are in the design description, sections Results and Sleep and wake.
+The supply of the powered benches can only source current, so a zap lifts the rail off it and the rail floats on 1 nF of decoupling. The first 200 ns show the turn-on, and the three rows on the floating rail miss by up to 0.07 V on its first nanoseconds and by 0.11 V at 5 us (Design failures, Turn-on spike on a floating rail). The powered stress of the function sequence keeps its supply through 1 Ohm, because it tests the clear PMOS, so its printed peak is held by that supply. Rows marked present driver are from runs on the working tree of revision 31041ba on the extracted core: the function sequence from `signoff sim signoff/fatfet_clamp.toml function --corner tt,ss_hot,ss_cold,ff_hot`, the 0.2 us power-up from `signoff sim signoff/fatfet_clamp.toml powerup --at ramp_us=0.2`, and the last five rows from `signoff sim signoff/fatfet_clamp.toml powerup_zapped hbm_ramp supply_step --corner tt,ss_hot,ss_cold,ff_hot`. The keeper timer now ends a keeper that a fast power-up or a zap inside a ramp sets, ahead of the release at every corner but ss_hot, where the fast release comes first when the zap hits 4 us into the ramp. At ss_cold it does not end a keeper on a rail that the zap left at 0.39 V before a switch closes 3 us later, so that row is open (Design failures, Keeper held on a collapsed rail). A supply step of 0.35 V already fires the clamp at ff_hot (supply-step sweep on the schematic, revision 2c05f9d), so 0.3 V is the usable limit there. The disturbance rows before the release were run in the same `make post`, and the KB drop there is the figure of a separate run after its window was moved to 2 us after the disturbance (`signoff sim signoff/fatfet_clamp.toml dist_pos dist_neg --at powering=1`, working tree of revision e79b71c, extracted core). The figures at every corner and the sleep and wake runs are in the design description, sections Results and Sleep and wake.
 
 ## Use
 
@@ -86,7 +91,7 @@ The macro has no logic: its keeper and release are analog state held on capacito
 | `make plots`, `make kit-clamp` | the datasheet's plots in doc/plots/, and the comparison with the kit's core-supply clamp |
 | `make blocks`, `make ramps`, `make crossings` | runs outside CI that regenerate Block figures, Power-up ramp map and Corner crossings in doc/ |
 
-The benches of the whole clamp are hbm, vftlp (with a 100 ps rise for vftlp_fast_peak), tlp, powerup, dist_pos and dist_neg (on the released rail and before the release), standby, detector, function, hbm_powered, hbm_floating, hbm_powering and vftlp_powered, plus unit_dc for the array sizing, sleep_wake for sleep and wake of a power-gated rail, hbm_neg and tlp_neg for negative stress in the sweeps, and the command benches model and model_testbench for the real-number model. The drawn blocks have their own benches: array_iv, trigger_edge and driver_hold. CI runs `.ci/run`, which calls `make check` and prints signoff/pending.
+The benches of the whole clamp are hbm, vftlp (with a 100 ps rise for vftlp_fast_peak), tlp, powerup, dist_pos and dist_neg (on the released rail and before the release), standby, detector, function, hbm_powered, hbm_floating, hbm_powering, vftlp_powered, powerup_zapped (a 2 us ramp closed 3 us after an unpowered zap), hbm_ramp (a zap inside the specified power-up ramp) and supply_step (a step of the released rail's supply), plus unit_dc for the array sizing, sleep_wake for sleep and wake of a power-gated rail, hbm_neg and tlp_neg for negative stress in the sweeps, and the command benches model and model_testbench for the real-number model. The drawn blocks have their own benches: array_iv, trigger_edge and driver_hold, which also holds the driver's own row driver_clear (the clear PMOS lets a set keeper go within 0.3 us of RELB falling) and its planted fault driver_clear_disabled. CI runs `.ci/run`, which calls `make check` and prints signoff/pending.
 
 ## Sign-off status
 
@@ -95,8 +100,8 @@ The benches of the whole clamp are hbm, vftlp (with a 100 ps rise for vftlp_fast
 | signoff/fc_bigfet_array.toml | SIGNOFF PASS | none |
 | signoff/fc_trigger.toml | SIGNOFF PASS | none |
 | signoff/fc_gate_driver.toml | SIGNOFF PASS | none |
-| signoff/fatfet_clamp.toml | SIGNOFF OPEN | the three floating-rail rows, and the detector, release and macro configurations that come with the drawing of the whole macro |
+| signoff/fatfet_clamp.toml | SIGNOFF OPEN | the three floating-rail rows, the power-up through a switch that only sources soon after a zap at ss_cold, and the detector, release and macro configurations that come with the drawing of the whole macro |
 
-Everything that is not met or not built stands in signoff/pending with its reason. The floating-rail peak and recovery rows are unmet after four recorded attempts (Design failures, Powered path against wake and supply recovery, and the record of the fourth attempt), and the turn-on row on the same rail after its first. The function rows are met at every corner.
+Everything that is not met or not built stands in signoff/pending with its reason. The floating-rail peak and recovery rows are unmet after four recorded attempts (Design failures, Powered path against wake and supply recovery, and the record of the fourth attempt), and the turn-on row on the same rail after its first. The power-up through a switch that only sources, 3 us after an unpowered zap, misses at ss_cold after its first attempt. The function rows are met at every corner.
 
 A clean clone of revision f95cc1b passed `.ci/run` with an empty HOME in 1170 s on 8 cores, with no other simulation running. Of that, `signoff run signoff/fatfet_clamp.toml` spent 810 s on its rows at every corner, of which the model bench's comparison with the transistors is the longest, and 318 s on its four planted faults, and the three block configurations took under a minute together. CI aims at 30 minutes.

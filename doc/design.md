@@ -8,7 +8,7 @@ Unpowered, every node is at VSS. An ESD edge lifts VDD while DET stays low, and 
 
 The keeper lets go by itself once the clamp has drained the rail to the point where the feedback PMOS can no longer hold GATE against the bleed. The function bench drains 1 nF of decoupling through the clamp after its unpowered stress and reads VDD where GATE falls through 0.3 V (vdd_letgo, Results). A power-up that follows an event therefore starts with the latch cleared.
 
-A set keeper is also bounded in time. While KBN is high, TIMER charges through 0.9 MOhm of rppd onto 2.9 pF, and once it passes the trip of the inverter M22 and M23 (about half the supply), M24 pulls KB high as the clear PMOS does. The keeper then lets go 2.2 to 4 us after it has set, which is longer than the 1.6 us unpowered stress that the function sequence holds and shorter than the release. Two cases need this bound. A zap early in a power-up ramp, while the set path is still armed, would otherwise hold the supply until the release, and at ss_cold a rail that the clamp has drained to 0.4 V no longer reaches the let-go voltage, because the array stops conducting there. The timer resistor is rppd because its spread over the corners is small (rhigh spread the first timer from 2.2 to 6.2 us, Design failures, Keeper timer on rhigh spread too far).
+A set keeper is also bounded in time. While KBN is high, TIMER charges through 0.9 MOhm of rppd onto 2.9 pF, and once it passes the trip of the inverter M22 and M23 (about half the supply), M24 pulls KB high as the clear PMOS does. The keeper then lets go 1.9 to 4.1 us after it has set (extracted, Results), which is longer than the 1.6 us unpowered stress that the function sequence holds and shorter than the release. Two cases need this bound. A zap early in a power-up ramp, while the set path is still armed, would otherwise hold the supply until the release, and at ss_cold a rail that the clamp has drained to 0.4 V no longer reaches the let-go voltage, because the array stops conducting there. The timer resistor is rppd because its spread over the corners is small (rhigh spread the first timer from 2.2 to 6.2 us, Design failures, Keeper timer on rhigh spread too far).
 
 At a power-up DET lags VDD by tau times dV/dt, and the trigger conducts in weak inversion. The bleed and the pull-down NMOS sink that current. The pull-down's gate PD is the output of a NOR of HOLD and KBN, so it follows VDD while the latch is clear. The keeper is skewed, with a strong PMOS and a weak NMOS, so it sets only with GATE close to VDD, and KB rises with VDD through 50 fF to VDD. Once DET has passed an NMOS threshold the set path is disarmed, so the rest of the ramp cannot latch the clamp whatever GATE does. About 5 us after VDD is up POR crosses the Schmitt threshold, RELB falls, and the clear PMOS holds KB at VDD from then on. While the set path is armed, M21 also empties HOLD, so a hold left by an unpowered zap cannot keep the pull-down off at the start of the next ramp.
 
@@ -59,8 +59,8 @@ All devices are kit devices. MOS junction areas are left to the kit's subcircuit
 | M1, pull-down NMOS, GATE to VSS, gate PD | 6 / 0.13 um | sinks the trigger's weak-inversion current at the detector lag of a 1 us ramp (2 us at ff_hot) |
 | R1, rhigh bleed, GATE to VSS | w 0.5 um, l 24.5 um (80 kOhm at 25 C) | holds GATE low at the start of a ramp, below the pull-down's threshold |
 | M21, NMOS, HOLD to VSS, gate ARM | 0.3 / 0.13 um | empties HOLD while the set path is armed, so an unpowered zap leaves no hold for the next ramp; off on a powered rail |
-| R3, rppd, KBN to TIMER | w 0.5 um, l 1750 um (0.9 MOhm) | keeper timer with C4; rppd for its small spread over the corners |
-| C4, cap_cmim, TIMER to VSS | 44 x 44 um (2.9 pF) | |
+| R3 to R22, rppd in series, KBN to TIMER | w 0.5 um, 20 bars of 87.5 um (0.9 MOhm) | keeper timer with C4; rppd for its small spread over the corners; bars, because Magic extracts a bent rppd as one device with both ends on one net |
+| C4, cap_cmim, TIMER to VSS | 88 x 22 um (2.9 pF) | lies over the resistor bars |
 | M22, M23, inverter TIMER to TIMERB | PMOS 0.5 / 0.13 um, NMOS 0.3 / 2 um | short PMOS, so TIMERB follows a fast edge and M24 stays off while the keeper sets; long NMOS against crowbar current |
 | M24, timer clear PMOS, VDD to KB, gate TIMERB | 2 / 0.13 um | clears the keeper once TIMER passes the trip |
 
@@ -129,6 +129,24 @@ The powered benches feed the rail from a supply that can only source, so a zap l
 The array sets the clamp voltage. At ss_hot it holds 1.33 A at 1.53 V in its own extracted run (array_iv), and the strap resistors with the maximum cut resistance add about 0.2 V at 125 C. The compact model has no avalanche or snapback, so breakdown itself is left to silicon.
 
 At ff_hot the settle, disturbance and standby currents are the array's off-current (about 25 uA at 1.32 V), with about 1 uA from the rest. The stretch standby row is missed by 6 uA, and BigFET array sizing, section Unit count, gives the trade that keeps 40 units.
+
+### Present driver
+
+The rows below were run on the working tree of revision 31041ba, with the HOLD drain M21 and the keeper timer drawn and extracted: `signoff sim signoff/fatfet_clamp.toml powerup_zapped hbm_ramp supply_step --corner tt,ss_hot,ss_cold,ff_hot`, `signoff sim signoff/fatfet_clamp.toml powerup --at ramp_us=0.2` and `signoff sim signoff/fatfet_clamp.toml function --corner tt,ss_hot,ss_cold,ff_hot`. The function sequence has no error at any corner on this driver. The rows of the table above were not rerun.
+
+| Row | tt | ss_hot | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| powerup_fast_release, own, 0.2 us ramp (us) | 2.0 | 1.9 | 2.1 | 4.1 | 15 |
+| function_hold, own (V) | 0.010 | 0.021 | 0.006 | 0.010 | 0.1 |
+| powerup_zapped_peak, own (mA) | 0.015 | 0.016 | 0.17 | 0.42 | 20 |
+| powerup_zapped_header_peak, own (mA) | 0.014 | 0.010 | 345 | 0.38 | 20 |
+| hbm_ramp_20_peak, own (V) | 1.30 | 1.58 | 1.40 | 1.33 | 2.4 |
+| hbm_ramp_20_hold, own (us) | 1.3 | 0.9 | 4.2 | 3.1 | 5 |
+| hbm_ramp_40_peak, own (V) | 1.55 | 1.58 | 1.48 | 1.44 | 2.4 |
+| hbm_ramp_40_hold, own (us) | 1.7 | 1.4 | 2.7 | 4.1 | 5 |
+| supply_step_current, own, 0.3 V step (uA) | 2.0 | 2.9 | 1.4 | 48 | 100 |
+
+The keeper timer clears a keeper set by a 0.2 us ramp after 1.9 to 4.1 us, so a set keeper outlasts the 1.6 us unpowered stress of the function sequence and ends before the release at every corner. After a zap inside the power-up ramp the rail sits at 0.4 to 0.8 V while the keeper holds, and the timer runs slower at that supply, but the clamp lets go within 4.2 us and takes at most 0.3 uC from the supply, against 8.5 to 10 us and 1.3 uC before. At ss_hot the release acts first when the zap comes 4 us into the ramp, because the clamp holds the rail low and POR passes its trip early. At ss_cold the clamp leaves the rail at 0.39 V after an unpowered zap with the keeper set, the timer works in weak inversion there, and a switch that closes 3 us after the zap is held at 345 mA for 1.3 us (Design failures, Keeper held on a collapsed rail). Through 1 Ohm the supply pulls the rail to 0 V first and the keeper lets go. At ff_hot the 0.3 V step reads 48 uA, of which about 28 uA is the array's leakage at the raised supply, and a 0.35 V step fires the clamp (supply-step sweep on the schematic, revision 2c05f9d).
 
 ## Sleep and wake
 

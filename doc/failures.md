@@ -155,8 +155,10 @@ At ss_cold the clamp stops draining the rail after an unpowered zap at 0.39 to 0
 
 ## Keeper timer on rhigh spread too far
 
-The first keeper timer used 560 um of rhigh and 2.4 pF. It let go of a keeper set by a 0.2 us ramp after 2.2 us at ss_hot, but after 5.4 us at ff_hot and 6.2 us at ss_cold, because rhigh moves by 25% over its corners and falls 2300 ppm/K. A zap 2 us into a 10 us ramp then held the supply for 7.5 us at ff_hot. The timer resistor is now rppd (10% over its corners, 170 ppm/K), 1750 um with 2.9 pF, which lets go after 2.2 to 4.0 us (driver as schematic, trigger and array extracted).
+The first keeper timer used 560 um of rhigh and 2.4 pF. It let go of a keeper set by a 0.2 us ramp after 2.2 us at ss_hot, but after 5.4 us at ff_hot and 6.2 us at ss_cold, because rhigh moves by 25% over its corners and falls 2300 ppm/K. A zap 2 us into a 10 us ramp then held the supply for 7.5 us at ff_hot. The timer resistor is now rppd (10% over its corners, 170 ppm/K), 1750 um with 2.9 pF, which lets go after 2.2 to 4.0 us with the driver as schematic and the trigger and array extracted, and after 1.9 to 4.1 us with the driver drawn and extracted (fatfet-clamp design, Results).
 
 ## Zap inside a ramp stalled the timestep
 
 The first hbm_ramp deck stopped with "timestep too small" at the instant its tester switch closed at tt and ss_cold, with a 2 ns step bound. A 1 ns bound lets it through.
+
+The timer does not cure this at ss_cold on the drawn driver. On a rail at 0.39 V and -40 C its inverter and M24 work in weak inversion, and when the timer starts to clear the keeper, KBN falls and TIMER with it, which slows the clear further. A power switch that closed 3 us after the zap found the keeper still set and was held at 345 mA for 1.3 us, until the timer cleared the keeper on the rising rail (powerup_zapped_header_peak at ss_cold, extracted, revision 31041ba). Without a supply the keeper lets go after about 8 us. The row stays open after this first attempt. A timer that keeps TIMER charged once it has tripped is the next one.
