@@ -13,7 +13,10 @@ xdut vdd 0 fatfet_clamp
 vramp ramp 0 {ramp_us}
 rramp ramp 0 1meg
 
-.tran 10n {ramp_us*1u + 20u} uic
+* a keeper that its timer clears against the 1 ohm supply can stand near its trip for microseconds at a
+* 10 ns step, where it takes 0.15 us at 1 ns; the model's comparison sets step_ns=1
+.param step_ns=10
+.tran {step_ns*1n} {ramp_us*1u + 20u} uic
 .save v(vdd) v(ramp) v(xdut.gate) v(xdut.relb) v(xdut.xdrv.kb) i(vport)
 
 .control

@@ -23,8 +23,10 @@ SPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simu
                          r"Timestep too small|no such command|Unable to open input file|"
                          r"^Too (few|many) parameters for subcircuit", re.M)
 
-# fast wake that sets the keeper at every corner, and the figures compared on it
+# fast wake that sets the keeper at every corner, and the figures compared on it; the timer's clear
+# against the wake's 1 Ohm supply is resolved only at a step of about 1 ns
 WAKE_RAMP_US = 0.2
+WAKE_STEP_NS = 1
 
 
 class ModelError(Exception):
@@ -200,10 +202,15 @@ def sense_only(rows, off):
 
 def fit_driver(folder, r_bleed):
     spice("benches/model/driver_iv.sp", folder, "driver_iv")
+    return driver_tables(read_columns(folder / "driver_iv.dat", 7), r_bleed)
+
+
+def driver_tables(columns, r_bleed):
+    """Tables of the driver from the seven vectors of driver_iv, each a nested sweep of GATE, DET or HOLD
+    (-0.5 to 3.5 V in 0.05 V) inside VDD (0 to 3.2 V in 0.1 V)."""
     swept, vdd = sweep(-0.5, 3.5, 0.05), sweep(0, 3.2, 0.1)
-    columns = read_columns(folder / "driver_iv.dat", 6)
-    clear, held, keeper, arm, hold, pd_hold = (
-        grid([row[index] for row in columns], len(swept), len(vdd), "driver_iv") for index in range(6))
+    clear, held, keeper, arm, hold, pd_hold, hold_armed = (
+        grid([row[index] for row in columns], len(swept), len(vdd), "driver_iv") for index in range(7))
 
     # currents on every other point of the sweep, as current drawn out of GATE, KB or HOLD; the pull-down
     # is over GATE and PD, the rest over their node and VDD
@@ -212,11 +219,13 @@ def fit_driver(folder, r_bleed):
     feedback = [[swept[col] / r_bleed - held[row][col] for col in points] for row in range(len(vdd))]
     setting = [[keeper[row][col] for col in points] for row in range(len(vdd))]
     drain = [[hold[row][col] for col in points] for row in range(len(vdd))]
+    drain_armed = [[hold_armed[row][col] for col in points] for row in range(len(vdd))]
 
     # the arm's trip at half the supply, and PD over HOLD, both on the full sweep
     arming = [[falling_crossing(swept, arm[row], 0.5 * vdd[row], vdd[row])] for row in range(len(vdd))]
     return {"pulldown": (-0.5, 0.1, 0, 0.1, pulldown), "feedback": (-0.5, 0.1, 0, 0.1, feedback),
             "keeper": (-0.5, 0.1, 0, 0.1, setting), "hold_drain": (-0.5, 0.1, 0, 0.1, drain),
+            "hold_armed": (-0.5, 0.1, 0, 0.1, drain_armed),
             "arm_trip": (0, 0, 0, 0.1, arming), "nor": (-0.5, 0.05, 0, 0.1, pd_hold)}
 
 
@@ -229,6 +238,42 @@ def falling_crossing(x, y, level, default):
             share = (y[index - 1] - level) / (y[index - 1] - y[index])
             return x[index - 1] + share * (x[index] - x[index - 1])
     return default
+
+
+TIMER_SUPPLIES = sweep(0.7, 1.4, 0.1)
+
+
+def indexed(figures, prefix, count, where):
+    """Figures printed as prefix_0 to prefix_(count - 1), in that order."""
+    return need(figures, [f"{prefix}_{index}" for index in range(count)], where)
+
+
+def timer_fit(figures, vdd, clear_us):
+    """Time constant at the supply nearest the corner's, the trip as a share of the supply at each level,
+    and the time from the trip to the clear."""
+    where = "keeper_timer"
+    supplies = indexed(figures, "timer_supply", len(TIMER_SUPPLIES), where)
+    trips = indexed(figures, "timer_trip", len(TIMER_SUPPLIES), where)
+    taus = indexed(figures, "timer_tau_us", len(TIMER_SUPPLIES), where)
+    for level, supply in zip(TIMER_SUPPLIES, supplies):
+        if abs(supply - level) > 0.05:
+            raise ModelError(f"{where}: the supply stood at {supply} V for the {level:g} V level")
+    bad = [f"{level:g} V" for level, trip, tau in zip(TIMER_SUPPLIES, trips, taus) if not (0 < trip < 1 and tau > 0)]
+    if bad:
+        raise ModelError(f"{where}: trip or time constant is not physical at {', '.join(bad)}")
+    if not clear_us > 0:
+        raise ModelError(f"keeper_clear: the clear took {clear_us} us")
+    nearest = min(range(len(TIMER_SUPPLIES)), key=lambda index: abs(TIMER_SUPPLIES[index] - vdd))
+    scalars = {"timer_tau": taus[nearest] * 1e-6, "timer_clear": clear_us * 1e-6}
+    return scalars, {"timer_trip": (0, 0, TIMER_SUPPLIES[0], 0.1, [[trip] for trip in trips])}
+
+
+def fit_timer(folder, vdd):
+    log = spice("benches/model/keeper_timer.sp", folder, "keeper_timer")
+    figures = parse_figures(log, "keeper_timer")
+    log = spice("benches/model/keeper_clear.sp", folder, "keeper_clear")
+    (clear_us,) = need(parse_figures(log, "keeper_clear"), ["clear_us"], "keeper_clear")
+    return timer_fit(figures, vdd, clear_us)
 
 
 def fit_release(folder):
@@ -279,8 +324,10 @@ def fit(folder, path):
     scalars = fit_scalars(folder, vdd)
     release_scalars, release_tables = fit_release(folder)
     scalars.update(release_scalars)
+    timer_scalars, timer_tables = fit_timer(folder, vdd)
+    scalars.update(timer_scalars)
     tables = {**fit_trigger(folder), **fit_sense(folder), **fit_driver(folder, scalars["bleed_r"]),
-              **release_tables, **fit_array(folder)}
+              **timer_tables, **release_tables, **fit_array(folder)}
     heading = [f"fatfet_clamp_model parameters at {corner} ({vdd:g} V, {temp:g} C), generated by scripts/model.py "
                f"from block runs on the netlists of signoff/fatfet_clamp.toml (drawn cells extracted); "
                f"regenerate with make model-corners"]
@@ -371,6 +418,8 @@ def main(argv=None):
         print(f"det_tau_us = {scalars['det_tau'] * 1e6:.6g}")
         print(f"por_tau_us = {scalars['por_tau'] * 1e6:.6g}")
         print(f"letgo_v = {scalars['letgo']:.6g}")
+        print(f"timer_tau_us = {scalars['timer_tau'] * 1e6:.6g}")
+        print(f"timer_clear_us = {scalars['timer_clear'] * 1e6:.6g}")
         vdd = float(os.environ["SIGNOFF_VDD"])
         if args.mode == "testbench":
             figures = icarus("tests/tb_power_gating.sv", "tb_power_gating", folder, "tb_power_gating",
@@ -399,7 +448,8 @@ def check(folder, params, vdd):
                                     {"PARAMS": params, "VDD": vdd}),
         "wake_model": lambda: icarus("benches/model/powerup_network.sv", "powerup_network", folder, "wake_model",
                                      {"PARAMS": params, "RAMP_US": WAKE_RAMP_US}),
-        "wake_extracted": lambda: spice("benches/powerup.sp", folder, "wake_extracted", {"ramp_us": WAKE_RAMP_US}),
+        "wake_extracted": lambda: spice("benches/powerup.sp", folder, "wake_extracted",
+                                        {"ramp_us": WAKE_RAMP_US, "step_ns": WAKE_STEP_NS}),
         "hbm_model": lambda: icarus("benches/model/hbm_network.sv", "hbm_network", folder, "hbm_model",
                                     {"PARAMS": params}),
     }

@@ -9,6 +9,7 @@ module tb_power_gating #(parameter PARAMS = "model/params/tt.txt", parameter rea
   localparam real C_HBM = 100e-12, L_HBM = 7.5e-6, R_HBM = 1.5e3;
   localparam real I_OFF = 100e-6, I_WAKE_MAX = 20e-3, V_HBM_MAX = 2.4;
   localparam real HOLD = 20e-6, SLEEP = 10e-6, AFTER_ZAP = 5e-6;
+  localparam real ZAP_IN_RAMP = 2e-6, LETGO_ZAPPED = 5e-6;
 
   real v_supply = 0.0, r_supply = R_LOAD, i_inject = 0.0, c_decouple = C_DOMAIN;
   real vdd, i_vdd, gate;
@@ -96,9 +97,51 @@ module tb_power_gating #(parameter PARAMS = "model/params/tt.txt", parameter rea
     i_tester = 0.0;
   endtask
 
+  // 10 us wake with a 2 kV zap at zap_at into the ramp
+  task automatic wake_zapped(input real zap_at, output real vpeak, output real letgo, output real vdd_letgo,
+                             output bit keeper_seen, output bit by_release);
+    real clamp;
+    bit zapped, was_set;
+    switch_on = 1;
+    ramp_start = t;
+    ramp_time = 10e-6;
+    vpeak = 0.0;
+    letgo = -1.0;
+    vdd_letgo = 0.0;
+    keeper_seen = 0;
+    by_release = 0;
+    zapped = 0;
+    was_set = 0;
+    while (t < ramp_start + ramp_time + HOLD) begin
+      if (!zapped && t >= ramp_start + zap_at) begin
+        zapped = 1;
+        v_charge = 2000.0;
+        i_tester = 0.0;
+      end
+      if (zapped && t >= ramp_start + zap_at + AFTER_ZAP) begin
+        v_charge = 0.0;
+        i_tester = 0.0;
+      end
+      tick();
+      if (zapped && t < ramp_start + zap_at + AFTER_ZAP && vdd > vpeak) vpeak = vdd;
+      if (keeper_set) keeper_seen = 1;
+
+      // the release clears the keeper in the step it acts, so the cause is read at the let-go
+      if (was_set && !keeper_set && letgo < 0.0) begin
+        letgo = t - ramp_start - zap_at;
+        vdd_letgo = vdd;
+        by_release = released;
+      end
+      was_set = keeper_set;
+    end
+    clamp = (i_vdd < 0.0) ? -i_vdd : i_vdd;
+    if (clamp > I_OFF) fail($sformatf("clamp still on %g uA after the zapped wake", clamp * 1e6));
+    if (!released) fail("release not done after the zapped wake");
+  endtask
+
   real ramps [0:2] = '{10e-6, 5e-6, 2e-6};
-  real ipeak, held, vpeak;
-  bit keeper_seen;
+  real ipeak, held, vpeak, letgo, vdd_letgo;
+  bit keeper_seen, by_release;
   integer k;
 
   initial begin
@@ -135,6 +178,19 @@ module tb_power_gating #(parameter PARAMS = "model/params/tt.txt", parameter rea
     if (vpeak > V_HBM_MAX) fail($sformatf("unpowered zap peaks at %g V", vpeak));
     if (!keeper_seen) fail("keeper never set by the unpowered zap");
     if (keeper_set) fail($sformatf("keeper still set with the rail at %g V after the unpowered zap", vdd));
+
+    // a zap early in a power-up ramp sets the keeper, and its timer lets go before the release acts
+    sleep();
+    wake_zapped(ZAP_IN_RAMP, vpeak, letgo, vdd_letgo, keeper_seen, by_release);
+    $display("zap_ramp_vpeak = %.6g", vpeak);
+    $display("zap_ramp_letgo_us = %.6g", letgo * 1e6);
+    $display("zap_ramp_letgo_vdd = %.6g", vdd_letgo);
+    if (vpeak > V_HBM_MAX) fail($sformatf("zap in the ramp peaks at %g V", vpeak));
+    if (!keeper_seen) fail("keeper never set by the zap in the ramp");
+    else if (letgo < 0.0) fail("keeper still set at the end of the zapped wake");
+    else if (by_release) fail("keeper set by the zap in the ramp held until the release acted");
+    else if (letgo > LETGO_ZAPPED)
+      fail($sformatf("keeper set by the zap in the ramp let go %g us after it", letgo * 1e6));
 
     $display("det_tau_us = %.6g", dut.detector.tau * 1e6);
     $display("errors = %0d", errors);

@@ -85,6 +85,111 @@ class SourceReferred(unittest.TestCase):
         self.assertEqual(model.sense_only(rows, 2), [[4.0, 2.0, 0.0], [5.0, 2.0, 0.0]])
 
 
+def timer_figures(trips=None, taus=None, supplies=None):
+    levels = model.TIMER_SUPPLIES
+    trips = trips or [0.4 + 0.02 * index for index in range(len(levels))]
+    taus = taus or [2.6 + 0.01 * index for index in range(len(levels))]
+    supplies = supplies or [level - 0.01 for level in levels]
+    figures = {}
+    for index in range(len(levels)):
+        figures[f"timer_trip_{index}"] = trips[index]
+        figures[f"timer_tau_us_{index}"] = taus[index]
+        figures[f"timer_supply_{index}"] = supplies[index]
+    return figures
+
+
+class Timer(unittest.TestCase):
+    def test_indexed_figures_in_order(self):
+        figures = {"trip_1": 0.5, "trip_0": 0.4, "trip_2": 0.6, "other": 9.0}
+        self.assertEqual(model.indexed(figures, "trip", 3, "case"), [0.4, 0.5, 0.6])
+
+    def test_missing_index_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.indexed({"trip_0": 0.4, "trip_2": 0.6}, "trip", 3, "case")
+
+    def test_known_answer(self):
+        scalars, tables = model.timer_fit(timer_figures(), 1.2, 0.15)
+        self.assertAlmostEqual(scalars["timer_tau"] * 1e6, 2.6 + 0.05)
+        self.assertAlmostEqual(scalars["timer_clear"] * 1e6, 0.15)
+        x0, dx, y0, dy, rows = tables["timer_trip"]
+        self.assertEqual((x0, dx, y0), (0, 0, 0.7))
+        self.assertAlmostEqual(dy, 0.1)
+        self.assertEqual(len(rows), 8)
+        self.assertAlmostEqual(rows[0][0], 0.4)
+        self.assertAlmostEqual(rows[7][0], 0.54)
+
+    def test_nearest_level_from_either_side(self):
+        taus = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0]
+        below = model.timer_fit(timer_figures(taus=taus), 1.08, 0.1)[0]["timer_tau"] * 1e6
+        above = model.timer_fit(timer_figures(taus=taus), 1.12, 0.1)[0]["timer_tau"] * 1e6
+        self.assertAlmostEqual(below, 5.0)
+        self.assertAlmostEqual(above, 5.0)
+        self.assertAlmostEqual(model.timer_fit(timer_figures(taus=taus), 1.32, 0.1)[0]["timer_tau"] * 1e6, 7.0)
+
+    def test_trip_outside_the_supply_fails(self):
+        for trip in (0.0, 1.2, float("nan")):
+            trips = [0.5] * len(model.TIMER_SUPPLIES)
+            trips[3] = trip
+            with self.assertRaises(model.ModelError):
+                model.timer_fit(timer_figures(trips=trips), 1.2, 0.15)
+
+    def test_negative_time_constant_fails(self):
+        taus = [2.6] * len(model.TIMER_SUPPLIES)
+        taus[6] = -2.6
+        with self.assertRaises(model.ModelError):
+            model.timer_fit(timer_figures(taus=taus), 1.2, 0.15)
+
+    def test_supply_off_its_level_fails(self):
+        supplies = list(model.TIMER_SUPPLIES)
+        supplies[2] = 0.7
+        with self.assertRaises(model.ModelError):
+            model.timer_fit(timer_figures(supplies=supplies), 1.2, 0.15)
+
+    def test_clear_without_time_fails(self):
+        for clear in (0.0, -0.1, float("nan")):
+            with self.assertRaises(model.ModelError):
+                model.timer_fit(timer_figures(), 1.2, clear)
+
+    def test_missing_trip_fails(self):
+        figures = timer_figures()
+        del figures["timer_trip_7"]
+        with self.assertRaises(model.ModelError):
+            model.timer_fit(figures, 1.2, 0.15)
+
+    def test_deck_log_parsed(self):
+        figures = model.parse_figures((CASES / "keeper_timer_log.txt").read_text(), "case")
+        scalars, tables = model.timer_fit(figures, 1.2, 0.144)
+        self.assertAlmostEqual(scalars["timer_tau"] * 1e6, 2.66)
+        self.assertAlmostEqual(tables["timer_trip"][4][4][0], 0.48)
+
+
+class DriverTables(unittest.TestCase):
+    swept = model.sweep(-0.5, 3.5, 0.05)
+    vdd = model.sweep(0, 3.2, 0.1)
+
+    def columns(self):
+        # vector k at HOLD or GATE x and VDD v reads k + x + 10 v, and the arm falls through half the supply at 0.3 V
+        rows = []
+        for v in self.vdd:
+            for x in self.swept:
+                row = [k + x + 10 * v for k in range(7)]
+                row[3] = v if x < 0.3 else 0.0
+                rows.append(row)
+        return rows
+
+    def test_hold_armed_is_the_seventh_vector(self):
+        tables = model.driver_tables(self.columns(), 1e5)
+        x0, dx, y0, dy, rows = tables["hold_armed"]
+        self.assertEqual((x0, dx, y0, dy), (-0.5, 0.1, 0, 0.1))
+        self.assertEqual((len(rows), len(rows[0])), (33, 41))
+        self.assertAlmostEqual(rows[12][5], 6 + 0.0 + 12.0)
+        self.assertAlmostEqual(tables["hold_drain"][4][12][5], 4 + 0.0 + 12.0)
+
+    def test_short_sweep_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.driver_tables(self.columns()[:-1], 1e5)
+
+
 class Release(unittest.TestCase):
     vdd = [0.0, 0.5, 1.0, 1.5]
     por = [0.0, 0.5, 1.0, 1.5]

@@ -1,7 +1,7 @@
 driver_iv: gate driver currents and trips over a swept voltage and VDD, with KB, PD or HOLD forced
 .option reltol=1e-4
 
-* vsweep sets GATE, DET or HOLD, one instance each, from below VSS for the junctions on GATE
+* vsweep sets GATE, DET or HOLD in each instance, from below VSS for the junctions on GATE
 vvdd vdd 0 0
 vsweep sweep 0 0
 
@@ -19,10 +19,12 @@ vset_kb xset.kb 0 0
 vset_pd xset.pd 0 0
 
 * KB held at half the supply, set path armed (DET at VSS), release not done: net current out of KB
+* TIMER is held at VSS, where it stands while the keeper sets; at DC it would follow KBN and turn M24 on
 vkeeper sweep gate_keeper 0
 xkeeper vdd 0 gate_keeper vdd 0 fc_gate_driver
 ekeeper_kb kb_half 0 vdd 0 0.5
 vkeeper_kb kb_half xkeeper.kb 0
+vkeeper_timer xkeeper.timer 0 0
 
 * arm inverter on a swept DET
 xarm vdd sweep 0 vdd 0 fc_gate_driver
@@ -32,6 +34,11 @@ vhold sweep xhold.hold 0
 xhold vdd vdd 0 0 0 fc_gate_driver
 ehold_kb xhold.kb 0 vdd 0 1
 
+* the same with the set path armed (DET at VSS), where M21 drains HOLD too
+vhold_armed sweep xarmed.hold 0
+xarmed vdd 0 0 0 0 fc_gate_driver
+earmed_kb xarmed.kb 0 vdd 0 1
+
 .control
 dc vsweep -0.5 3.5 0.05 vvdd 0 3.2 0.1
 let iclear = i(vclear)
@@ -40,6 +47,7 @@ let ikeeper = i(vkeeper_kb)
 let arm = v(xarm.arm)
 let ihold = i(vhold)
 let pd_hold = v(xhold.pd)
-wrdata driver_iv.dat iclear iset ikeeper arm ihold pd_hold
+let ihold_armed = i(vhold_armed)
+wrdata driver_iv.dat iclear iset ikeeper arm ihold pd_hold ihold_armed
 .endc
 .end
