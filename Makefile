@@ -7,7 +7,7 @@ LIMITS := signoff/fatfet_clamp.limits.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := fc_rc_detector fc_trigger fc_gate_driver fc_release fc_bigfet_array
 BENCHES := hbm vftlp tlp powerup dist_pos dist_neg standby detector function hbm_powered hbm_floating hbm_powering vftlp_powered \
-	powerup_zapped hbm_ramp supply_step
+	zap_then_ramp zap_in_ramp supply_step
 EXTRA_BENCHES := unit_dc sleep_wake
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc

@@ -18,7 +18,7 @@ from simruns import (CONFIG, ROOT, Limit, RunError, check_values, finite, fmt, l
 from sweeps import BY_NAME as SWEEPS_BY_NAME, largest_quiet_step
 
 BENCHES = ["hbm", "vftlp", "tlp", "dist_pos", "dist_neg", "detector", "function", "hbm_powered", "hbm_floating",
-           "hbm_powering", "vftlp_powered", "powerup_zapped", "hbm_ramp", "supply_step"]
+           "hbm_powering", "vftlp_powered", "zap_then_ramp", "zap_in_ramp", "supply_step"]
 OWN_BENCHES = ["powerup", "standby"]
 DRAWN = ["fc_bigfet_array", "fc_trigger", "fc_gate_driver"]
 ESTIMATED = ["fc_rc_detector", "fc_release"]
