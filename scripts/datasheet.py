@@ -485,7 +485,7 @@ def sweep_view(comment, path):
     return "schematic" if views[0] == "schematic netlists" else "extracted"
 
 
-def quiet_steps(path, corners, limit_ua):
+def quiet_steps(path, corners, limit_ma):
     """{corner: QuietStep} of the supply-step sweep, with its record, its view and the steps it ran."""
     path = pathlib.Path(path)
     if not path.is_file():
@@ -506,7 +506,7 @@ def quiet_steps(path, corners, limit_ua):
         if missing:
             raise RunError(f"{path} holds no {listed(fmt(step) for step in missing)} V step at {corner}")
         try:
-            quiet[corner] = largest_quiet_step(corner_rows, limit_ua)
+            quiet[corner] = largest_quiet_step(corner_rows, limit_ma)
         except RunError as error:
             raise RunError(f"{path} at {corner}: {error}") from None
     return comments[0], view, quiet, steps
@@ -1019,8 +1019,9 @@ def write_page(path, context):
               "A step of the powered supply is a fast edge to the detector as well, and a step that is large "
               "enough turns the clamp on. The supply_step bench ramps the supply to that of the corner in 10 us "
               "and raises it by the step in 2 ns at 40 us, fed through 1 Ohm and 5 nH with 1 nF of decoupling. "
-              f"The clamp counts as off when its mean current over the 2 us after the step is at most "
-              f"{fmt(step_limit.high)} uA, the limit of {listed(step_limit.rows)}. The table gives the largest "
+              f"The clamp counts as off when its mean current from 50 to 500 ns after the step is at most "
+              f"{fmt(step_limit.high)} mA, the limit of {listed(step_limit.rows)}. The window starts 50 ns after "
+              "the step to leave out the charging of the macro's own capacitance. The table gives the largest "
               "step of the sweep that leaves the clamp off while every smaller step of the sweep does too.",
               "",
               "| Corner | Largest step with the clamp off (V) |",
@@ -1347,7 +1348,7 @@ def main(argv=None):
         zaps = read_zaps(zap_path, corners) if zap_path.is_file() else ([], None)
         rise_path = ROOT / args.hbm_rise
         hbm_rise = read_short_network(rise_path, corners) if rise_path.is_file() else None
-        step_limit = limit_for(every_row, "supply_step.imean_ua")
+        step_limit = limit_for(every_row, "supply_step.imean_ma")
         if step_limit.high is None:
             raise RunError("the supply-step row sets no maximum")
         steps = quiet_steps(ROOT / args.supply_step, corners, step_limit.high)

@@ -15,7 +15,7 @@ from simruns import (CONFIG, ROOT, Run, RunError, finite, fmt, load_limits, para
 
 CLAMP_LIMIT_V = 2.6
 RISE_INDUCTANCES = {2: 1.5e-6, 5: 4e-6, 10: 7.5e-6}
-SUPPLY_STEPS_V = [round(0.05 * number, 2) for number in range(2, 17)]
+SUPPLY_STEPS_V = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6]
 
 
 @dataclass
@@ -119,13 +119,12 @@ SWEEPS = [
           "1 Ohm and 5 nH (hbm_powered) or through a header that only sources, 5 nH and 1 nF of "
           "decoupling, so that the rail floats once the zap lifts it (hbm_floating); vdd_5us_v is VDD "
           "5 us after the zap"),
-    Sweep("supply_step", ["supply_step"], "step", SUPPLY_STEPS_V, "step_v",
-          [("vpeak_v", "vpeak"), ("gate_peak_v", "gate_peak"), ("ipeak_ma", "ipeak_ma"), ("imean_ua", "imean_ua"),
-           ("iend_ua", "iend_ua")],
+    Sweep("supply_step", ["supply_step"], "step_v", SUPPLY_STEPS_V, "step_v",
+          [("vpeak_v", "vpeak"), ("gate_peak_v", "gate_peak"), ("ipeak_ma", "ipeak_ma"), ("imean_ma", "imean_ma")],
           "supply ramped to vdd in 10 us and raised by step_v in 2 ns at 40 us, fed through 1 Ohm and 5 nH "
           "with 1 nF of decoupling; vpeak_v, gate_peak_v and ipeak_ma are the peaks of VDD, GATE and the "
-          "clamp current after the step, imean_ua the mean clamp current over the 2 us after it, and iend_ua "
-          "the clamp current at the end of the run, 4 us after the step"),
+          "clamp current from the step to the end of the run 600 ns later, and imean_ma is the mean clamp "
+          "current from 50 to 500 ns after the step, past the charging of the macro's own capacitance"),
 ]
 BY_NAME = {sweep.name: sweep for sweep in SWEEPS}
 
@@ -297,8 +296,8 @@ def reading(row, name, where):
     return finite(value, f"{where}: {name}")
 
 
-def largest_quiet_step(rows, limit_ua):
-    """Largest step whose imean_ua, and that of every smaller step, is at most limit_ua.
+def largest_quiet_step(rows, limit_ma):
+    """Largest step whose imean_ma, and that of every smaller step, is at most limit_ma.
 
     rows are those of one corner of supply_step.csv, as strings or numbers. A failed run at or
     below the first step over the limit leaves the answer open and fails; one above it does not
@@ -319,7 +318,7 @@ def largest_quiet_step(rows, limit_ua):
         if status.startswith("failed"):
             currents[step] = None
         elif status == "ok":
-            currents[step] = reading(row, "imean_ua", where)
+            currents[step] = reading(row, "imean_ma", where)
         else:
             raise RunError(f"{where} has the status '{status}'")
 
@@ -327,10 +326,10 @@ def largest_quiet_step(rows, limit_ua):
     quiet = None
     for number, step in enumerate(steps):
         if currents[step] is None:
-            raise RunError(f"the {fmt(step)} V step failed, so the largest step under {fmt(limit_ua)} uA is open")
-        if currents[step] > limit_ua:
+            raise RunError(f"the {fmt(step)} V step failed, so the largest step under {fmt(limit_ma)} mA is open")
+        if currents[step] > limit_ma:
             above = [larger for larger in steps[number + 1:]
-                     if currents[larger] is not None and currents[larger] <= limit_ua]
+                     if currents[larger] is not None and currents[larger] <= limit_ma]
             if quiet is None:
                 return QuietStep(step, "below", above)
             return QuietStep(quiet, quiet_above=above)

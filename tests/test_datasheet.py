@@ -467,40 +467,40 @@ class Sweeps(unittest.TestCase):
             datasheet.read_short_network(CASES / "nothing.csv", FOUR_CORNERS)
 
     def test_supply_steps(self):
-        comment, view, quiet, steps = datasheet.quiet_steps(CASES / "supply_step.csv", FOUR_CORNERS, 100)
+        comment, view, quiet, steps = datasheet.quiet_steps(CASES / "supply_step.csv", FOUR_CORNERS, 1)
         self.assertIn("for the datasheet tests", comment)
         self.assertEqual(view, "schematic")
-        self.assertEqual(steps, [0.1, 0.2, 0.3, 0.4, 0.5])
+        self.assertEqual(steps, [0.1, 0.2, 0.3, 0.4, 0.5, 0.6])
         self.assertEqual({corner: step.text() for corner, step in quiet.items()},
-                         {"tt": "0.3", "ss_hot": "0.1", "ss_cold": "at least 0.5", "ff_hot": "below 0.1"})
+                         {"tt": "0.3", "ss_hot": "0.1", "ss_cold": "at least 0.6", "ff_hot": "below 0.1"})
         self.assertEqual(quiet["ss_hot"].quiet_above, [0.3])
 
     def test_supply_steps_of_the_extracted_core(self):
         path = self.edited("; schematic netlists;", "; extracted core, with fc_rc_detector and fc_release as "
                            "schematics;", "supply_step.csv")
-        self.assertEqual(datasheet.quiet_steps(path, FOUR_CORNERS, 100)[1], "extracted")
+        self.assertEqual(datasheet.quiet_steps(path, FOUR_CORNERS, 1)[1], "extracted")
 
     def test_missing_supply_steps_fail(self):
         with self.assertRaisesRegex(RunError, "is missing; the supply-step sweep"):
-            datasheet.quiet_steps(CASES / "nothing.csv", FOUR_CORNERS, 100)
+            datasheet.quiet_steps(CASES / "nothing.csv", FOUR_CORNERS, 1)
 
     def test_garbled_supply_steps_fail(self):
         for old, new in (("; schematic netlists;", ";"), ("# generated", "generated"),
-                         ("tt,0.2,1.43,0.011,0.04,4.4,", "tt,0.2,1.43,0.011,0.04,4.4.1,"),
-                         ("tt,0.2,1.43,0.011,0.04,4.4,", "tt,0.2,1.43,0.011,0.04,,"),
+                         ("tt,0.2,1.43,0.011,0.04,0.0044,", "tt,0.2,1.43,0.011,0.04,0.0044.1,"),
+                         ("tt,0.2,1.43,0.011,0.04,0.0044,", "tt,0.2,1.43,0.011,0.04,,"),
                          ("tt,0.2,", "tt,0.3,"), ("ss_cold,0.4,", "ss_cold,0.45,"), ("ss_hot,0.1,", "nokit,0.1,"),
-                         ("tt,0.1,1.32,0.004,0.012,2.1,0.36,ok", "tt,0.1,,,,,,failed: no run"),
-                         ("imean_ua,iend_ua", "iend_ua,imean_ua")):
+                         ("tt,0.1,1.32,0.004,0.012,0.0021,ok", "tt,0.1,,,,,failed: no run"),
+                         ("ipeak_ma,imean_ma", "imean_ma,ipeak_ma"), ("imean_ma,status", "imean_ua,status")):
             with self.subTest(old=old):
                 with self.assertRaises(RunError):
-                    datasheet.quiet_steps(self.edited(old, new, "supply_step.csv"), FOUR_CORNERS, 100)
+                    datasheet.quiet_steps(self.edited(old, new, "supply_step.csv"), FOUR_CORNERS, 1)
 
     def test_corner_without_steps_fails(self):
         path = self.edited("ss_cold,0.5", "ss_cold,0.5", "supply_step.csv")
         path.write_text("\n".join(line for line in path.read_text().splitlines()
                                   if not line.startswith("ss_cold")) + "\n")
         with self.assertRaises(RunError):
-            datasheet.quiet_steps(path, FOUR_CORNERS, 100)
+            datasheet.quiet_steps(path, FOUR_CORNERS, 1)
 
     def test_failed_ramp_fails(self):
         with self.assertRaises(RunError):
@@ -681,8 +681,8 @@ class Page(unittest.TestCase):
                     ramp_limit=datasheet.Limit("powerup.ipeak_ma", None, 20, ["powerup_peak"]),
                     zaps=datasheet.read_zaps(CASES / "powered_zaps.csv", FULL_CORNERS),
                     hbm_rise=datasheet.read_short_network(CASES / "hbm_rise.csv", FULL_CORNERS),
-                    steps=datasheet.quiet_steps(CASES / "supply_step.csv", FULL_CORNERS, 100),
-                    step_limit=datasheet.Limit("supply_step.imean_ua", None, 100, ["supply_step_current"]),
+                    steps=datasheet.quiet_steps(CASES / "supply_step.csv", FULL_CORNERS, 1),
+                    step_limit=datasheet.Limit("supply_step.imean_ma", None, 1, ["supply_step_0v3"]),
                     head="abc1234",
                     kit_page=None, model_page=None)
 
@@ -738,14 +738,16 @@ class Page(unittest.TestCase):
     def test_supply_steps(self):
         text = self.write()
         self.assertIn("## Supply step", text)
-        self.assertIn("at most 100 uA, the limit of supply_step_current.", text)
+        self.assertIn("The clamp counts as off when its mean current from 50 to 500 ns after the step is at most "
+                      "1 mA, the limit of supply_step_0v3. The window starts 50 ns after the step to leave out the "
+                      "charging of the macro's own capacitance.", text)
         self.assertIn("| Corner | Largest step with the clamp off (V) |\n|---|---|\n| tt | 0.3 |\n| ss_hot | 0.1 |\n"
-                      "| ss_cold | at least 0.5 |\n| ff_hot | below 0.1 |\n", text)
+                      "| ss_cold | at least 0.6 |\n| ff_hot | below 0.1 |\n", text)
         self.assertIn("A figure given as \"below\" is a bound, because even the smallest step of the sweep turns the "
                       "clamp on. A figure given as \"at least\" is a bound, because the largest step of the sweep "
                       "leaves the clamp off.", text)
         self.assertIn("(0.3 V at ss_hot)", text)
-        self.assertIn("Schematic figures from 5 steps of 0.1 to 0.5 V, read from doc/sweeps/supply_step.csv, whose "
+        self.assertIn("Schematic figures from 6 steps of 0.1 to 0.6 V, read from doc/sweeps/supply_step.csv, whose "
                       "first line records its run (\"generated by scripts/sweeps.py for the datasheet tests", text)
 
     def test_hbm_without_rise_sweep(self):

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import ramps  # noqa: E402
 import sweeps  # noqa: E402
-from simruns import RunError  # noqa: E402
+from simruns import RunError, load_config  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "sweeps"
 TT = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25}
@@ -216,13 +216,13 @@ class Rows(unittest.TestCase):
 
     def test_step_rows(self):
         sweep = sweeps.BY_NAME["supply_step"]
-        figures = {"vpeak": 1.52, "gate_peak": 0.012, "ipeak_ma": 0.051, "imean_ua": 4.2, "iend_ua": 0.36}
+        figures = {"vpeak": 1.52, "gate_peak": 0.012, "ipeak_ma": 0.051, "imean_ma": 0.0042}
         points = {("supply_step", "tt", step): sweeps.Point(figures=figures) for step in sweep.levels}
         rows = sweeps.rows_of(sweep, points, [TT])
-        self.assertEqual(sweep.header(), ["corner", "step_v", "vpeak_v", "gate_peak_v", "ipeak_ma", "imean_ua",
-                                          "iend_ua", "status"])
-        self.assertEqual([row[1] for row in rows][:3], ["0.1", "0.15", "0.2"])
-        self.assertEqual(rows[-1], ["tt", "0.8", "1.52", "0.012", "0.051", "4.2", "0.36", "ok"])
+        self.assertEqual(sweep.header(), ["corner", "step_v", "vpeak_v", "gate_peak_v", "ipeak_ma", "imean_ma",
+                                          "status"])
+        self.assertEqual([row[1] for row in rows], ["0.1", "0.2", "0.3", "0.4", "0.5", "0.6"])
+        self.assertEqual(rows[-1], ["tt", "0.6", "1.52", "0.012", "0.051", "0.0042", "ok"])
 
     def test_powered_rows_name_the_bench(self):
         sweep = sweeps.BY_NAME["powered_zaps"]
@@ -247,6 +247,15 @@ class Decks(unittest.TestCase):
                     self.assertRegex(text, rf"(?m)^\.param {parameter}=", f"{bench} sets no {parameter}")
                     self.assertRegex(text, rf"{{[^}}]*\b{parameter}\b", f"{bench} does not use {parameter}")
 
+    def test_step_limit_is_a_figure_of_the_sweep(self):
+        sweep = sweeps.BY_NAME["supply_step"]
+        rows = [row for row in load_config().get("spec", []) if row.get("figure") == "supply_step.imean_ma"]
+        self.assertTrue(rows)
+        self.assertIn(("imean_ma", "imean_ma"), sweep.figures)
+        for row in rows:
+            self.assertEqual(row.get("unit"), "mA")
+            self.assertIn(row["at"][sweep.parameter], sweep.levels)
+
 
 class Arguments(unittest.TestCase):
     def test_rise_sweep_sets_both_parameters(self):
@@ -261,7 +270,7 @@ class Arguments(unittest.TestCase):
     def test_step_sweep_on_the_schematics(self):
         arguments = sweeps.arguments_of(sweeps.BY_NAME["supply_step"], CORNERS, 2, schematic=True)
         self.assertEqual(arguments[:5], [sweeps.CONFIG, "supply_step", "--corner", "tt,ss_hot", "--at"])
-        self.assertEqual(arguments[5], "step=0.1,0.15,0.2,0.25,0.3,0.35,0.4,0.45,0.5,0.55,0.6,0.65,0.7,0.75,0.8")
+        self.assertEqual(arguments[5], "step_v=0.1,0.2,0.3,0.4,0.5,0.6")
         self.assertEqual(arguments[6:], ["--schematic", "-j", "2"])
         self.assertNotIn("--schematic", sweeps.arguments_of(sweeps.BY_NAME["supply_step"], CORNERS, 2))
 
@@ -271,16 +280,17 @@ class Arguments(unittest.TestCase):
 
 
 def steps(currents, corner="tt"):
-    return [{"corner": corner, "step_v": f"{step:g}", "imean_ua": "" if current is None else f"{current:g}",
+    return [{"corner": corner, "step_v": f"{step:g}", "imean_ma": "" if current is None else f"{current:g}",
              "status": "failed: timestep too small" if current is None else "ok"}
             for step, current in currents.items()]
 
 
 class LargestQuietStep(unittest.TestCase):
-    CURRENTS = {0.1: 2.1, 0.15: 3.4, 0.2: 5.8, 0.25: 12, 0.3: 48, 0.35: 100, 0.4: 2400, 0.45: 9100, 0.5: 14600}
+    CURRENTS = {0.1: 0.0021, 0.15: 0.0034, 0.2: 0.0058, 0.25: 0.012, 0.3: 0.48, 0.35: 1, 0.4: 24, 0.45: 91,
+                0.5: 146}
 
     def test_known_answer(self):
-        quiet = sweeps.largest_quiet_step(steps(self.CURRENTS), 100)
+        quiet = sweeps.largest_quiet_step(steps(self.CURRENTS), 1)
         self.assertEqual((quiet.step, quiet.bound, quiet.quiet_above), (0.35, None, []))
         self.assertEqual(quiet.text(), "0.35")
 
@@ -288,58 +298,60 @@ class LargestQuietStep(unittest.TestCase):
         rows = steps(self.CURRENTS)
         for rows in (rows, rows[::-1], rows[1::2] + rows[::2]):
             with self.subTest(order=[row["step_v"] for row in rows]):
-                self.assertEqual(sweeps.largest_quiet_step(rows, 100).step, 0.35)
+                self.assertEqual(sweeps.largest_quiet_step(rows, 1).step, 0.35)
 
     def test_numbers_as_read_from_the_table(self):
-        rows = [{"corner": "tt", "step_v": step, "imean_ua": current, "status": "ok"}
+        rows = [{"corner": "tt", "step_v": step, "imean_ma": current, "status": "ok"}
                 for step, current in self.CURRENTS.items()]
-        self.assertEqual(sweeps.largest_quiet_step(rows, 100).step, 0.35)
+        self.assertEqual(sweeps.largest_quiet_step(rows, 1).step, 0.35)
 
     def test_quiet_again_above_a_loud_step(self):
-        currents = {0.1: 2, 0.15: 3, 0.2: 150, 0.25: 40, 0.3: 30000, 0.35: 90}
+        currents = {0.1: 0.002, 0.15: 0.003, 0.2: 1.5, 0.25: 0.4, 0.3: 300, 0.35: 0.9}
         for rows in (steps(currents), steps(currents)[::-1]):
-            quiet = sweeps.largest_quiet_step(rows, 100)
+            quiet = sweeps.largest_quiet_step(rows, 1)
             self.assertEqual((quiet.step, quiet.bound), (0.15, None))
             self.assertEqual(quiet.quiet_above, [0.25, 0.35])
 
     def test_smallest_step_already_loud(self):
-        quiet = sweeps.largest_quiet_step(steps({0.1: 250, 0.15: 90, 0.2: 400}), 100)
+        quiet = sweeps.largest_quiet_step(steps({0.1: 2.5, 0.15: 0.9, 0.2: 4}), 1)
         self.assertEqual((quiet.step, quiet.bound, quiet.quiet_above), (0.1, "below", [0.15]))
         self.assertEqual(quiet.text(), "below 0.1")
 
     def test_largest_step_still_quiet(self):
-        quiet = sweeps.largest_quiet_step(steps({0.8: 40, 0.1: 2, 0.45: 9}), 100)
+        quiet = sweeps.largest_quiet_step(steps({0.8: 0.4, 0.1: 0.002, 0.45: 0.009}), 1)
         self.assertEqual((quiet.step, quiet.bound), (0.8, "at least"))
         self.assertEqual(quiet.text(), "at least 0.8")
 
     def test_failed_step_above_the_answer_is_left_out(self):
         currents = {**self.CURRENTS, 0.45: None}
-        self.assertEqual(sweeps.largest_quiet_step(steps(currents), 100).step, 0.35)
+        self.assertEqual(sweeps.largest_quiet_step(steps(currents), 1).step, 0.35)
 
     def test_failed_step_below_the_answer_fails(self):
         for currents in ({**self.CURRENTS, 0.2: None}, {**self.CURRENTS, 0.4: None},
-                         {0.1: 2, 0.15: None}):
+                         {0.1: 0.002, 0.15: None}):
             with self.subTest(currents=currents):
                 with self.assertRaises(RunError):
-                    sweeps.largest_quiet_step(steps(currents), 100)
+                    sweeps.largest_quiet_step(steps(currents), 1)
 
     def test_missing_or_garbled_input_fails(self):
         good = steps(self.CURRENTS)
         cases = {"no rows": [],
-                 "empty current": [dict(good[0], imean_ua=""), *good[1:]],
-                 "no current": [{key: value for key, value in good[0].items() if key != "imean_ua"}, *good[1:]],
-                 "garbled current": [dict(good[0], imean_ua="2.1.0"), *good[1:]],
-                 "current not finite": [dict(good[0], imean_ua="nan"), *good[1:]],
+                 "empty current": [dict(good[0], imean_ma=""), *good[1:]],
+                 "no current": [{key: value for key, value in good[0].items() if key != "imean_ma"}, *good[1:]],
+                 "current in uA": [{"imean_ua" if key == "imean_ma" else key: value for key, value in row.items()}
+                                   for row in good],
+                 "garbled current": [dict(good[0], imean_ma="2.1.0"), *good[1:]],
+                 "current not finite": [dict(good[0], imean_ma="nan"), *good[1:]],
                  "garbled step": [dict(good[0], step_v="0,1"), *good[1:]],
                  "no step": [{key: value for key, value in good[0].items() if key != "step_v"}, *good[1:]],
-                 "step twice": [*good, dict(good[2], imean_ua="5")],
+                 "step twice": [*good, dict(good[2], imean_ma="0.05")],
                  "no status": [dict(good[0], status=""), *good[1:]],
                  "unknown status": [dict(good[0], status="done"), *good[1:]],
                  "two corners": [dict(good[0], corner="ff_hot"), *good[1:]]}
         for name, rows in cases.items():
             with self.subTest(name):
                 with self.assertRaises(RunError):
-                    sweeps.largest_quiet_step(rows, 100)
+                    sweeps.largest_quiet_step(rows, 1)
 
 
 class Tables(unittest.TestCase):
