@@ -572,3 +572,37 @@ m=1
 C {lab_pin.sym} 3600 410 0 0 {name=l139 lab=CHAIN19}
 C {lab_pin.sym} 3600 470 0 0 {name=l140 lab=TIMER}
 T {R3 to R22: the 1750 um timer resistor in twenty series bars of 87.5 um, as drawn} 0 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4800 -300 0 0 {name=C5
+model=cap_cmim
+w=8e-6
+l=8e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 4800 -330 0 0 {name=l141 lab=VDD}
+C {lab_pin.sym} 4800 -270 0 0 {name=l142 lab=KICK}
+T {kick, 0.1 pf: KICK follows the first volt of a fast edge, with no threshold of lag} 4830 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -160 0 0 {name=M25
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4820 -190 0 1 {name=l143 lab=PD}
+C {lab_pin.sym} 4780 -160 0 0 {name=l144 lab=KICK}
+C {lab_pin.sym} 4820 -130 0 1 {name=l145 lab=VSS}
+C {lab_pin.sym} 4820 -160 0 1 {name=l146 lab=VSS}
+T {kills PD before HOLD fills; no wider, as drain capacitance on PD lets a 1.5 us ramp set the keeper at ff_hot} 4880 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 4800 -20 0 0 {name=R23
+w=0.5e-6
+l=150e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 4800 -50 0 0 {name=l147 lab=KICK}
+C {lab_pin.sym} 4800 10 0 0 {name=l148 lab=VSS}
+T {empties KICK in about 40 ns, so a ramp leaves it near 30 mV} 4830 -30 0 0 0.2 0.2 {}
