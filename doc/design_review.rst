@@ -277,8 +277,9 @@ trigger and driver, with the detector and release as schematics.
        was tried and dropped, because one fast enough to empty HOLD within 3 us also
        cut the hold after a powered zap short (Design failures, Edge hold kept its
        charge on a collapsed rail).
-     - powerup_zapped_peak (ramp through 1 Ohm) and powerup_zapped_header_peak (through
-       a switch that only sources) at every corner
+     - zap_then_ramp_peak and zap_then_ramp_late (ramp through 1 Ohm, switched in 3 and
+       10 us after the zap) and zap_then_ramp_header (through a switch that only
+       sources) at every corner
    * - A zap early in a power-up ramp, while the set path is armed, sets the keeper, and
        only the release clears it, so the clamp holds the supply for 8.5 to 10 us.
      - high
@@ -286,15 +287,16 @@ trigger and driver, with the detector and release as schematics.
        longer than the 1.6 us unpowered stress and short of the release. The clear PMOS
        on RELB stays, and is tested on the driver alone, because the timer now clears
        every keeper set by a fast power-up before the release does.
-     - hbm_ramp_20_hold, hbm_ramp_40_hold, hbm_ramp_20_peak, hbm_ramp_40_peak;
+     - zap_in_ramp_early, zap_in_ramp_mid and zap_in_ramp_peak; powerup_fast_release;
        function_hold for the lower bound; driver_clear and its fault
-       driver_clear_disabled
+       driver_clear_disabled; model_latch for the model
    * - A supply step of 0.5 V in 2 ns on the released rail fires the clamp at ff_hot
        (0.3 A for 0.77 us), while 0.3 V leaves it off. The datasheet gave no limit.
      - medium
      - A limit of use, not a fault. The largest step that leaves the clamp off is swept
        at every corner for the datasheet.
-     - supply_step_current at 0.3 V; the supply-step sweep of make sweeps
+     - supply_step_0v3; the supply-step sweep of make sweeps, whose largest quiet step
+       at each corner stands in fatfet-clamp design, section Supply steps
    * - hbm_powering_early keeps only 10 mV of margin at ss_cold, and 16 fixed-seed
        mismatch samples reach 2.390 to 2.405 V against 2.4 V.
      - medium

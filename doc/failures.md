@@ -153,12 +153,18 @@ An rhigh of 2 MOhm from HOLD to VSS emptied HOLD but also shortened the hold aft
 
 At ss_cold the clamp stops draining the rail after an unpowered zap at 0.39 to 0.48 V, where the array no longer conducts. The rail never reaches the keeper's let-go voltage, so the keeper stayed set. A power switch that closed 3 us later found the clamp on and was held at 345 mA until the release cleared the keeper (driver as schematic, trigger and array extracted). Only the keeper's own timer ends this state.
 
+The timer does not cure this at ss_cold on the drawn driver. On a rail at 0.39 V and -40 C its inverter and M24 work in weak inversion, and when the timer starts to clear the keeper, KBN falls and TIMER with it, which slows the clear further. A power switch that closed 3 us after the zap found the keeper still set and was held at 345 mA for 1.3 us, until the timer cleared the keeper on the rising rail (zap_then_ramp_header at ss_cold, extracted, revision 31041ba, under the name powerup_zapped_header_peak). Without a supply the keeper lets go after about 8 us. The row stays open after this first attempt.
+
+The second attempt looked at the node that starves the timer. With the keeper set on a rail of 0.39 V, KBN reaches only 0.27 V, because M10 (0.3/0.13 um) in weak inversion cannot carry the chain's current, so TIMER settles near 0.23 V and the inverter does not trip on the drawn driver. Making the inverter's NMOS ten times stronger than its PMOS did not change that. M10 at 1 or 2 um keeps KBN nearer the rail, the timer trips about 3.3 and 2.8 us after the zap at ss_cold, and the ramp through the switch draws 0.04 and 0.03 mA (extracted driver with M10 edited in its netlist). But KBN then rises with the rail at the start of every ramp and turns off M18, the pull-up of PD, so a 1.5 us ramp at ff_hot sets the keeper (441 mA with M10 at 1 um, where the present driver draws 3.3 mA). M10 was not changed, and the row stays open after this second attempt. A keeper on a rail that the clamp can no longer drain needs a let-go that does not depend on the rail, such as a timer fed from the keeper's own stored charge.
+
 ## Keeper timer on rhigh spread too far
 
 The first keeper timer used 560 um of rhigh and 2.4 pF. It let go of a keeper set by a 0.2 us ramp after 2.2 us at ss_hot, but after 5.4 us at ff_hot and 6.2 us at ss_cold, because rhigh moves by 25% over its corners and falls 2300 ppm/K. A zap 2 us into a 10 us ramp then held the supply for 7.5 us at ff_hot. The timer resistor is now rppd (10% over its corners, 170 ppm/K), 1750 um with 2.9 pF, which lets go after 2.2 to 4.0 us with the driver as schematic and the trigger and array extracted, and after 1.9 to 4.1 us with the driver drawn and extracted (fatfet-clamp design, Results).
 
 ## Zap inside a ramp stalled the timestep
 
-The first hbm_ramp deck stopped with "timestep too small" at the instant its tester switch closed at tt and ss_cold, with a 2 ns step bound. A 1 ns bound lets it through.
+The first deck of the zap inside a ramp (zap_in_ramp) stopped with "timestep too small" at the instant its tester switch closed at tt and ss_cold, with a 2 ns step bound. A 1 ns bound lets it through.
 
-The timer does not cure this at ss_cold on the drawn driver. On a rail at 0.39 V and -40 C its inverter and M24 work in weak inversion, and when the timer starts to clear the keeper, KBN falls and TIMER with it, which slows the clear further. A power switch that closed 3 us after the zap found the keeper still set and was held at 345 mA for 1.3 us, until the timer cleared the keeper on the rising rail (powerup_zapped_header_peak at ss_cold, extracted, revision 31041ba). Without a supply the keeper lets go after about 8 us. The row stays open after this first attempt. A timer that keeps TIMER charged once it has tripped is the next one.
+## Kick strength against fast ramps
+
+The kick that turns the pull-down off in the first volt of a fast edge (C5, M25, R23) loads PD with the drain of M25. At the start of a ramp the pull-ups of PD work in weak inversion, and with M25 at 3 um or wider a 1.5 us ramp at ff_hot let GATE follow the trigger until the keeper set, so the clamp held the supply at 441 mA (driver as schematic, trigger and array extracted). M25 is 2 um, which keeps that ramp at 3.8 mA and takes about 0.1 V off the floating-rail spike (the second floating-rail turn-on attempt record).
