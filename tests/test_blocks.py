@@ -24,7 +24,7 @@ def release_current(currents=None):
     return figures
 
 
-def results(taus=None, ratio_currents=(2000.0, 500.0)):
+def results(taus=None, ratio_currents=(2000.0, 500.0), hold_ns=1400.0, latch_us=3.0):
     taus = taus or {corner: 5.0 for corner in blocks.CORNERS}
     found = {}
     for corner in blocks.CORNERS:
@@ -38,6 +38,8 @@ def results(taus=None, ratio_currents=(2000.0, 500.0)):
         found["release_trips", corner] = {"trip_rise_v": 0.8, "trip_fall_v": 0.45}
         found["release_edge", corner] = {"relb_lag_v": 0.2}
         found["release_event", corner] = {"por_event_v": 0.5, "trip_2v_v": 1.5}
+        found["driver_times", corner] = {"hold_ns": hold_ns, "vdd_set_v": 1.2, "kb_set_v": 0.02,
+                                         "latch_us": latch_us}
     return found
 
 
@@ -48,6 +50,18 @@ class ParseLog(unittest.TestCase):
         self.assertAlmostEqual(figures["itrigger_powering_ua"], 2652.379)
         self.assertAlmostEqual(figures["ipulldown_powering_ua"], 12.53004)
         self.assertAlmostEqual(figures["itrigger_unpowered_ua"], 23466.7)
+
+    def test_driver_times_log(self):
+        text = (CASES / "driver_times_tt.log").read_text()
+        figures = blocks.parse_log(text, blocks.FIGURES["driver_times"])
+        self.assertAlmostEqual(figures["hold_ns"], 1410.004)
+        self.assertAlmostEqual(figures["kb_set_v"], 0.01973299)
+        self.assertAlmostEqual(figures["latch_us"], 1.956007)
+
+    def test_unset_keeper_fails(self):
+        text = (CASES / "driver_times_unset.log").read_text()
+        with self.assertRaisesRegex(blocks.BlockError, "latch_us: 'unset'"):
+            blocks.parse_log(text, blocks.FIGURES["driver_times"])
 
     def test_missing_figure_fails(self):
         with self.assertRaisesRegex(blocks.BlockError, "release_tau_us"):
@@ -98,6 +112,23 @@ class Picks(unittest.TestCase):
         with self.assertRaises(blocks.BlockError):
             blocks.pick(results(ratio_currents=(-2000.0, 500.0)))
 
+    def test_high_kb_after_the_start_fails(self):
+        found = results()
+        found["driver_times", "ff_hot"]["kb_set_v"] = 1.1
+        with self.assertRaisesRegex(blocks.BlockError, "ff_hot: .* keeper did not set"):
+            blocks.pick(found)
+
+    def test_zero_time_fails(self):
+        for name in ("hold_ns", "latch_us"):
+            found = results()
+            found["driver_times", "tt"][name] = 0.0
+            with self.assertRaisesRegex(blocks.BlockError, f"tt: {name} is 0"):
+                blocks.pick(found)
+
+    def test_hold_in_microseconds(self):
+        table = blocks.pick(results(hold_ns=1410.0))
+        self.assertAlmostEqual(table["ss_cold"]["hold_us"], 1.41)
+
     def test_event_margin_is_trip_less_por(self):
         table = blocks.pick(results())
         self.assertAlmostEqual(table["ss_hot"]["event_margin_v"], 1.0)
@@ -126,6 +157,17 @@ class Page(unittest.TestCase):
         self.assertIn("ratio is 3.0 at tt, unpowered, below 4", low)
         good = blocks.render(blocks.pick(results(ratio_currents=(2500.0, 500.0))), "abc1234", "runs")
         self.assertIn("within its budget at every corner", good)
+
+    def test_time_budgets(self):
+        good = blocks.render(blocks.pick(results(hold_ns=1000.0, latch_us=2.0)), "abc1234", "runs")
+        self.assertIn("within its budget at every corner", good)
+        self.assertIn("| 1.00 us | 1.00 us | 1.00 us | 1.00 us | at least 1 us |", good)
+        self.assertIn("| 2.00 us | 2.00 us | 2.00 us | 2.00 us | 2 to 4.5 us |", good)
+        short = blocks.render(blocks.pick(results(hold_ns=900.0)), "abc1234", "runs")
+        self.assertIn("the edge hold is 0.90 us at tt, below 1 us", short)
+        for latch, text in ((1.9, "1.90"), (4.6, "4.60")):
+            page = blocks.render(blocks.pick(results(latch_us=latch)), "abc1234", "runs")
+            self.assertIn(f"the latch time is {text} us at ff_hot, outside 2 to 4.5 us", page)
 
     def test_missing_run_folder_exits_nonzero(self):
         with tempfile.TemporaryDirectory() as scratch:
