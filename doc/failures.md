@@ -161,6 +161,10 @@ The second attempt looked at the node that starves the timer. With the keeper se
 
 The first keeper timer used 560 um of rhigh and 2.4 pF. It let go of a keeper set by a 0.2 us ramp after 2.2 us at ss_hot, but after 5.4 us at ff_hot and 6.2 us at ss_cold, because rhigh moves by 25% over its corners and falls 2300 ppm/K. A zap 2 us into a 10 us ramp then held the supply for 7.5 us at ff_hot. The timer resistor is now rppd (10% over its corners, 170 ppm/K), 1750 um with 2.9 pF, which lets go after 2.2 to 4.0 us with the driver as schematic and the trigger and array extracted, and after 1.9 to 4.1 us with the driver drawn and extracted (fatfet-clamp design, Results).
 
+## Keeper timer short at ss_hot
+
+With 2.9 pF on TIMER the driver_times block deck read a latch time of 1.64 us at ss_hot and 1.96 us at tt, from the end of a 0.2 us unpowered ramp until KB rose (schematic netlists), under the 2 us that leaves margin over the 1.6 us unpowered stress of the function sequence. C4 is now 88 x 28 um (3.7 pF). The powerup bench with a 0.2 us ramp and a 1 ns step then let go after 2.3 us at ss_hot and 4.8 us at ff_hot, against 1.9 and 4.0 us before (driver as schematic, trigger and array extracted). The spread between those corners is about 2 to 1, of which the passives' corners give about 1.5.
+
 ## Zap inside a ramp stalled the timestep
 
 The first deck of the zap inside a ramp (zap_in_ramp) stopped with "timestep too small" at the instant its tester switch closed at tt and ss_cold, with a 2 ns step bound. A 1 ns bound lets it through.
