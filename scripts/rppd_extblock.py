@@ -5,9 +5,10 @@ Without them the kit's DRC deck and Magic's own extraction see plain poly instea
 resistor. EXTBlock is drawn in each resistor cell as its GatPoly and PolyRes grown by 0.18 um
 (Rppd.d, Rhi.e), which keeps it inside the cell's pSD. In a cell of several bars side by side the
 gaps between the grown bars are narrower than the EXTBlock space (EXTB.b), so they are filled.
-The rhigh's nSD is grown by 0.23 um:
-the cell's pSD runs on over its own ptap guard ring, and an nSD edge that met EXTBlock's would
-leave pSD without nSD against the resistor (Rhi.b). The margin still clears the guard ring.
+The rhigh's nSD is grown by 0.23 um and clipped to the cell's own pSD. Where the cell has its own
+ptap guard ring, its pSD runs on over the ring, and an nSD edge that met EXTBlock's would leave
+pSD without nSD against the resistor (Rhi.b). The margin still clears the guard ring. Without a
+guard ring the pSD ends 0.18 um from the poly, and the clipped nSD ends on the same edge.
 """
 
 import argparse
@@ -18,6 +19,7 @@ import klayout.db as db
 POLY_LAYERS = [(5, 0), (128, 0)]
 EXTBLOCK = (111, 0)
 NSD = (7, 0)
+PSD = (14, 0)
 EXTBLOCK_GROW_UM = 0.18
 EXTBLOCK_SPACE_UM = 0.31
 NSD_GROW_UM = 0.23
@@ -44,14 +46,19 @@ def mend(layout):
         kind = next((kind for kind in marks if name.startswith(kind)), None)
         if kind is None:
             continue
-        missing = [(layout.layer(*pair), grow) for pair, grow in marks[kind]
+        missing = [(pair, layout.layer(*pair), grow) for pair, grow in marks[kind]
                    if cell.shapes(layout.layer(*pair)).is_empty()]
         if not missing:
             continue
         body = resistor_body(layout, cell)
         close = round(EXTBLOCK_SPACE_UM / 2 / layout.dbu)
-        for index, grow in missing:
-            cell.shapes(index).insert(body.sized(round(grow / layout.dbu)).sized(close).sized(-close))
+        psd_index = layout.find_layer(*PSD)
+        psd = db.Region() if psd_index is None else db.Region(cell.shapes(psd_index)).merged()
+        for pair, index, grow in missing:
+            marker = body.sized(round(grow / layout.dbu)).sized(close).sized(-close)
+            if pair == NSD and not psd.is_empty():
+                marker &= psd
+            cell.shapes(index).insert(marker)
         mended.append(cell.name)
     return mended
 

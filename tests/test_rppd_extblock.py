@@ -43,6 +43,20 @@ class Mend(unittest.TestCase):
         self.assertEqual(box_of(layout, "rhigh_A1", rppd_extblock.EXTBLOCK), db.DBox(-0.43, -1.68, 0.43, 1.68))
         self.assertEqual(box_of(layout, "rhigh_A1", rppd_extblock.NSD), db.DBox(-0.48, -1.73, 0.48, 1.73))
 
+    def test_rhigh_without_guard_ring_gets_nsd_of_its_psd(self):
+        layout = resistor_layout(["rhigh_E5"])
+        cell = layout.cell("rhigh_E5")
+        cell.shapes(layout.layer(*rppd_extblock.PSD)).insert(db.DBox(-0.43, -1.68, 0.43, 1.68))
+        self.assertEqual(rppd_extblock.mend(layout), ["rhigh_E5"])
+        self.assertEqual(box_of(layout, "rhigh_E5", rppd_extblock.NSD), db.DBox(-0.43, -1.68, 0.43, 1.68))
+
+    def test_rhigh_with_guard_ring_keeps_wider_nsd(self):
+        layout = resistor_layout(["rhigh_F6"])
+        cell = layout.cell("rhigh_F6")
+        cell.shapes(layout.layer(*rppd_extblock.PSD)).insert(db.DBox(-1.5, -3, 1.5, 3))
+        self.assertEqual(rppd_extblock.mend(layout), ["rhigh_F6"])
+        self.assertEqual(box_of(layout, "rhigh_F6", rppd_extblock.NSD), db.DBox(-0.48, -1.73, 0.48, 1.73))
+
     def test_rppd_gets_extblock_only(self):
         layout = resistor_layout(["rppd_B2", "sg13_lv_nmos_C3"])
         self.assertEqual(rppd_extblock.mend(layout), ["rppd_B2"])
