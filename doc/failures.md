@@ -162,3 +162,23 @@ The first keeper timer used 560 um of rhigh and 2.4 pF. It let go of a keeper se
 The first hbm_ramp deck stopped with "timestep too small" at the instant its tester switch closed at tt and ss_cold, with a 2 ns step bound. A 1 ns bound lets it through.
 
 The timer does not cure this at ss_cold on the drawn driver. On a rail at 0.39 V and -40 C its inverter and M24 work in weak inversion, and when the timer starts to clear the keeper, KBN falls and TIMER with it, which slows the clear further. A power switch that closed 3 us after the zap found the keeper still set and was held at 345 mA for 1.3 us, until the timer cleared the keeper on the rising rail (powerup_zapped_header_peak at ss_cold, extracted, revision 31041ba). Without a supply the keeper lets go after about 8 us. The row stays open after this first attempt. A timer that keeps TIMER charged once it has tripped is the next one.
+
+## Folded rhigh from the generator shorted
+
+R23 is 150 um of rhigh, and the folded driver is about 100 um tall, so R23 must bend. The kit generator's snake rhigh, with two and with three legs and with and without its guard ring, extracted in Magic as one device with both terminals on one net and a meaningless width, as the bent rppd had done. R23 is now drawn by hand as two legs joined at the bottom, in a cell whose name starts with rhigh. Magic extracts it as one rhigh of 150 um (the body's area over its width), and LVS matches the schematic's single device.
+
+## Unguarded rhigh broke Rhi.b
+
+In the folded driver R1, R2 and R23 have no guard rings of their own and share one ptap ring. scripts/rppd_extblock.py still grew their nSD by 0.23 um, past the pSD that Magic writes 0.18 um round the poly, and the deck flagged the nSD left outside pSD at each resistor (Rhi.b). The script now clips the nSD to the cell's own pSD, which keeps the 0.23 um margin in cells whose guard ring carries the pSD on.
+
+## Small pads at the folded driver's new ends
+
+The first build of the folded driver failed M1.d, M2.d, V1.c and V1.c1 at the free top ends of the upright R3 bars and at the drain of the upright M15, where the generator's own pads are below the minimum areas once nothing else is drawn over them. It also failed TM1.a where the TopMetal1 tab of C4 reached past C4's top plate in a sliver 0.9 um high. The ends now carry Metal1 and Metal2 pads of their own, and the tab lies inside the top plate.
+
+## KICK coupled to SENSE
+
+The first extraction of the folded driver gave 4.2 fF from KICK to SENSE. R23 stood 1 um off R2 along its 50 um, and the KICK track ran next to the SENSE track between the rows for some 16 um. A fast edge lifts KICK with VDD while C2 holds SENSE, so the coupling both loads the kick and lifts the gate of the sense PMOS M14. R23 now stands 3 um off R2, and the tracks between the rows read KICK, RELB, DET and SENSE from the bottom, so RELB and DET, which end further left, leave the KICK track without a neighbour. The coupling is now 1.1 fF.
+
+## KICK line on the KBN track
+
+Raising C5 by 1.3 um, to move its plate away from C4's, also raised the KICK line that ran at C5's lower edge onto the KBN track, and LVS found KICK joined to KBN. The KICK line now runs 1.5 um below the KBN track and reaches C5 on a Metal4 riser.

@@ -10,7 +10,7 @@ The picture is drawn from the GDS by `make layout-png` (scripts/layout_png.py).
 |---|---|---|
 | fc_bigfet_array | 67.4 x 41.2 | 2777.7 um2 |
 | fc_trigger | 47.7 x 38.2 | 1822.1 um2 |
-| fc_gate_driver | 103.8 x 50.1 | 5197.3 um2 |
+| fc_gate_driver | 63.9 x 103.8 | 6637.0 um2 |
 
 The areas are printed by the sign-off runs of the three block configurations. The detector and the release stage are not drawn.
 
@@ -131,9 +131,9 @@ The figures are from `signoff run signoff/fc_trigger.toml`, which ended in SIGNO
 
 ## Gate driver (fc_gate_driver)
 
-The driver is drawn by layout/fc_gate_driver.tcl. Its NMOS row (a dummy, the keeper's M3, M8, M9 and M11, then M13, M16, M20, M19, M21, the timer's M23, the pull-down M1 and a dummy) sits in a ptap ring on VSS. The PMOS row (a dummy, the keeper's M2, M4, M5 and M10, then M12, M14, M17, M18, the timer's M22 and M24 and a dummy) sits in an ntap ring round its NWell on VDD. Every device of a row is drawn in the same orientation, and the keeper's devices stand side by side with a dummy at the row's end. M15 (0.15/100 um) is one device below the rows, in a ptap ring of its own whose top side is the bottom side of the NMOS ring. The timer's R3 and C4 take the bottom of the cell, below M15.
+The driver is drawn by layout/fc_gate_driver.tcl. Its NMOS row (a dummy, the keeper's M3, M8, M9 and M11, then M13, M16, M20, M19, the kick's M25, M21, the timer's M23, the pull-down M1 and a dummy) sits in a ptap ring on VSS. The PMOS row (a dummy, the keeper's M2, M4, M5 and M10, then M12, M14, M17, M18, the timer's M22 and M24 and a dummy) sits in an ntap ring round its NWell on VDD. Every device of a row is drawn in the same orientation, and the keeper's devices stand side by side with a dummy at the row's end.
 
-Right of the rows, the two rhigh resistors lie horizontally in their own ptap guard rings, R2 (0.5 x 50 um) below R1 (0.5 x 24.5 um), and the guard rings are tied to the ring of M15 on Metal1. C2 and C3 sit over them with their bottom plates in the VSS rail, and C1 sits at the top with its bottom plate in the VDD rail.
+The cell is as tall as M15 (0.15/100 um), which stands upright right of the Metal4 spines in a ptap ring of its own, with its HOLD end at the top edge and its gate contact on the left. The timer's twenty R3 bars stand right of M15, and C4 covers both. Below the NMOS row the rhigh resistors R23, R2 and R1 stand side by side in a ptap ring whose top side is the bottom side of the NMOS ring, and C3 and C2 hang from a VSS band on the left. C1 and C5 sit at the top right, C1 with its bottom plate in the VDD rail.
 
 | Port | Layer at the cell edge | Edge |
 |---|---|---|
@@ -141,25 +141,37 @@ Right of the rows, the two rhigh resistors lie horizontally in their own ptap gu
 | DET | Metal3 | left |
 | GATE | Metal3 | left |
 | RELB | Metal3 | left |
-| VSS | Metal5, 24.9 um high, across the full width | bottom |
+| VSS | Metal5 rail, 3.0 um high, across the full width | bottom |
 
-The cell is 103.8 x 50.1 um.
+The cell is 63.9 x 103.8 um (6637 um2 in the sign-off run below), 3.5 um narrower than the array, so the two can be stacked in the macro. M15's channel sets the height.
 
 ### Wiring
 
-The wiring between devices runs on Metal3 tracks in three channels: below the NMOS row for its drains and sources, between the rows for the gates, and above the PMOS row for its drains and sources. Each terminal reaches its track on a Metal2 stub, and rail terminals reach their ring on Metal1. TIMERB shares the bottom track of SET and the top track of PDA. Those two nets have no spine and end left of the timer devices, so neither channel needs another track. Nets that appear in more than one channel or reach a resistor or a capacitor (GATE, KB, KBN, TIMER, ARM, PD, HOLD, SENSE and TIMERB) are joined by Metal4 spines right of the rings, which also take R1, R2, R3, M15 and the capacitors' top plates. The KBN and TIMER spines run down to the ends of R3 through a gap in the via stack of the ring of M15. The top plates reach their spines on TopMetal1 tabs, and the tab of TIMER runs down over the VSS rail onto C4. A further Metal4 spine near the right edge carries the gate of M15 and the VDD end of R2 up to the VDD rail.
+The wiring between devices runs on Metal3 tracks in three channels: below the NMOS row for its drains and sources, between the rows for the gates, and above the PMOS row for its drains and sources. Each terminal reaches its track on a Metal2 stub, and rail terminals reach their ring on Metal1. TIMERB shares the bottom track of SET and the top track of PDA. Those two nets have no spine and end left of the timer devices, so neither channel needs another track. KICK takes the lowest track between the rows, because the PMOS dummy at the end of its row stands right over M25 and its gate stub reaches down to the ntap ring.
 
-Each ring reaches its rail through a Via1 to Via4 stack (60 cuts a level on the NMOS ring, 215 on the ring of M15, 44 on the ntap ring, counted in build/gds/fc_gate_driver.gds from `make layout`). KB, KBN, SET, ARM, PD, PDA, HOLD, SENSE, TIMER and TIMERB carry internal labels, so the extracted nets keep their names for testbench probes such as v(xdut.xdrv.kb) or v(xdriver.timer).
+Nets that appear in more than one channel or reach a resistor or a capacitor (GATE, KB, KBN, TIMER, ARM, PD, HOLD, SENSE, TIMERB and KICK) are joined by Metal4 spines right of the rings. The spines take the top ends of R1, R2 and R23 on Metal3 lines, and some tracks run on past their spine: the KBN track to the top of R3's first bar, the TIMER track to its last, a HOLD line above the top tracks to the drain of M15 and a KICK line above C4 to C5. The top plates of C1, C2, C3 and C4 reach their spines on TopMetal1 tabs. The gate contact of M15 reaches the VDD rail through a via stack at its top end, and R2's VDD end reaches that gate contact on Metal3.
+
+The NMOS ring reaches a Metal5 VSS band under it, which runs from the left edge onto C4's bottom plate and so joins the VSS rail. Each ring reaches its rail or the band through a Via1 to Via4 stack along one side, with 63 cuts a level on the NMOS ring, 44 on the ntap ring, and 7, 51 and 20 on the bottom sides of the rings of M15, R3 and the rhigh resistors (counted in build/gds/fc_gate_driver.gds from `make layout`). KB, KBN, SET, ARM, PD, PDA, HOLD, SENSE, TIMER, TIMERB and KICK carry internal labels, so the extracted nets keep their names for testbench probes such as v(xdut.xdrv.kb) or v(xdriver.timer).
 
 ### Keeper timer (R3 and C4)
 
-R3 is 1750 um of rppd at a width of 0.5 um, drawn as twenty straight bars of 87.5 um. The bars lie horizontally at a pitch of 0.98 um and are joined in series on Metal1 at alternate ends, so both free ends are on the left, where Metal3 runs to the KBN and TIMER spines. They share a ptap ring whose top side is the bottom side of the ring of M15. The kit's generator can also draw a bent rppd, but Magic extracts it as one device with both terminals on one net, so it is not used.
+R3 is 1750 um of rppd at a width of 0.5 um, drawn as twenty straight bars of 87.5 um. The bars stand at a pitch of 0.98 um and are joined in series on Metal1 at alternate ends, so both free ends are at the top. The first bar's top contact lies on the KBN track, and the last one's rises to the TIMER track on a Metal2 stub. The bars share a ptap ring whose left side is the right side of the ring of M15. The kit's generator can also draw a bent rppd, but Magic extracts it as one device with both terminals on one net, so it is not used.
 
 The schematic carries the same twenty devices, R3 to R22, each 0.5 x 87.5 um, in series from KBN through the nodes CHAIN1 to CHAIN19 to TIMER. LVS therefore matches them one for one, and a schematic simulation sees the same 40 bar ends as the extraction.
 
-C4 lies over the bars as an 88 x 22 um cap_cmim, the area of a 44 um square, and the schematic gives it the same w and l. Its bottom plate is part of the VSS Metal5. Its top plate ends 1.7 um below those of C2 and C3, which clears the TopMetal1 space of 1.64 um (TM1.b).
+C4 is an 88 x 22 um cap_cmim, the area of a 44 um square. It is drawn 22 um wide and 88 um tall over the bars and M15, because 88 um does not fit in the array's width. The schematic gives it w 88 um and l 22 um, and the extraction reads w 22 um and l 88 um. LVS compares a MIM by its area and perimeter, which agree. Its bottom plate is part of the VSS rail.
 
-Magic writes rppd and rhigh without EXTBlock, and rhigh without nSD, so the layout rule of the Makefile runs scripts/rppd_extblock.py on the GDS after Magic. It draws EXTBlock over each rppd and rhigh body (its GatPoly and PolyRes grown by 0.18 um) and nSD over each rhigh. The nSD is grown by 0.23 um, because the cell's pSD runs on over the guard ring, and an nSD edge on top of EXTBlock's would break Rhi.b. Between bars that stand side by side, as in R3, the grown EXTBlock would leave gaps narrower than 0.31 um (EXTB.b), so the script fills them and the bars share one EXTBlock.
+Magic writes rppd and rhigh without EXTBlock, and rhigh without nSD, so the layout rule of the Makefile runs scripts/rppd_extblock.py on the GDS after Magic. It draws EXTBlock over each rppd and rhigh body (its GatPoly and PolyRes grown by 0.18 um) and nSD over each rhigh. Between bars that stand side by side, as in R3, the grown EXTBlock would leave gaps narrower than 0.31 um (EXTB.b), so the script fills them and the bars share one EXTBlock. The nSD is grown by 0.23 um and clipped to the resistor cell's own pSD, because pSD and nSD must share every edge at the resistor (Rhi.b). A cell with a guard ring of its own has pSD over the ring, and its nSD ends 0.23 um from the poly. R1, R2 and R23 have no guard ring of their own, so their pSD and nSD both end 0.18 um from the poly.
+
+### Kick (C5, M25 and R23)
+
+C5 is an 8 x 8 um cap_cmim from VDD to KICK. The kit's cap_cmim takes its top plate as the first terminal, and the schematic names VDD first, so the top plate is on VDD and the bottom plate, the one nearer the substrate, is on KICK. C5 therefore stands on a Metal5 island of its own above C4, 1.8 um clear of C4's plate and away from the VSS band. Its top plate rises onto the VDD rail on TopMetal1 through 14 TopVia1 cuts, and KICK reaches its bottom plate on a Metal3 line above C4 and a Metal4 riser.
+
+M25 (2/0.13 um) stands in the NMOS row next to M19, with the two PD contacts facing each other, so PD gains only the drain of M25 and its stub to the PD track. In the extraction PD carries 25.7 fF of wiring capacitance, against 24.1 fF on the driver of revision 5d410ce without the kick (`signoff extract signoff/fc_gate_driver.toml fc_gate_driver`).
+
+R23 is one rhigh of 0.5 x 150 um, folded into two legs of 74.76 um that are joined at the bottom, with both end contacts at the top. It is drawn by hand in a cell of its own with the generator's end geometry, because Magic extracts the generator's snake as one device with both ends on one net. Magic reads the length of a bent resistor as the body's area over its width, which gives 150 um, and LVS matches it to the schematic's single device. The cell's name starts with rhigh, so scripts/rppd_extblock.py adds its EXTBlock and nSD. R23 stands 3 um off R2, which keeps KICK's coupling to SENSE near 1 fF.
+
+KICK carries 12.2 fF of wiring capacitance, of which 4.8 fF is to VSS, 2.3 fF to VDD and 1.1 fF to SENSE, against about 0.1 pF in C5.
 
 ### Sign-off figures
 
@@ -168,14 +180,14 @@ The testbench benches/driver_hold.sp holds VDD at 1.0 V, sets GATE through a ben
 | Check or row | Result | Limit |
 |---|---|---|
 | DRC (kit KLayout deck, main and extra rules) | 0 errors | 0 |
-| LVS | 48 devices and 5 ports match | match |
-| Area (fc_gate_driver.area_um2) | 5197 um2 (103.8 x 50.1 um) | reported |
-| Wiring capacitance (fc_gate_driver.wiring_fF) | 435.8 fF (208 fF on the bodies of the R3 bars) | reported |
+| LVS | 51 devices and 5 ports match | match |
+| Area (fc_gate_driver.area_um2) | 6637 um2 (63.9 x 103.8 um) | reported |
+| Wiring capacitance (fc_gate_driver.wiring_fF) | 447.1 fF (233 fF on the bodies of the R3 bars, R1, R2 and R23) | reported |
 | driver_hold at tt, ss_hot, ss_cold, ff_hot | 0.010, 0.022, 0.007, 0.010 V | at most 0.1 V |
-| driver_clear at tt, ss_hot, ss_cold, ff_hot | 0.16, 0.40, 0.05, 3.3 uV | at most 0.1 V |
+| driver_clear at tt, ss_hot, ss_cold, ff_hot | 0.14, 0.37, 0.02, 3.3 uV | at most 0.1 V |
 | Fault driver_clear_disabled | caught by driver_clear, 0.974 to 0.988 V | caught |
 
-The figures are from `signoff run signoff/fc_gate_driver.toml` on revision 59f3cf6, which ended in SIGNOFF PASS, on the extracted driver with the array's own extraction as the GATE load. Magic extracts the body of each R3 bar as a floating net of its own, which the run ties off through 1e15 Ohm. These nets hold 208 fF of the wiring capacitance, 163 fF of it to VSS, and couple to the driver's nets by less than 1 fF each. In a copy of the tt deck of that run with RELB held at the rail until 8 us, on the same extracted netlists, the keeper's own timer lets GATE fall through 0.6 V at 2.01 us, with TIMER at 0.49 V. The same deck on the schematic netlist of the driver gives 1.96 us.
+The figures are from `signoff run signoff/fc_gate_driver.toml` on revision bb56164, which ended in SIGNOFF PASS, on the extracted driver with the array's own extraction as the GATE load. Magic extracts the body of each R3 bar and of R1, R2 and R23 as a floating net of its own, which the run ties off through 1e15 Ohm. These nets hold 233 fF of the wiring capacitance, 188 fF of it to VSS, and couple to the driver's nets by less than 1 fF each. On the driver of revision 59f3cf6, before the kick and the fold, a copy of the tt deck of its own sign-off run with RELB held at the rail until 8 us let GATE fall through 0.6 V at 2.01 us by the keeper's own timer, with TIMER at 0.49 V. The same deck on the schematic netlist of the driver gave 1.96 us.
 
 ## Planted layout faults
 
