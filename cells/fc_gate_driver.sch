@@ -317,12 +317,12 @@ T {keeper timer, 0.9 mohm with C4: rppd, whose spread is small, so the set keepe
 C {sg13g2_pr/cap_cmim.sym} 3600 20 0 0 {name=C4
 model=cap_cmim
 w=88e-6
-l=28e-6
+l=25.4e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 3600 -10 0 0 {name=l89 lab=TIMER}
 C {lab_pin.sym} 3600 50 0 0 {name=l90 lab=VSS}
-T {3.7 pf: a set keeper holds at least 2 us at ss_hot} 3630 10 0 0 0.2 0.2 {}
+T {3.3 pf: as wide as the cell allows, for the longest hold at ss_hot} 3630 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -300 0 0 {name=M22
 l=0.13u
 w=0.5u

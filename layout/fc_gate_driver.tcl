@@ -341,7 +341,9 @@ set ring_bottom [expr {$bars_top - $bars_length - 0.5}]
 paint_ring psd $ring_left $ring_bottom $ring_right [expr {$bars_top + 0.5}] 0 0.8
 paint_ring psc $ring_left $ring_bottom $ring_right [expr {$bars_top + 0.5}] 0.2 0.6
 paint_ring metal1 $ring_left $ring_bottom $ring_right [expr {$bars_top + 0.5}] 0.15 0.65
-set cell_right [expr {$ring_right + 0.8}]
+# C4 reaches past the ring on the right, because the spines' tabs bar it on the left
+set c4_extra 3.4
+set cell_right [expr {$ring_right + 0.8 + $c4_extra}]
 
 # links at alternate ends, so both free ends are on top
 set top_contact [expr {$bars_top - $bar_end}]
@@ -408,8 +410,8 @@ paint_box metal3 [expr {$r2_x - 0.15}] [expr {$r2_bottom - 0.15}] [expr {$long_g
 # The kit's cap_cmim takes its top plate as the first terminal, so C5's bottom plate is KICK. It
 # stands on a Metal5 island of its own above C4, 1.8 um clear of C4's plate, to keep KICK's
 # capacitance to VSS small.
-set c4_x [expr {$cell_right - 23.2}]
-place_cap C4 22 88 $c4_x $cell_bottom
+set c4_x [expr {$cell_right - $c4_extra - 23.2}]
+place_cap C4 [expr {22 + $c4_extra}] 88 $c4_x $cell_bottom
 set c5_x [expr {$cell_right - 9.2}]
 set c5_y [expr {$cell_bottom + 91.0}]
 place_cap C5 8 8 $c5_x $c5_y

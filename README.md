@@ -23,7 +23,7 @@ The main figure is the VDD-VSS peak under a 2 kV HBM discharge.
 |---|---|---|---|
 | fc_rc_detector | VDD DET VSS | rppd 200 kOhm over cap_cmim 2.5 pF (tau 0.5 us at tt) | schematic |
 | fc_trigger | VDD DET GATE | sg13_lv_pmos 48 um, L 0.13 um, gate on DET, and 2 pF from GATE to VDD | drawn, extracted |
-| fc_gate_driver | VDD DET GATE RELB VSS | a pull-down that a 30 ns edge sense turns off for about 1 us on every fast edge, with its hold emptied while the set path is armed, a skewed keeper whose set path is armed only while DET is low, a keeper timer (0.9 MOhm rppd, 2.9 pF) that clears a set keeper after about 2 to 4 us, feedback PMOS, clear PMOS on RELB, 80 kOhm rhigh bleed, 50 fF from KB to VDD | drawn, extracted |
+| fc_gate_driver | VDD DET GATE RELB VSS | a pull-down that a 30 ns edge sense turns off for about 1 us on every fast edge, with its hold emptied while the set path is armed, a skewed keeper whose set path is armed only while DET is low, a kick that turns the pull-down off in the first volt of a fast edge, a keeper timer (0.9 MOhm rppd, 3.3 pF) that clears a set keeper after about 2 to 4.5 us, feedback PMOS, clear PMOS on RELB, 80 kOhm rhigh bleed, 50 fF from KB to VDD | drawn, extracted |
 | fc_release | VDD RELB VSS | rhigh 2 MOhm and cap_cmim 2.5 pF (tau 5 us at tt) into a six-transistor Schmitt inverter, and a collapse detector that empties POR when VDD falls below it | schematic |
 | fc_bigfet_array | VDD GATE VSS | 40 repeated sg13_lv_nmos of 60 um (12 x 5 um), L 0.13 um, drawn as 8 x 5 units | drawn, extracted |
 

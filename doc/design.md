@@ -8,11 +8,11 @@ Unpowered, every node is at VSS. An ESD edge lifts VDD while DET stays low, and 
 
 The keeper lets go by itself once the clamp has drained the rail to the point where the feedback PMOS can no longer hold GATE against the bleed. The function bench drains 1 nF of decoupling through the clamp after its unpowered stress and reads VDD where GATE falls through 0.3 V (vdd_letgo, Results). A power-up that follows an event therefore starts with the latch cleared.
 
-A set keeper is also bounded in time. While KBN is high, TIMER charges through 0.9 MOhm of rppd onto 2.9 pF, and once it passes the trip of the inverter M22 and M23 (about half the supply), M24 pulls KB high as the clear PMOS does. The keeper then lets go 1.9 to 4.1 us after it has set (extracted, Results), which is longer than the 1.6 us unpowered stress that the function sequence holds and shorter than the release. Two cases need this bound. A zap early in a power-up ramp, while the set path is still armed, would otherwise hold the supply until the release, and at ss_cold a rail that the clamp has drained to 0.4 V no longer reaches the let-go voltage, because the array stops conducting there. The timer resistor is rppd because its spread over the corners is small (rhigh spread the first timer from 2.2 to 6.2 us, Design failures, Keeper timer on rhigh spread too far).
+A set keeper is also bounded in time. While KBN is high, TIMER charges through 0.9 MOhm of rppd onto 3.3 pF, and once it passes the trip of the inverter M22 and M23 (about half the supply), M24 pulls KB high as the clear PMOS does. The keeper then lets go about 2 to 4.5 us after it has set (extracted, Results), which is longer than the 1.6 us unpowered stress that the function sequence holds and shorter than the release. Two cases need this bound. A zap early in a power-up ramp, while the set path is still armed, would otherwise hold the supply until the release, and at ss_cold a rail that the clamp has drained to 0.4 V no longer reaches the let-go voltage, because the array stops conducting there. The timer resistor is rppd because its spread over the corners is small (rhigh spread the first timer from 2.2 to 6.2 us, Design failures, Keeper timer on rhigh spread too far).
 
 At a power-up DET lags VDD by tau times dV/dt, and the trigger conducts in weak inversion. The bleed and the pull-down NMOS sink that current. The pull-down's gate PD is the output of a NOR of HOLD and KBN, so it follows VDD while the latch is clear. The keeper is skewed, with a strong PMOS and a weak NMOS, so it sets only with GATE close to VDD, and KB rises with VDD through 50 fF to VDD. Once DET has passed an NMOS threshold the set path is disarmed, so the rest of the ramp cannot latch the clamp whatever GATE does. About 5 us after VDD is up POR crosses the Schmitt threshold, RELB falls, and the clear PMOS holds KB at VDD from then on. While the set path is armed, M21 also empties HOLD, so a hold left by an unpowered zap cannot keep the pull-down off at the start of the next ramp.
 
-On a powered rail DET and POR already sit at VDD, so a lagging node cannot tell a zap from a ramp. A fast-edge sense can: SENSE lies behind 160 kOhm and 0.2 pF (about 30 ns), and the PMOS on it charges HOLD within a nanosecond of any edge of 10 ns or faster, while a 1 us ramp leaves SENSE only about 40 mV behind. HOLD turns PD off, so the pull-down is absent for the trigger from the first volts of the edge, in every state, and it stays absent for about a microsecond while a long NMOS empties HOLD, which covers the tail of an HBM discharge. While PD is high a further NMOS keeps HOLD empty, so the leakage of the sense PMOS during a ramp cannot creep it up. The 2 pF from GATE to VDD in the trigger lifts GATE in the first nanosecond, before the trigger has turned on. The trigger then carries the zap alone. The keeper cannot set, because DET sits at VDD and the set path is disarmed, before the release as after it. GATE falls through the bleed once DET has caught up with the rail.
+On a powered rail DET and POR already sit at VDD, so a lagging node cannot tell a zap from a ramp. A fast-edge sense can: SENSE lies behind 160 kOhm and 0.2 pF (about 30 ns), and the PMOS on it charges HOLD within a nanosecond of any edge of 10 ns or faster, while a 1 us ramp leaves SENSE only about 40 mV behind. HOLD turns PD off, so the pull-down is absent for the trigger from the first volts of the edge, in every state, and it stays absent for about a microsecond while a long NMOS empties HOLD, which covers the tail of an HBM discharge. While PD is high a further NMOS keeps HOLD empty, so the leakage of the sense PMOS during a ramp cannot creep it up. The sense PMOS needs its threshold of lag before it fills HOLD, so a kick acts earlier. C5 couples the edge onto KICK, which has no other load than M25 and R23, and M25 pulls PD down as soon as KICK passes an NMOS threshold, within the first volt of the edge. R23 empties KICK in about 40 ns, by which time HOLD has taken over, and a 2 us ramp leaves KICK near 30 mV. The 2 pF from GATE to VDD in the trigger lifts GATE in the first nanosecond, before the trigger has turned on. The trigger then carries the zap alone. The keeper cannot set, because DET sits at VDD and the set path is disarmed, before the release as after it. GATE falls through the bleed once DET has caught up with the rail.
 
 The bleed is an rhigh resistor, so it is weaker cold and stronger hot. Cold, where the array needs most gate, a floating rail is held lower after a zap, and hot, where the array conducts from a low gate, the slow fall of GATE drains less of a sleeping rail.
 
@@ -60,9 +60,12 @@ All devices are kit devices. MOS junction areas are left to the kit's subcircuit
 | R1, rhigh bleed, GATE to VSS | w 0.5 um, l 24.5 um (80 kOhm at 25 C) | holds GATE low at the start of a ramp, below the pull-down's threshold |
 | M21, NMOS, HOLD to VSS, gate ARM | 0.3 / 0.13 um | empties HOLD while the set path is armed, so an unpowered zap leaves no hold for the next ramp; off on a powered rail |
 | R3 to R22, rppd in series, KBN to TIMER | w 0.5 um, 20 bars of 87.5 um (0.9 MOhm) | keeper timer with C4; rppd for its small spread over the corners; bars, because Magic extracts a bent rppd as one device with both ends on one net |
-| C4, cap_cmim, TIMER to VSS | 88 x 22 um (2.9 pF) | lies over the resistor bars |
+| C4, cap_cmim, TIMER to VSS | 88 x 25.4 um (3.3 pF) | as large as the cell's width allows, for the hold at ss_hot; lies over the resistor bars and M15 |
 | M22, M23, inverter TIMER to TIMERB | PMOS 0.5 / 0.13 um, NMOS 0.3 / 2 um | short PMOS, so TIMERB follows a fast edge and M24 stays off while the keeper sets; long NMOS against crowbar current |
 | M24, timer clear PMOS, VDD to KB, gate TIMERB | 2 / 0.13 um | clears the keeper once TIMER passes the trip |
+| C5, cap_cmim, VDD to KICK | 8 x 8 um (0.1 pF) | kick, with no threshold of lag |
+| M25, NMOS, PD to VSS, gate KICK | 2 / 0.13 um | turns the pull-down off before HOLD fills; no wider, because drain capacitance on PD lets a 1.5 us ramp set the keeper at ff_hot (Design failures, Kick strength against fast ramps) |
+| R23, rhigh, KICK to VSS | w 0.5 um, l 150 um | empties KICK in about 40 ns |
 
 ### fc_release (VDD RELB VSS)
 

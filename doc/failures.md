@@ -163,7 +163,7 @@ The first keeper timer used 560 um of rhigh and 2.4 pF. It let go of a keeper se
 
 ## Keeper timer short at ss_hot
 
-With 2.9 pF on TIMER the driver_times block deck read a latch time of 1.64 us at ss_hot and 1.96 us at tt, from the end of a 0.2 us unpowered ramp until KB rose (schematic netlists), under the 2 us that leaves margin over the 1.6 us unpowered stress of the function sequence. C4 is now 88 x 28 um (3.7 pF). The powerup bench with a 0.2 us ramp and a 1 ns step then let go after 2.3 us at ss_hot and 4.8 us at ff_hot, against 1.9 and 4.0 us before (driver as schematic, trigger and array extracted). The spread between those corners is about 2 to 1, of which the passives' corners give about 1.5.
+With 2.9 pF on TIMER the driver_times block deck read a latch time of 1.64 us at ss_hot and 1.96 us at tt, from the end of a 0.2 us unpowered ramp until KB rose (schematic netlists), under the 2 us that leaves margin over the 1.6 us unpowered stress of the function sequence. The time spreads about 2 to 1 between ss_hot and ff_hot, of which the passives' corners give about 1.5, so a longer timer soon reaches the release at ff_hot. The powerup bench with a 0.2 us ramp and a 1 ns step let go after 1.9 us at ss_hot and 4.0 us at ff_hot as drawn, after 2.3 and 4.8 us with C4 at 88 x 28 um, and after 2.35 and 5.05 us with C4 at 88 x 23.4 um, M23 at 4 um long and M22 at 1 um wide, which raise the trip (driver as schematic, trigger and array extracted). The spines' TopMetal1 tabs of HOLD and SENSE bar C4 from growing to the left in the folded driver, so C4 is now 88 x 25.4 um (3.3 pF), reaching as far right as the array's width allows. That falls short of 2 us at ss_hot, which is listed as open.
 
 ## Zap inside a ramp stalled the timestep
 

@@ -10,7 +10,7 @@ The picture is drawn from the GDS by `make layout-png` (scripts/layout_png.py).
 |---|---|---|
 | fc_bigfet_array | 67.4 x 41.2 | 2777.7 um2 |
 | fc_trigger | 47.7 x 38.2 | 1822.1 um2 |
-| fc_gate_driver | 63.9 x 103.8 | 6637.0 um2 |
+| fc_gate_driver | 67.3 x 103.8 | 6986.8 um2 |
 
 The areas are printed by the sign-off runs of the three block configurations. The detector and the release stage are not drawn.
 
@@ -143,7 +143,7 @@ The cell is as tall as M15 (0.15/100 um), which stands upright right of the Meta
 | RELB | Metal3 | left |
 | VSS | Metal5 rail, 3.0 um high, across the full width | bottom |
 
-The cell is 63.9 x 103.8 um (6637 um2 in the sign-off run below), 3.5 um narrower than the array, so the two can be stacked in the macro. M15's channel sets the height.
+The cell is 67.3 x 103.8 um (6986.8 um2 in the sign-off run below), 0.1 um narrower than the array, so the two can be stacked in the macro. M15's channel sets the height, and C4 sets the width: it reaches 3.4 um past the rings on the right, because the TopMetal1 tabs of HOLD and SENSE at the spines bar it on the left.
 
 ### Wiring
 
@@ -159,7 +159,7 @@ R3 is 1750 um of rppd at a width of 0.5 um, drawn as twenty straight bars of 87.
 
 The schematic carries the same twenty devices, R3 to R22, each 0.5 x 87.5 um, in series from KBN through the nodes CHAIN1 to CHAIN19 to TIMER. LVS therefore matches them one for one, and a schematic simulation sees the same 40 bar ends as the extraction.
 
-C4 is an 88 x 22 um cap_cmim, the area of a 44 um square. It is drawn 22 um wide and 88 um tall over the bars and M15, because 88 um does not fit in the array's width. The schematic gives it w 88 um and l 22 um, and the extraction reads w 22 um and l 88 um. LVS compares a MIM by its area and perimeter, which agree. Its bottom plate is part of the VSS rail.
+C4 is an 88 x 25.4 um cap_cmim. It is drawn 25.4 um wide and 88 um tall over the bars and M15, because 88 um does not fit in the array's width. The schematic gives it w 88 um and l 25.4 um, and the extraction reads w 25.4 um and l 88 um. LVS compares a MIM by its area and perimeter, which agree. Its bottom plate is part of the VSS rail.
 
 Magic writes rppd and rhigh without EXTBlock, and rhigh without nSD, so the layout rule of the Makefile runs scripts/rppd_extblock.py on the GDS after Magic. It draws EXTBlock over each rppd and rhigh body (its GatPoly and PolyRes grown by 0.18 um) and nSD over each rhigh. Between bars that stand side by side, as in R3, the grown EXTBlock would leave gaps narrower than 0.31 um (EXTB.b), so the script fills them and the bars share one EXTBlock. The nSD is grown by 0.23 um and clipped to the resistor cell's own pSD, because pSD and nSD must share every edge at the resistor (Rhi.b). A cell with a guard ring of its own has pSD over the ring, and its nSD ends 0.23 um from the poly. R1, R2 and R23 have no guard ring of their own, so their pSD and nSD both end 0.18 um from the poly.
 
@@ -181,13 +181,13 @@ The testbench benches/driver_hold.sp holds VDD at 1.0 V, sets GATE through a ben
 |---|---|---|
 | DRC (kit KLayout deck, main and extra rules) | 0 errors | 0 |
 | LVS | 51 devices and 5 ports match | match |
-| Area (fc_gate_driver.area_um2) | 6637 um2 (63.9 x 103.8 um) | reported |
+| Area (fc_gate_driver.area_um2) | 6986.8 um2 (67.3 x 103.8 um) | reported |
 | Wiring capacitance (fc_gate_driver.wiring_fF) | 447.1 fF (233 fF on the bodies of the R3 bars, R1, R2 and R23) | reported |
 | driver_hold at tt, ss_hot, ss_cold, ff_hot | 0.010, 0.022, 0.007, 0.010 V | at most 0.1 V |
 | driver_clear at tt, ss_hot, ss_cold, ff_hot | 0.14, 0.37, 0.02, 3.3 uV | at most 0.1 V |
 | Fault driver_clear_disabled | caught by driver_clear, 0.974 to 0.988 V | caught |
 
-The figures are from `signoff run signoff/fc_gate_driver.toml` on revision bb56164, which ended in SIGNOFF PASS, on the extracted driver with the array's own extraction as the GATE load. Magic extracts the body of each R3 bar and of R1, R2 and R23 as a floating net of its own, which the run ties off through 1e15 Ohm. These nets hold 233 fF of the wiring capacitance, 188 fF of it to VSS, and couple to the driver's nets by less than 1 fF each. On the driver of revision 59f3cf6, before the kick and the fold, a copy of the tt deck of its own sign-off run with RELB held at the rail until 8 us let GATE fall through 0.6 V at 2.01 us by the keeper's own timer, with TIMER at 0.49 V. The same deck on the schematic netlist of the driver gave 1.96 us.
+The figures are from `signoff run signoff/fc_gate_driver.toml` on revision bb56164, which ended in SIGNOFF PASS, and the area from the same run on the working tree of revision 5823572 with C4 widened to 25.4 um, which also ended in SIGNOFF PASS, on the extracted driver with the array's own extraction as the GATE load. Magic extracts the body of each R3 bar and of R1, R2 and R23 as a floating net of its own, which the run ties off through 1e15 Ohm. These nets hold 233 fF of the wiring capacitance, 188 fF of it to VSS, and couple to the driver's nets by less than 1 fF each. On the driver of revision 59f3cf6, before the kick and the fold, a copy of the tt deck of its own sign-off run with RELB held at the rail until 8 us let GATE fall through 0.6 V at 2.01 us by the keeper's own timer, with TIMER at 0.49 V. The same deck on the schematic netlist of the driver gave 1.96 us.
 
 ## Planted layout faults
 
