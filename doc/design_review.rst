@@ -283,8 +283,9 @@ trigger and driver, with the detector and release as schematics.
    * - A zap early in a power-up ramp, while the set path is armed, sets the keeper, and
        only the release clears it, so the clamp holds the supply for 8.5 to 10 us.
      - high
-     - A timer on the keeper (R3, C4, M22 to M24) clears it 1.9 to 4.1 us after it sets,
-       longer than the 1.6 us unpowered stress and short of the release. The clear PMOS
+     - A timer on the keeper (R3 to R22, C4, M22 to M24) clears it 2.1 to 4.6 us after
+       it sets, longer than the 1.6 us unpowered stress and short of the release; the
+       margin at ss_hot is open (keeper_latch_time). The clear PMOS
        on RELB stays, and is tested on the driver alone, because the timer now clears
        every keeper set by a fast power-up before the release does.
      - zap_in_ramp_early, zap_in_ramp_mid and zap_in_ramp_peak; powerup_fast_release;
@@ -300,6 +301,9 @@ trigger and driver, with the detector and release as schematics.
    * - hbm_powering_early keeps only 10 mV of margin at ss_cold, and 16 fixed-seed
        mismatch samples reach 2.390 to 2.405 V against 2.4 V.
      - medium
-     - None in this revision. The turn-on spike of powered zaps is the open work of the
-       floating-rail rows, and the row has no mismatch samples.
-     - hbm_powering_early (corners only); open in the pending list
+     - The kick (C5, M25, R23) turns the pull-down off within the first volt of a fast
+       edge. The row now reads at most 2.32 V over the corners, and 16 fixed-seed
+       mismatch samples at ss_cold 2.294 to 2.306 V (fatfet-clamp design, section
+       Results). The 0.1 V of margin aimed at is not reached.
+     - hbm_powering_early and vftlp_powered_peak at every corner; the mismatch samples
+       were run outside CI

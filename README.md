@@ -35,40 +35,43 @@ model/ holds the real-number SystemVerilog model fatfet_clamp_model, one module 
 
 ## Results
 
-Most figures are from `make post` on revision e79b71c, before the HOLD drain M21 and the keeper timer were added to the gate driver, and that run was not repeated on the present driver. It ran every bench of the whole clamp with the array, the trigger and the gate driver extracted from their layouts (capacitance only, with the strap and rail resistance of the top level) and the detector and release stage as schematics. The worst case is taken over tt, ss_hot, ss_cold and ff_hot, and ss_hot, ss_cold and ff_hot carry the maximum contact and via resistance (corner parameter wire). The schematic column of earlier revisions was not rerun on the new trigger and gate driver. The real-number model was refitted to them with `make model-corners`, and every model row holds at every corner (HBM peak within 0.2 to 2.1% of the transistors, fatfet-clamp model, section Agreement). Rows marked as the project's own are not in the specification. The datasheet, the comparison with the kit's core-supply clamp, Corner crossings, the sweeps and the plots still show the previous gate driver and stand in the pending list.
+The figures are from two runs on the extracted core: `signoff sim signoff/fatfet_clamp.toml hbm vftlp tlp dist_pos dist_neg detector function hbm_powered hbm_floating hbm_powering vftlp_powered zap_then_ramp zap_in_ramp supply_step --corner tt,ss_hot,ss_cold,ff_hot` on revision 89b2ddc, and `signoff sim signoff/fatfet_clamp.toml powerup standby` on revision 32d4926, whose cells are the same. The array, the trigger and the gate driver were extracted from their layouts (capacitance only, with the strap and rail resistance of the top level), and the detector and the release stage ran as schematics. The worst case is taken over tt, ss_hot, ss_cold and ff_hot, and ss_hot, ss_cold and ff_hot carry the maximum contact and via resistance (corner parameter wire). MODEL_SENTENCE Rows marked as the project's own are not in the specification. The datasheet, the comparison with the kit's core-supply clamp, Block figures, Corner crossings, the ramp map and the plots still show earlier gate drivers and stand in the pending list.
 
 | Row | Extracted, tt | Extracted, worst corner | Limit |
 |---|---|---|---|
 | HBM 2 kV, peak VDD-VSS | 1.30 V | 1.58 V (ss_hot) | at most 2.4 V (stretch 2.0 V at tt) |
 | VF-TLP 1 A, 1.8 ns rise, peak | 1.24 V | 1.48 V (ss_hot) | at most 2.6 V |
 | TLP 1 A, mean from 40 to 90 ns | 1.21 V | 1.44 V (ss_hot) | at most 2.2 V |
-| Power-up to 1.32 V in 10 us, peak clamp current | 6.4 uA | 70 uA (ff_hot) | at most 20 mA |
+| Power-up to 1.32 V in 10 us, peak clamp current | 6.4 uA | 80 uA (ff_hot) | at most 20 mA |
 | Power-up, largest current from 5 us after 90% VDD | 0.27 uA | 26.6 uA (ff_hot) | at most 100 uA |
-| Power-up on 16 mismatch samples at tt, worst peak and settle | 6.9 uA, 0.27 uA | | 20 mA, 100 uA |
-| Disturbance +10 V and -10 V, rail error and clamp current after 2 us | 1.1e-5 %, 0.13 uA | 0.0020 %, 26.0 uA (ff_hot) | 2 %, 100 uA |
-| Standby current at 1.2 V (tt only) | 0.11 uA | | at most 2 uA |
+| Power-up on 16 mismatch samples at tt, worst peak and settle | 7.0 uA, 0.27 uA | | 20 mA, 100 uA |
+| Disturbance +10 V and -10 V, rail error and clamp current after 2 us | 1.1e-5 %, 0.13 uA | 0.0020 %, 26.1 uA (ff_hot) | 2 %, 100 uA |
+| Standby current at 1.2 V (tt only) | 0.12 uA | | at most 2 uA |
 | Standby current at 1.32 V, 125 C (ff_hot only, stretch) | | 26.0 uA | at most 20 uA |
 | Detector time constant | 0.50 us | 0.41 to 0.62 us | 0.3 to 1 us |
-| Function sequence, errors (present driver) | 0 | 0 (every corner) | 0 |
-| Power-up to 1.32 V in 2 us, peak clamp current (own) | 23 uA | 2.2 mA (ff_hot) | at most 20 mA |
-| Power-up to 1.32 V in 0.2 us, which sets the keeper: time until the clamp lets go (own, present driver) | 2.0 us | 4.1 us (ff_hot), shortest 1.9 us (ss_hot) | at most 15 us |
+| Function sequence, errors | 0 | 0 (every corner) | 0 |
+| Power-up to 1.32 V in 2 us, peak clamp current (own) | 20 uA | 2.7 mA (ff_hot) | at most 20 mA |
+| Power-up to 1.32 V in 0.2 us, which sets the keeper: time until the clamp lets go (own) | 2.3 us | 4.6 us (ff_hot), shortest 2.1 us (ss_hot) | at most 15 us |
 | VF-TLP 1 A, 100 ps rise, peak (own) | 1.67 V | 2.02 V (ss_hot) | at most 2.6 V |
-| 2 kV HBM on a rail fed through 1 Ohm and 5 nH, peak (own) | 2.16 V | 2.16 V (tt) | at most 2.4 V |
-| 2 kV HBM 1 us after a 2 us ramp, before the release, first 200 ns (own) | 2.39 V | 2.39 V (ss_cold) | at most 2.4 V |
-| VF-TLP 1 A on the released rail and before the release, peak (own) | 2.59 V, 2.52 V | 2.59 V (ss_cold), 2.52 V (tt) | at most 2.6 V |
-| Disturbance before the release, rail error, clamp current, KB drop (own) | 0.0004 %, 4.8 uA, 0 V | 0.0023 %, 31 uA (ff_hot), 2 mV | 2 %, 100 uA, 0.1 V |
-| 2 kV HBM on the released rail fed by a supply that only sources, first 200 ns (own) | 2.45 V | 2.47 V (ss_cold) | at most 2.4 V |
-| The same zap, peak (own) | 2.45 V | 2.47 V (ss_cold) | at most 2.4 V |
-| The same rail 5 us after the zap (own) | 2.07 V | 2.11 V (ss_hot) | at most 2.0 V |
-| 2 kV HBM on the sleeping rail of the function sequence, peak (own) | 2.35 V | 2.37 V (ss_cold) | at most 2.4 V |
-| Sleeping rail kept after that zap (own) | 166 % of vdd | 90.8 % (ff_hot) | at least 90 % |
-| 2 us ramp through 1 Ohm, closed 3 us after a 2 kV zap on the unpowered rail, peak clamp current (own, present driver) | 0.015 mA | 0.42 mA (ff_hot) | at most 20 mA |
-| The same ramp through a switch that only sources (own, present driver) | 0.014 mA | 345 mA (ss_cold) | at most 20 mA |
-| 2 kV HBM 2 us into the 10 us power-up ramp, first 200 ns, and time until the clamp lets go (own, present driver) | 1.30 V, 1.3 us | 1.58 V (ss_hot), 4.2 us (ss_cold) | 2.4 V, 5 us |
-| The same zap 4 us into the ramp (own, present driver) | 1.55 V, 1.7 us | 1.58 V (ss_hot), 4.1 us (ff_hot) | 2.4 V, 5 us |
-| Supply step of 0.3 V in 2 ns on the released rail, mean clamp current over 2 us (own, present driver) | 2.0 uA | 48 uA (ff_hot) | at most 100 uA |
+| 2 kV HBM on a rail fed through 1 Ohm and 5 nH, peak (own) | 2.05 V | 2.05 V (tt) | at most 2.4 V |
+| 2 kV HBM 1 us after a 2 us ramp, before the release, first 200 ns (own) | 2.32 V | 2.32 V (tt) | at most 2.4 V |
+| VF-TLP 1 A on the released rail and before the release, peak (own) | 2.51 V, 2.44 V | 2.51 V (tt), 2.44 V (tt) | at most 2.6 V |
+| Disturbance before the release, rail error, clamp current, KB drop (own) | 0.0004 %, 4.8 uA, 0 V | 0.0024 %, 31 uA (ff_hot), 2.5 uV | 2 %, 100 uA, 0.1 V |
+| 2 kV HBM on the released rail fed by a supply that only sources, first 200 ns and peak (own) | 2.39 V | 2.39 V (tt) | at most 2.4 V |
+| The same rail 5 us after the zap (own) | 2.08 V | 2.11 V (ss_hot) | at most 2.0 V |
+| 2 kV HBM on the sleeping rail of the function sequence, peak (own) | 2.28 V | 2.28 V (tt) | at most 2.4 V |
+| Sleeping rail kept after that zap (own) | 166 % of vdd | 90.7 % (ff_hot) | at least 90 % |
+| 2 us ramp through 1 Ohm, switched in 3 us and 10 us after a 2 kV zap on the unpowered rail, peak clamp current (own) | 0.017 mA, 0.015 mA | 0.43 mA, 0.45 mA (ff_hot) | at most 20 mA |
+| The ramp 3 us after the zap through a switch that only sources (own) | 0.014 mA | 345 mA (ss_cold) | at most 20 mA |
+| 2 kV HBM 2 us into the 10 us power-up ramp, peak, and clamp current 6 us after the zap (own) | 1.30 V, 3.1 uA | 1.58 V (ss_hot), 28.6 uA (ff_hot) | 2.4 V, 100 uA |
+| The same zap 4 us into the ramp, clamp current 6 us after it (own) | 8.0 uA | 34.3 uA (ff_hot) | at most 100 uA |
+| Supply step of 0.3 V in 2 ns on the released rail, mean clamp current from 50 to 500 ns after it (own) | 0.0018 mA | 0.076 mA (ff_hot) | at most 1 mA |
 
-The supply of the powered benches can only source current, so a zap lifts the rail off it and the rail floats on 1 nF of decoupling. The first 200 ns show the turn-on, and the three rows on the floating rail miss by up to 0.07 V on its first nanoseconds and by 0.11 V at 5 us (Design failures, Turn-on spike on a floating rail). The powered stress of the function sequence keeps its supply through 1 Ohm, because it tests the clear PMOS, so its printed peak is held by that supply. Rows marked present driver are from runs on the working tree of revision 31041ba on the extracted core: the function sequence from `signoff sim signoff/fatfet_clamp.toml function --corner tt,ss_hot,ss_cold,ff_hot`, the 0.2 us power-up from `signoff sim signoff/fatfet_clamp.toml powerup --at ramp_us=0.2`, and the last five rows from `signoff sim signoff/fatfet_clamp.toml powerup_zapped hbm_ramp supply_step --corner tt,ss_hot,ss_cold,ff_hot`. The keeper timer now ends a keeper that a fast power-up or a zap inside a ramp sets, ahead of the release at every corner but ss_hot, where the fast release comes first when the zap hits 4 us into the ramp. At ss_cold it does not end a keeper on a rail that the zap left at 0.39 V before a switch closes 3 us later, so that row is open (Design failures, Keeper held on a collapsed rail). A supply step of 0.35 V already fires the clamp at ff_hot (supply-step sweep on the schematic, revision 2c05f9d), so 0.3 V is the usable limit there. The disturbance rows before the release were run in the same `make post`, and the KB drop there is the figure of a separate run after its window was moved to 2 us after the disturbance (`signoff sim signoff/fatfet_clamp.toml dist_pos dist_neg --at powering=1`, working tree of revision e79b71c, extracted core). The figures at every corner and the sleep and wake runs are in the design description, sections Results and Sleep and wake.
+The supply of the powered benches can only source current, so a zap lifts the rail off it and the rail floats on 1 nF of decoupling. The kick in the gate driver turns the pull-down off within the first volt of the edge, so the turn-on spike on the floating rail now stays under 2.4 V at every corner, by 12 mV at tt, and the powered rows keep 0.08 to 0.09 V of margin (fatfet-clamp design, section Results). The floating rail still stands at 2.11 V at ss_hot 5 us after the zap. The powered stress of the function sequence keeps its supply through 1 Ohm, because it tests the clear PMOS, so its printed peak is held by that supply. The keeper timer ends a keeper that a fast power-up or a zap inside a ramp sets, ahead of the release. At ss_cold it does not end a keeper on a rail that the zap left at 0.39 V before a switch closes 3 us later, so that row is open (Design failures, Keeper held on a collapsed rail). The figures at every corner and the sleep and wake runs are in the design description, sections Results and Sleep and wake.
+
+### Limits of use
+
+A step of the powered supply is an edge to the clamp as well. The largest step in 2 ns that leaves the clamp off (mean current from 50 to 500 ns after it at most 1 mA) is 0.4 V at tt and ss_hot, 0.5 V at ss_cold and 0.3 V at ff_hot, from the supply-step sweep of 0.1 to 0.6 V on the extracted core (`python3 scripts/sweeps.py --only supply_step --jobs 2` on revision 89b2ddc, doc/sweeps/supply_step.csv). A supply that can step by more than 0.3 V on the released rail must not be used with this clamp. A wake ramp of 2 us or slower leaves the clamp off at every corner (powerup_2us). With the driver as schematic a 1.5 us ramp drew 3.8 mA at ff_hot, and a 1 us ramp set the keeper there even before the kick was added (Design failures, Kick strength against fast ramps).
 
 ## Use
 
@@ -91,7 +94,7 @@ The macro has no logic: its keeper and release are analog state held on capacito
 | `make plots`, `make kit-clamp` | the datasheet's plots in doc/plots/, and the comparison with the kit's core-supply clamp |
 | `make blocks`, `make ramps`, `make crossings` | runs outside CI that regenerate Block figures, Power-up ramp map and Corner crossings in doc/ |
 
-The benches of the whole clamp are hbm, vftlp (with a 100 ps rise for vftlp_fast_peak), tlp, powerup, dist_pos and dist_neg (on the released rail and before the release), standby, detector, function, hbm_powered, hbm_floating, hbm_powering, vftlp_powered, powerup_zapped (a 2 us ramp closed 3 us after an unpowered zap), hbm_ramp (a zap inside the specified power-up ramp) and supply_step (a step of the released rail's supply), plus unit_dc for the array sizing, sleep_wake for sleep and wake of a power-gated rail, hbm_neg and tlp_neg for negative stress in the sweeps, and the command benches model and model_testbench for the real-number model. The drawn blocks have their own benches: array_iv, trigger_edge and driver_hold, which also holds the driver's own row driver_clear (the clear PMOS lets a set keeper go within 0.3 us of RELB falling) and its planted fault driver_clear_disabled. CI runs `.ci/run`, which calls `make check` and prints signoff/pending.
+The benches of the whole clamp are hbm, vftlp (with a 100 ps rise for vftlp_fast_peak), tlp, powerup, dist_pos and dist_neg (on the released rail and before the release), standby, detector, function, hbm_powered, hbm_floating, hbm_powering, vftlp_powered, zap_then_ramp (a 2 us ramp switched in 3 or 10 us after an unpowered zap), zap_in_ramp (a zap inside the specified power-up ramp) and supply_step (a step of the released rail's supply), plus unit_dc for the array sizing, sleep_wake for sleep and wake of a power-gated rail, hbm_neg and tlp_neg for negative stress in the sweeps, and the command benches model and model_testbench for the real-number model. The drawn blocks have their own benches: array_iv, trigger_edge and driver_hold, which also holds the driver's own row driver_clear (the clear PMOS lets a set keeper go within 0.3 us of RELB falling) and its planted fault driver_clear_disabled. CI runs `.ci/run`, which calls `make check` and prints signoff/pending.
 
 ## Sign-off status
 

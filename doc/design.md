@@ -94,62 +94,56 @@ spice/fatfet_clamp.spice joins the blocks. The array's TopMetal1 rails are the m
 
 ## Results
 
-Figures from `make post` on revision e79b71c: every bench of the whole clamp with the array, the trigger and the gate driver extracted (capacitance only, with the strap and rail resistance of the top level) and the detector and release stage as schematics. The corners are those of the limits file: tt (1.2 V, 25 C, typical passives, typical cut resistance), ss_hot (1.08 V, 125 C, bcs), ss_cold (1.08 V, -40 C, wcs) and ff_hot (1.32 V, 125 C, wcs), the last three with the maximum cut resistance. Rows marked as the project's own are not in the specification.
+Figures from two runs on the extracted core: `signoff sim signoff/fatfet_clamp.toml hbm vftlp tlp dist_pos dist_neg detector function hbm_powered hbm_floating hbm_powering vftlp_powered zap_then_ramp zap_in_ramp supply_step --corner tt,ss_hot,ss_cold,ff_hot` on revision 89b2ddc, and `signoff sim signoff/fatfet_clamp.toml powerup standby` on revision 32d4926, whose cells are the same. The array, the trigger and the gate driver were extracted (capacitance only, with the strap and rail resistance of the top level), and the detector and release stage ran as schematics. The corners are those of the limits file: tt (1.2 V, 25 C, typical passives, typical cut resistance), ss_hot (1.08 V, 125 C, bcs), ss_cold (1.08 V, -40 C, wcs) and ff_hot (1.32 V, 125 C, wcs), the last three with the maximum cut resistance. Rows marked as the project's own are not in the specification.
 
 | Row | tt | ss_hot | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
 | hbm_peak (V) | 1.30 | 1.58 | 1.40 | 1.33 | 2.4 |
 | vftlp_peak (V) | 1.24 | 1.48 | 1.33 | 1.25 | 2.6 |
 | tlp_mean (V) | 1.21 | 1.44 | 1.30 | 1.23 | 2.2 |
-| powerup_peak (mA) | 0.0064 | 0.0038 | 0.0056 | 0.070 | 20 |
+| powerup_peak (mA) | 0.0064 | 0.0038 | 0.0056 | 0.080 | 20 |
 | powerup_settle (uA) | 0.27 | 0.98 | 5.6 | 26.6 | 100 |
-| disturb_pos_rail, disturb_neg_rail (%) | 1.1e-5 | 7.3e-5 | 1.2e-6 | 0.0020 | 2 |
-| disturb_pos_current, disturb_neg_current (uA) | 0.13 | 0.79 | 0.013 | 26.0 | 100 |
+| disturb_pos_rail, disturb_neg_rail (%) | 1.1e-5 | 7.4e-5 | 1.2e-6 | 0.0020 | 2 |
+| disturb_pos_current, disturb_neg_current (uA) | 0.13 | 0.79 | 0.013 | 26.1 | 100 |
 | detector_tau (us) | 0.50 | 0.41 | 0.60 | 0.62 | 0.3 to 1 |
 | function (errors) | 0 | 0 | 0 | 0 | 0 |
-| standby (uA, tt only) | 0.11 | | | | 2 |
+| standby (uA, tt only) | 0.12 | | | | 2 |
 | standby_hot (uA, ff_hot only, stretch) | | | | 26.0 | 20 |
-| powerup_2us, own (mA) | 0.023 | 0.016 | 0.059 | 2.2 | 20 |
-| powerup_fast_release, own, 0.2 us ramp (us) | 6.2 | 3.5 | 10.1 | 8.5 | 15 |
+| powerup_2us, own (mA) | 0.020 | 0.015 | 0.042 | 2.7 | 20 |
+| powerup_fast_release, own, 0.2 us ramp (us) | 2.3 | 2.1 | 2.4 | 4.6 | 15 |
 | vftlp_fast_peak, own, 100 ps rise (V) | 1.67 | 2.02 | 1.76 | 1.64 | 2.6 |
-| hbm_powered_peak, own (V) | 2.16 | 2.03 | 2.13 | 2.12 | 2.4 |
-| hbm_powering_early, own (V) | 2.39 | 2.35 | 2.39 | 2.29 | 2.4 |
-| vftlp_powered_peak, own (V) | 2.59 | 2.55 | 2.59 | 2.50 | 2.6 |
-| vftlp_powering_peak, own (V) | 2.52 | 2.50 | 2.51 | 2.44 | 2.6 |
+| hbm_powered_peak, own (V) | 2.05 | 1.92 | 2.01 | 2.04 | 2.4 |
+| hbm_powering_early, own (V) | 2.32 | 2.27 | 2.30 | 2.23 | 2.4 |
+| vftlp_powered_peak, own (V) | 2.51 | 2.46 | 2.49 | 2.44 | 2.6 |
+| vftlp_powering_peak, own (V) | 2.44 | 2.42 | 2.41 | 2.37 | 2.6 |
 | dist_pos_powering_current, dist_neg_powering_current, own (uA) | 4.8 | 1.0 | 1.0 | 31.0 | 100 |
-| hbm_floating_early, own (V) | 2.45 | 2.40 | 2.47 | 2.35 | 2.4 |
-| hbm_floating_peak, own (V) | 2.45 | 2.40 | 2.47 | 2.35 | 2.4 |
-| hbm_floating_recovery, own (V) | 2.07 | 2.11 | 1.95 | 1.38 | 2.0 |
+| hbm_floating_early, hbm_floating_peak, own (V) | 2.39 | 2.32 | 2.39 | 2.30 | 2.4 |
+| hbm_floating_recovery, own (V) | 2.08 | 2.11 | 1.96 | 1.38 | 2.0 |
 | function_hold, own (V) | 0.010 | 0.021 | 0.006 | 0.010 | 0.1 |
-| function_floating_peak, own (V) | 2.35 | 2.30 | 2.37 | 2.27 | 2.4 |
-| function_sleep_rail, own (% of vdd) | 166 | 189 | 172 | 90.8 | at least 90 |
-| function_wake, own (uA) | 0.040 | 0.73 | 0.074 | 26.0 | 100 |
+| function_floating_peak, own (V) | 2.28 | 2.22 | 2.28 | 2.22 | 2.4 |
+| function_sleep_rail, own (% of vdd) | 166 | 189 | 172 | 90.7 | at least 90 |
+| function_wake, own (uA) | 0.040 | 0.73 | 0.075 | 26.1 | 100 |
+| zap_then_ramp_peak, own, switched in 3 us after the zap (mA) | 0.017 | 0.016 | 0.16 | 0.43 | 20 |
+| zap_then_ramp_late, own, 10 us after (mA) | 0.015 | 0.016 | 0.075 | 0.45 | 20 |
+| zap_then_ramp_header, own (mA) | 0.014 | 0.014 | 345 | 0.41 | 20 |
+| zap_in_ramp_early, own, zap 2 us into the ramp (uA) | 3.1 | 2.2 | 1.5 | 28.6 | 100 |
+| zap_in_ramp_mid, own, 4 us into the ramp (uA) | 8.0 | 1.2 | 2.5 | 34.3 | 100 |
+| zap_in_ramp_peak, own (V) | 1.30 | 1.58 | 1.40 | 1.33 | 2.4 |
+| supply_step_0v3, own (mA) | 0.0018 | 0.0031 | 0.0011 | 0.076 | 1 |
 
-Every specification row is met at every corner, and the function sequence has no error. The errors of the sequence count its unpowered stress, power-up, idle state and powered stress with the clear. Its zap on the sleeping rail and the wake after it are judged by rows of their own (function_floating_peak, function_sleep_rail, function_sleep_keeper, function_wake_gate, function_wake), all met. The 16 fixed-seed mismatch samples of the power-up bench at tt give at most 6.9 uA of peak current and 0.27 uA settled. powerup_fast_release was added after that run, and its figures are from `signoff sim signoff/fatfet_clamp.toml powerup --at ramp_us=0.2` on the working tree of revision 01b84b7, extracted core. A 0.2 us ramp sets the keeper at every corner, and only the release, through the clear PMOS, lets it go.
+Every specification row is met at every corner, and the function sequence has no error. The errors of the sequence count its unpowered stress, power-up, idle state and powered stress with the clear. Its zap on the sleeping rail and the wake after it are judged by rows of their own (function_floating_peak, function_sleep_rail, function_sleep_keeper, function_wake_gate, function_wake), all met. The 16 fixed-seed mismatch samples of the power-up bench at tt give at most 7.0 uA of peak current and 0.27 uA settled.
 
-The powered benches feed the rail from a supply that can only source, so a zap lifts the rail off it and the rail floats on 1 nF. With the pull-down held off by the edge sense, the trigger and the slow fall of GATE through the bleed keep the late climb of the floating rail under the turn-on spike, so the peak of hbm_floating is its first nanoseconds. That spike is 0.05 to 0.07 V over the limit at tt and ss_cold (Design failures, Turn-on spike on a floating rail), and the rail stays at 2.07 and 2.11 V at tt and ss_hot 5 us later. The powered stress of the function sequence keeps its supply through 1 Ohm, because it tests the clear PMOS, so its peak is held by that supply. Before the release the disturbance of the specification leaves KB within 2 uV of VDD from 2 us after it, so the keeper does not set on a powered rail.
+The powered benches feed the rail from a supply that can only source, so a zap lifts the rail off it and the rail floats on 1 nF. The kick turns the pull-down off within the first volt of the edge and the edge sense holds it off after that, so the peak of hbm_floating is its first nanoseconds, 2.39 V at tt and ss_cold against 2.4 V. Its second and third attempt records give the sizes tried and the circuits that were dropped. The rail still stands at 2.08 and 2.11 V at tt and ss_hot 5 us later. The powered rows keep 0.08 V (hbm_powering_early at tt) and 0.09 V (vftlp_powered_peak at tt) of margin at the corners, short of the 0.1 V aimed at. On 16 fixed-seed mismatch samples at ss_cold, hbm_powering_early reads 2.294 to 2.306 V and vftlp_powered_peak 2.490 to 2.501 V (a scratch copy of the configuration with samples = 16 on those two rows, `signoff sim CONFIG hbm_powering vftlp_powered --corner ss_cold --samples 16`, revision 89b2ddc, extracted core), against 2.390 to 2.405 V for hbm_powering_early before the kick. The powered stress of the function sequence keeps its supply through 1 Ohm, because it tests the clear PMOS, so its peak is held by that supply. Before the release the disturbance of the specification leaves KB within 3 uV of VDD from 2 us after it, so the keeper does not set on a powered rail.
+
+A set keeper lets go after 2.1 to 4.6 us (powerup_fast_release), which is longer than the 1.6 us unpowered stress of the function sequence and ends before the release at every corner. The driver_times block deck reads the time from the end of the ramp until KB rises as 2.26, 1.88, 2.29 and 3.53 us at tt, ss_hot, ss_cold and ff_hot (schematic netlists, `python3 scripts/blocks.py --doc build/blocks.md` on revision 32d4926), so the margin over the unpowered stress is 0.3 us at ss_hot (Design failures, Keeper timer short at ss_hot). A zap inside the power-up ramp leaves at most 34 uA 6 us later. At ss_cold the clamp leaves the rail at 0.39 V after an unpowered zap with the keeper set, and a switch that only sources and closes 3 us after the zap is held at 345 mA (Design failures, Keeper held on a collapsed rail). Through 1 Ohm the supply pulls the rail to 0 V first and the keeper lets go.
 
 The array sets the clamp voltage. At ss_hot it holds 1.33 A at 1.53 V in its own extracted run (array_iv), and the strap resistors with the maximum cut resistance add about 0.2 V at 125 C. The compact model has no avalanche or snapback, so breakdown itself is left to silicon.
 
 At ff_hot the settle, disturbance and standby currents are the array's off-current (about 25 uA at 1.32 V), with about 1 uA from the rest. The stretch standby row is missed by 6 uA, and BigFET array sizing, section Unit count, gives the trade that keeps 40 units.
 
-### Present driver
+### Supply steps
 
-The rows below were run on the working tree of revision 31041ba, with the HOLD drain M21 and the keeper timer drawn and extracted: `signoff sim signoff/fatfet_clamp.toml powerup_zapped hbm_ramp supply_step --corner tt,ss_hot,ss_cold,ff_hot`, `signoff sim signoff/fatfet_clamp.toml powerup --at ramp_us=0.2` and `signoff sim signoff/fatfet_clamp.toml function --corner tt,ss_hot,ss_cold,ff_hot`. The function sequence has no error at any corner on this driver. The rows of the table above were not rerun.
-
-| Row | tt | ss_hot | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|---|
-| powerup_fast_release, own, 0.2 us ramp (us) | 2.0 | 1.9 | 2.1 | 4.1 | 15 |
-| function_hold, own (V) | 0.010 | 0.021 | 0.006 | 0.010 | 0.1 |
-| powerup_zapped_peak, own (mA) | 0.015 | 0.016 | 0.17 | 0.42 | 20 |
-| powerup_zapped_header_peak, own (mA) | 0.014 | 0.010 | 345 | 0.38 | 20 |
-| hbm_ramp_20_peak, own (V) | 1.30 | 1.58 | 1.40 | 1.33 | 2.4 |
-| hbm_ramp_20_hold, own (us) | 1.3 | 0.9 | 4.2 | 3.1 | 5 |
-| hbm_ramp_40_peak, own (V) | 1.55 | 1.58 | 1.48 | 1.44 | 2.4 |
-| hbm_ramp_40_hold, own (us) | 1.7 | 1.4 | 2.7 | 4.1 | 5 |
-| supply_step_current, own, 0.3 V step (uA) | 2.0 | 2.9 | 1.4 | 48 | 100 |
-
-The keeper timer clears a keeper set by a 0.2 us ramp after 1.9 to 4.1 us, so a set keeper outlasts the 1.6 us unpowered stress of the function sequence and ends before the release at every corner. After a zap inside the power-up ramp the rail sits at 0.4 to 0.8 V while the keeper holds, and the timer runs slower at that supply, but the clamp lets go within 4.2 us and takes at most 0.3 uC from the supply, against 8.5 to 10 us and 1.3 uC before. At ss_hot the release acts first when the zap comes 4 us into the ramp, because the clamp holds the rail low and POR passes its trip early. At ss_cold the clamp leaves the rail at 0.39 V after an unpowered zap with the keeper set, the timer works in weak inversion there, and a switch that closes 3 us after the zap is held at 345 mA for 1.3 us (Design failures, Keeper held on a collapsed rail). Through 1 Ohm the supply pulls the rail to 0 V first and the keeper lets go. At ff_hot the 0.3 V step reads 48 uA, of which about 28 uA is the array's leakage at the raised supply, and a 0.35 V step fires the clamp (supply-step sweep on the schematic, revision 2c05f9d).
+The largest step of the supply in 2 ns that leaves the clamp off, with a mean current from 50 to 500 ns after the step of at most 1 mA, is 0.4 V at tt and ss_hot, 0.5 V at ss_cold and 0.3 V at ff_hot. The figures come from steps of 0.1 to 0.6 V on the extracted core, `python3 scripts/sweeps.py --only supply_step --jobs 2` on revision 89b2ddc (doc/sweeps/supply_step.csv). At ff_hot the 0.3 V step reads 0.076 mA, of which about 0.03 mA is the array's leakage at the raised supply, and a 0.4 V step fires the clamp at 184 mA.
 
 ## Sleep and wake
 

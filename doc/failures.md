@@ -137,7 +137,7 @@ With a 100 kOhm rppd bleed, a 2 kV zap on the sleeping rail of the function sequ
 
 ## Turn-on spike on a floating rail
 
-On the extracted core a 2 kV zap on the released rail, fed by a supply that only sources, peaks at 2.45 V at tt and 2.47 V at ss_cold in its first 4 ns (hbm_floating_early, `make post` on revision e79b71c), where the schematic of the driver with the schematic array gave 2.32 V. The rail rises about 1 V in 3 ns on its 1 nF, GATE stays near 0.1 V for the first 2.5 ns, and PD follows VDD to 2.1 V before HOLD takes it down. The sense PMOS conducts only once SENSE trails VDD by its threshold, the same lag at which the trigger starts, and it then needs about a nanosecond to fill HOLD, so the pull-down holds GATE against the trigger and the 2 pF coupling at the start of the edge. The extracted array's gate bus adds to the load. A small capacitor from VDD onto the gate of a second kill NMOS on PD would act from the first volts of the edge without a threshold. It was not tried in the drawn driver, and the row stays open.
+On the extracted core a 2 kV zap on the released rail, fed by a supply that only sources, peaks at 2.45 V at tt and 2.47 V at ss_cold in its first 4 ns (hbm_floating_early, `make post` on revision e79b71c), where the schematic of the driver with the schematic array gave 2.32 V. The rail rises about 1 V in 3 ns on its 1 nF, GATE stays near 0.1 V for the first 2.5 ns, and PD follows VDD to 2.1 V before HOLD takes it down. The sense PMOS conducts only once SENSE trails VDD by its threshold, the same lag at which the trigger starts, and it then needs about a nanosecond to fill HOLD, so the pull-down holds GATE against the trigger and the 2 pF coupling at the start of the edge. The extracted array's gate bus adds to the load. The kick of the second floating-rail turn-on attempt (C5 onto M25, which pulls PD down from an NMOS threshold on KICK) takes about 0.1 V off, and the drawn driver with it peaks at 2.39 V at tt and ss_cold (fatfet-clamp design, Results). A pull-down at half width, the third attempt, latched a 2 us ramp at ff_hot and was dropped.
 
 ## Clear fault no longer seen by the function sequence
 
@@ -145,7 +145,7 @@ With the set path armed only while DET is low, the zap on the sleeping rail of t
 
 ## Edge hold kept its charge on a collapsed rail
 
-After an unpowered 2 kV zap on a rail with 1 nF, the clamp drains the rail to its let-go voltage and leaves it there, and HOLD keeps 0.2 to 0.7 V because both of its drains (M15 on VDD and M16 on PD) need the supply. A 2 us ramp that closed 3 us later through 1 Ohm found the pull-down disabled and drew 28 mA at ff_hot on the extracted driver (`signoff sim signoff/fatfet_clamp.toml powerup_zapped --corner ff_hot` on the working tree of revision aa568e4 with that deck added). Through a power switch that only sources, the same ramp drew 155 mA at ff_hot (driver as schematic, trigger and array extracted).
+After an unpowered 2 kV zap on a rail with 1 nF, the clamp drains the rail to its let-go voltage and leaves it there, and HOLD keeps 0.2 to 0.7 V because both of its drains (M15 on VDD and M16 on PD) need the supply. A 2 us ramp that closed 3 us later through 1 Ohm found the pull-down disabled and drew 28 mA at ff_hot on the extracted driver (`signoff sim signoff/fatfet_clamp.toml powerup_zapped --corner ff_hot` on the working tree of revision aa568e4 with that deck added, the deck now named zap_then_ramp). Through a power switch that only sources, the same ramp drew 155 mA at ff_hot (driver as schematic, trigger and array extracted).
 
 An rhigh of 2 MOhm from HOLD to VSS emptied HOLD but also shortened the hold after a powered zap, so the pull-down came back while the HBM current still flowed. On a floating rail the zap then peaked at 2.71 V at tt and 3.15 V at ss_hot instead of 2.44 and 2.38 V, and the rail stayed at 2.67 and 3.07 V 5 us later. An 8 MOhm resistor kept the hold within 0.03 V but needed 2.5 mm of rhigh and still left 0.19 V on HOLD at ff_hot. With M15 replaced by a resistor and a capacitor from HOLD to VDD, a 2 us ramp at ff_hot latched the keeper (439 mA with 0.3 pF). These runs had the driver as schematic and the trigger and array extracted. The fix is M21, an NMOS from HOLD to VSS gated by ARM. It empties HOLD whenever the set path is armed, which is during an unpowered event and at the start of every ramp, and it is off on a powered rail, so the hold after a powered zap is unchanged.
 
