@@ -103,8 +103,8 @@ The benches of the whole clamp are hbm, vftlp (with a 100 ps rise for vftlp_fast
 | signoff/fc_bigfet_array.toml | SIGNOFF PASS | none |
 | signoff/fc_trigger.toml | SIGNOFF PASS | none |
 | signoff/fc_gate_driver.toml | SIGNOFF PASS | none |
-| signoff/fatfet_clamp.toml | SIGNOFF OPEN | the three floating-rail rows, the power-up through a switch that only sources soon after a zap at ss_cold, and the detector, release and macro configurations that come with the drawing of the whole macro |
+| signoff/fatfet_clamp.toml | SIGNOFF OPEN | the floating-rail recovery row, the power-up through a switch that only sources soon after a zap at ss_cold, and the detector, release and macro configurations that come with the drawing of the whole macro |
 
-Everything that is not met or not built stands in signoff/pending with its reason. The floating-rail peak and recovery rows are unmet after four recorded attempts (Design failures, Powered path against wake and supply recovery, and the record of the fourth attempt), and the turn-on row on the same rail after its first. The power-up through a switch that only sources, 3 us after an unpowered zap, misses at ss_cold after its first attempt. The function rows are met at every corner.
+Everything that is not met or not built stands in signoff/pending with its reason. The floating-rail recovery row is unmet after four recorded attempts (Design failures, Powered path against wake and supply recovery, and the record of the fourth attempt), while the floating-rail peak and turn-on rows are met since the kick, the second of the turn-on attempts. The power-up through a switch that only sources, 3 us after an unpowered zap, misses at ss_cold after its second attempt, and the keeper's latch time at ss_hot falls 0.12 us short of 2 us. The function rows are met at every corner.
 
 A clean clone of revision f95cc1b passed `.ci/run` with an empty HOME in 1170 s on 8 cores, with no other simulation running. Of that, `signoff run signoff/fatfet_clamp.toml` spent 810 s on its rows at every corner, of which the model bench's comparison with the transistors is the longest, and 318 s on its four planted faults, and the three block configurations took under a minute together. CI aims at 30 minutes.
