@@ -1,4 +1,4 @@
-// gate driver: the keeper as a set-clear state, the fast-edge hold, and the currents they steer out of GATE
+// gate driver: the keeper as a set-clear state, its timer, the fast-edge hold, and the currents they steer out of GATE
 module fc_gate_driver_model #(parameter PARAMS = "") (
   output bit keeper_set
 );
@@ -10,27 +10,39 @@ module fc_gate_driver_model #(parameter PARAMS = "") (
   fc_table #(.PARAMS(PARAMS), .NAME("hold_drain")) hold_drain ();
   fc_table #(.PARAMS(PARAMS), .NAME("hold_armed")) hold_armed ();
   fc_table #(.PARAMS(PARAMS), .NAME("nor"), .LINEAR(1)) nor_gate ();
-  fc_table #(.PARAMS(PARAMS), .NAME("timer_trip"), .LINEAR(1)) timer_trip ();
+  fc_table #(.PARAMS(PARAMS), .NAME("nor_trip"), .LINEAR(1)) nor_trip ();
+  fc_table #(.PARAMS(PARAMS), .NAME("pd_rise")) pd_rise ();
+  fc_table #(.PARAMS(PARAMS), .NAME("kb_hold")) kb_hold ();
+  fc_table #(.PARAMS(PARAMS), .NAME("kb_hold_low")) kb_hold_low ();
+  fc_table #(.PARAMS(PARAMS), .NAME("clear")) clear_pmos ();
+  fc_table #(.PARAMS(PARAMS), .NAME("keeper_nmos")) keeper_nmos ();
+  fc_table #(.PARAMS(PARAMS), .NAME("keeper_pmos")) keeper_pmos ();
+  fc_table #(.PARAMS(PARAMS), .NAME("timer_nmos")) timer_nmos ();
+  fc_table #(.PARAMS(PARAMS), .NAME("timer_pmos")) timer_pmos ();
 
-  localparam real KB_LIFTED = 0.01;
+  localparam real GATE_LOW = 0.1;
+  localparam real SLOPE_STEP = 1e-4;
 
-  real bleed_r, letgo, kb_c, kb_coupling, kb_recovery, sense_tau, sense_coupling, hold_c, hold_vdd_c;
-  real timer_tau, timer_clear;
-  real kb_drop = 0.0, kb = 0.0, sense = 0.0, hold = 0.0, pd = 0.0, vdd_last = 0.0;
-  real timer = 0.0, clearing = -1.0;
+  real bleed_r, letgo, kb_c, kb_coupling, sense_tau, sense_coupling, hold_c, hold_vdd_c;
+  real timer_r, timer_c, kbn_c, timerb_c, timerb_vdd_c, pd_c;
+  real kb_drop = 0.0, kb = 0.0, kbn = 0.0, sense = 0.0, hold = 0.0, pd = 0.0, vdd_last = 0.0;
+  real timer = 0.0, timerb = 0.0;
 
   initial begin
     bleed_r = fc_params::scalar(PARAMS, "bleed_r");
     letgo = fc_params::scalar(PARAMS, "letgo");
     kb_c = fc_params::scalar(PARAMS, "kb_c");
     kb_coupling = fc_params::scalar(PARAMS, "kb_coupling");
-    kb_recovery = fc_params::scalar(PARAMS, "kb_recovery");
     sense_tau = fc_params::scalar(PARAMS, "sense_tau");
     sense_coupling = fc_params::scalar(PARAMS, "sense_coupling");
     hold_c = fc_params::scalar(PARAMS, "hold_c");
     hold_vdd_c = fc_params::scalar(PARAMS, "hold_vdd_c");
-    timer_tau = fc_params::scalar(PARAMS, "timer_tau");
-    timer_clear = fc_params::scalar(PARAMS, "timer_clear");
+    timer_r = fc_params::scalar(PARAMS, "timer_r");
+    timer_c = fc_params::scalar(PARAMS, "timer_tau") / timer_r;
+    kbn_c = fc_params::scalar(PARAMS, "kbn_c");
+    timerb_c = fc_params::scalar(PARAMS, "timerb_c");
+    timerb_vdd_c = fc_params::scalar(PARAMS, "timerb_vdd_c");
+    pd_c = fc_params::scalar(PARAMS, "pd_c");
     keeper_set = 0;
   end
 
@@ -45,51 +57,92 @@ module fc_gate_driver_model #(parameter PARAMS = "") (
     return keeper_set ? feedback_current(vdd, gate) : 0.0;
   endfunction
 
-  // the feedback PMOS was fitted with KB at VSS; its source and well sit on VDD, so a KB below VSS
-  // reads as a higher supply with GATE raised by the same amount
+  // the feedback PMOS over its vsd and vsg; it was fitted with KB at VSS, and its source and well sit on VDD
   function automatic real feedback_current(input real vdd, input real gate);
-    return feedback.value(gate - kb, vdd - kb);
+    return feedback.value(vdd - gate, vdd - kb);
+  endfunction
+
+  // net current into KB of a set keeper: M24 lifts it, and the keeper's NMOS holds it down with a strength
+  // that falls steeply as GATE drops below VDD, taken between the two fitted GATE levels
+  function automatic real kb_current(input real level, input real vdd, input real gate);
+    real high, low, share;
+    high = kb_hold.value(level, vdd);
+    low = kb_hold_low.value(level, vdd);
+    share = (vdd - gate) / GATE_LOW;
+    if (share < 0.0) share = 0.0;
+    if (share > 2.0) share = 2.0;
+    if (high > 0.0 && low > 0.0)
+      return clear_pmos.value(vdd - level, vdd - timerb) - high * $pow(low / high, share);
+    return clear_pmos.value(vdd - level, vdd - timerb) - (high + share * (low - high));
+  endfunction
+
+  function automatic real timerb_current(input real level, input real vdd);
+    return timer_pmos.value(vdd - level, vdd - timer) - timer_nmos.value(level, timer);
+  endfunction
+
+  // current into KBN of a set keeper: M10 less M11, and R3 into TIMER
+  function automatic real kbn_current(input real level, input real vdd);
+    return keeper_pmos.value(vdd - level, vdd - kb) - keeper_nmos.value(level, kb) - (level - timer) / timer_r;
+  endfunction
+
+  // one step of a node of capacitance c under a current f(v), linearised about v, so that a stiff node
+  // settles rather than rings
+  function automatic real settle(input real level, input real current, input real slope, input real c,
+                                 input real dt);
+    return level + dt * current / (c - dt * ((slope < 0.0) ? slope : 0.0));
   endfunction
 
   task automatic advance(input real vdd, input real det, input real gate, input bit released, input real dt);
-    real current, trip_level;
+    real current, slope, target;
     bit armed;
     armed = det < arm_trip.value(0.0, vdd);
-    trip_level = timer_trip.value(0.0, vdd) * vdd;
 
-    // once TIMER passes its trip, M24 lifts KB, and the keeper lets go after the fitted clearing time;
-    // a falling rail pushes KB below VSS, and M24, weak at the low VDD of a drained rail, has to lift it
-    // back first, so the clear starts again while KB stands more than KB_LIFTED below VSS
-    if (keeper_set && clearing < 0.0 && timer > trip_level) clearing = 0.0;
-    if (clearing >= 0.0) clearing = (kb < -KB_LIFTED) ? 0.0 : clearing + dt;
+    // TIMERB: the timer inverter on its own node, slow at a low supply where both devices are in weak inversion
+    timerb = timerb + timerb_vdd_c * (vdd - vdd_last) / timerb_c;
+    current = timerb_current(timerb, vdd);
+    slope = (timerb_current(timerb + SLOPE_STEP, vdd) - current) / SLOPE_STEP;
+    timerb = settle(timerb, current, slope, timerb_c, dt);
+    if (timerb > vdd) timerb = vdd;
+    if (timerb < 0.0) timerb = 0.0;
 
-    // keeper: cleared by the release, a drained rail or the timer; while clear, the inverter's net current at
-    // half the supply discharges KB while the set path is armed, and the latch sets once KB has fallen by
-    // half the supply; disarmed, KB can only recover
-    if (released || vdd < letgo || clearing >= timer_clear) begin
+    // set KB: coupled to VDD through its capacitor, lifted by M24 and held by the keeper's NMOS; KBN follows it
+    // through M10 and M11 and carries R3, so it sags at a low supply where M10 is weak
+    if (keeper_set) begin
+      kb = kb + kb_coupling * (vdd - vdd_last);
+      current = kb_current(kb, vdd, gate);
+      slope = (kb_current(kb + SLOPE_STEP, vdd, gate) - current) / SLOPE_STEP;
+      kb = settle(kb, current, slope, kb_c, dt);
+      current = kbn_current(kbn, vdd);
+      slope = (kbn_current(kbn + SLOPE_STEP, vdd) - current) / SLOPE_STEP;
+      kbn = settle(kbn, current, slope, kbn_c, dt);
+      if (kbn > vdd) kbn = vdd;
+      if (kbn < 0.0) kbn = 0.0;
+    end
+
+    // keeper: cleared by the release, a drained rail or M24 once KBN has fallen through the NOR's trip, so
+    // that PD turns the pull-down on; while clear, the inverter's net current at half the supply discharges
+    // KB while the set path is armed, against M24, and the latch sets once KB has fallen by half the supply;
+    // disarmed, KB can only recover
+    if (released || vdd < letgo || (keeper_set && kbn < nor_trip.value(0.0, vdd))) begin
       keeper_set = 0;
       kb_drop = 0.0;
-      clearing = -1.0;
+      kb = 0.0;
+      kbn = 0.0;
     end
     else if (!keeper_set) begin
-      current = keeper.value(gate, vdd);
+      current = keeper.value(gate, vdd) - clear_pmos.value(0.5 * vdd, vdd - timerb);
       if (!armed && current > 0.0) current = 0.0;
       kb_drop = kb_drop + dt * current / kb_c;
       if (kb_drop < 0.0) kb_drop = 0.0;
-
-      // M24 holds KB up while TIMER stands above the trip, so the keeper cannot set again
-      if (timer > trip_level) kb_drop = 0.0;
-      if (kb_drop > 0.5 * vdd) keeper_set = 1;
+      if (kb_drop > 0.5 * vdd) begin
+        keeper_set = 1;
+        kb = 0.0;
+        kbn = vdd;
+      end
     end
 
     // TIMER follows KBN through R3
-    timer = timer + ((keeper_set ? vdd : 0.0) - timer) * (1.0 - $exp(-dt / timer_tau));
-
-    // set KB after the steps of VDD through its capacitor
-    if (keeper_set)
-      kb = (kb + kb_coupling * (vdd - vdd_last)) * $exp(-dt / kb_recovery);
-    else
-      kb = 0.0;
+    timer = timer + dt * (kbn - timer) / (timer_r * timer_c);
 
     // fast-edge sense and hold; M21 empties HOLD as well while the set path is armed
     sense = sense + (vdd - sense) * (1.0 - $exp(-dt / sense_tau)) + sense_coupling * (vdd - vdd_last);
@@ -100,8 +153,19 @@ module fc_gate_driver_model #(parameter PARAMS = "") (
     if (hold > vdd) hold = vdd;
     if (hold < 0.0) hold = 0.0;
 
-    // PD is the NOR of HOLD and KBN
-    pd = keeper_set ? 0.0 : nor_gate.value(hold, vdd);
+    // PD is the NOR of HOLD and KBN; it falls at once, and rises as fast as the NOR's two PMOS in series
+    // can charge it, which takes tens of nanoseconds at half a volt
+    if (keeper_set)
+      pd = 0.0;
+    else begin
+      target = nor_gate.value(hold, vdd);
+      if (target > pd) begin
+        pd = pd + dt * pd_rise.value(pd, vdd) / pd_c;
+        if (pd > target) pd = target;
+      end
+      else
+        pd = target;
+    end
     vdd_last = vdd;
   endtask
 endmodule

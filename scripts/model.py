@@ -28,6 +28,12 @@ SPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simu
 WAKE_RAMP_US = 0.2
 WAKE_STEP_NS = 1
 
+# zap inside the specified 10 us power-up ramp, while the set path is still armed
+LATCH_ZAP_US = 2
+
+# the transistor runs of the check run beside the fit
+CHECK_WORKERS = 3
+
 
 class ModelError(Exception):
     pass
@@ -141,13 +147,13 @@ def fit_scalars(folder, vdd):
     scalars.update(switch_delay=delay, switch_delay_low=delay_low, switch_supply=vdd, switch_supply_low=0.5)
 
     log = spice("benches/model/keeper_letgo.sp", folder, "keeper_letgo")
-    names = ["letgo_v", "gate_drop", "kb_coupling", "kb_recovery"]
-    letgo, drop, coupling, recovery = need(parse_figures(log, "keeper_letgo"), names, "keeper_letgo")
+    names = ["letgo_v", "gate_drop", "kb_coupling"]
+    letgo, drop, coupling = need(parse_figures(log, "keeper_letgo"), names, "keeper_letgo")
     if drop > 0.1:
         raise ModelError(f"keeper_letgo: the keeper did not hold GATE ({drop} V under VDD)")
-    if not (0 < coupling < 1 and recovery > 0):
-        raise ModelError(f"keeper_letgo: KB coupling {coupling} and recovery {recovery} s are not physical")
-    scalars.update(letgo=letgo, kb_coupling=coupling, kb_recovery=recovery)
+    if not 0 < coupling < 1:
+        raise ModelError(f"keeper_letgo: KB coupling {coupling} is not physical")
+    scalars.update(letgo=letgo, kb_coupling=coupling)
 
     log = spice("benches/model/passives.sp", folder, "passives")
     names = ["r_det", "r_bleed", "r_vdd", "r_vss", "c_rail_off", "c_gate_vdd_off", "c_gate_vdd_on", "c_gate_on"]
@@ -155,7 +161,7 @@ def fit_scalars(folder, vdd):
     r_det, r_bleed, r_vdd, r_vss, c_rail, c_gate_vdd_off, c_gate_vdd, c_gate = figures
     scalars.update(det_r=r_det, bleed_r=r_bleed, rail_vdd_r=r_vdd, rail_vss_r=r_vss)
 
-    # the driver's inner nodes: SENSE, HOLD and KB
+    # the driver's inner nodes: SENSE, HOLD, KB, TIMER and TIMERB
     names = ["r_sense", "c_sense", "c_sense_on", "c_sense_vdd_on", "c_hold", "c_hold_vdd", "c_kb"]
     figures = need(parse_figures(log, "passives"), names, "passives")
     r_sense, c_sense, c_sense_on, c_sense_vdd_on, c_hold, c_hold_vdd, c_kb = figures
@@ -164,6 +170,12 @@ def fit_scalars(folder, vdd):
                          f"{c_sense_vdd_on} F), HOLD ({c_hold} and {c_hold_vdd} F) and KB ({c_kb} F) are not physical")
     scalars.update(sense_tau=r_sense * c_sense, sense_coupling=c_sense_vdd_on / c_sense_on)
     scalars.update(hold_c=c_hold, hold_vdd_c=c_hold_vdd, kb_c=c_kb)
+    names = ["r_timer", "c_kbn", "c_timerb", "c_timerb_vdd", "c_pd"]
+    r_timer, c_kbn, c_timerb, c_timerb_vdd, c_pd = need(parse_figures(log, "passives"), names, "passives")
+    if not (r_timer > 0 and c_kbn > 0 and 0 < c_timerb_vdd < c_timerb and c_pd > 0):
+        raise ModelError(f"passives: the timer's R3 ({r_timer} Ohm), KBN ({c_kbn} F), TIMERB ({c_timerb} and "
+                         f"{c_timerb_vdd} F) and PD ({c_pd} F) are not physical")
+    scalars.update(timer_r=r_timer, kbn_c=c_kbn, timerb_c=c_timerb, timerb_vdd_c=c_timerb_vdd, pd_c=c_pd)
     scalars["gate_vdd_c"] = c_gate_vdd
     scalars["gate_vss_c"] = c_gate - c_gate_vdd
     # the rail's own share is taken with the array off: once it conducts, its channel hides the drain junctions,
@@ -202,31 +214,42 @@ def sense_only(rows, off):
 
 def fit_driver(folder, r_bleed):
     spice("benches/model/driver_iv.sp", folder, "driver_iv")
-    return driver_tables(read_columns(folder / "driver_iv.dat", 7), r_bleed)
+    return driver_tables(read_columns(folder / "driver_iv.dat", 9), r_bleed)
+
+
+FEEDBACK_VSD = sweep(-0.5, 2.0, 0.05)
 
 
 def driver_tables(columns, r_bleed):
-    """Tables of the driver from the seven vectors of driver_iv, each a nested sweep of GATE, DET or HOLD
+    """Tables of the driver from the nine vectors of driver_iv, each a nested sweep of GATE, DET, HOLD, KBN or PD
     (-0.5 to 3.5 V in 0.05 V) inside VDD (0 to 3.2 V in 0.1 V)."""
     swept, vdd = sweep(-0.5, 3.5, 0.05), sweep(0, 3.2, 0.1)
-    clear, held, keeper, arm, hold, pd_hold, hold_armed = (
-        grid([row[index] for row in columns], len(swept), len(vdd), "driver_iv") for index in range(7))
+    clear, held, keeper, arm, hold, pd_hold, hold_armed, pd_kbn, pd_up = (
+        grid([row[index] for row in columns], len(swept), len(vdd), "driver_iv") for index in range(9))
 
     # currents on every other point of the sweep, as current drawn out of GATE, KB or HOLD; the pull-down
     # is over GATE and PD, the rest over their node and VDD
     points = range(0, len(swept), 2)
     pulldown = [[clear[row][col] - swept[col] / r_bleed for col in points] for row in range(len(vdd))]
-    feedback = [[swept[col] / r_bleed - held[row][col] for col in points] for row in range(len(vdd))]
+
+    # the feedback PMOS over its vsd on the full sweep, since it carries the bleed's few microamperes within
+    # tens of millivolts of VDD; GATE below the sweep takes its lowest point
+    feedback = []
+    for row in range(len(vdd)):
+        cols = [min(max(round((vdd[row] - vsd - swept[0]) / 0.05), 0), len(swept) - 1) for vsd in FEEDBACK_VSD]
+        feedback.append([swept[col] / r_bleed - held[row][col] for col in cols])
     setting = [[keeper[row][col] for col in points] for row in range(len(vdd))]
     drain = [[hold[row][col] for col in points] for row in range(len(vdd))]
     drain_armed = [[hold_armed[row][col] for col in points] for row in range(len(vdd))]
+    rising = [[pd_up[row][col] for col in points] for row in range(len(vdd))]
 
-    # the arm's trip at half the supply, and PD over HOLD, both on the full sweep
+    # the trips of the arm on DET and of the NOR on KBN at half the supply, and PD over HOLD, on the full sweep
     arming = [[falling_crossing(swept, arm[row], 0.5 * vdd[row], vdd[row])] for row in range(len(vdd))]
-    return {"pulldown": (-0.5, 0.1, 0, 0.1, pulldown), "feedback": (-0.5, 0.1, 0, 0.1, feedback),
+    nor_trip = [[falling_crossing(swept, pd_kbn[row], 0.5 * vdd[row], 0.0)] for row in range(len(vdd))]
+    return {"pulldown": (-0.5, 0.1, 0, 0.1, pulldown), "feedback": (FEEDBACK_VSD[0], 0.05, 0, 0.1, feedback),
             "keeper": (-0.5, 0.1, 0, 0.1, setting), "hold_drain": (-0.5, 0.1, 0, 0.1, drain),
-            "hold_armed": (-0.5, 0.1, 0, 0.1, drain_armed),
-            "arm_trip": (0, 0, 0, 0.1, arming), "nor": (-0.5, 0.05, 0, 0.1, pd_hold)}
+            "hold_armed": (-0.5, 0.1, 0, 0.1, drain_armed), "pd_rise": (-0.5, 0.1, 0, 0.1, rising),
+            "arm_trip": (0, 0, 0, 0.1, arming), "nor_trip": (0, 0, 0, 0.1, nor_trip), "nor": (-0.5, 0.05, 0, 0.1, pd_hold)}
 
 
 def falling_crossing(x, y, level, default):
@@ -240,40 +263,57 @@ def falling_crossing(x, y, level, default):
     return default
 
 
-TIMER_SUPPLIES = sweep(0.7, 1.4, 0.1)
-
-
-def indexed(figures, prefix, count, where):
-    """Figures printed as prefix_0 to prefix_(count - 1), in that order."""
-    return need(figures, [f"{prefix}_{index}" for index in range(count)], where)
-
-
-def timer_fit(figures, vdd, clear_us):
-    """Time constant at the supply nearest the corner's, the trip as a share of the supply at each level,
-    and the time from the trip to the clear."""
-    where = "keeper_timer"
-    supplies = indexed(figures, "timer_supply", len(TIMER_SUPPLIES), where)
-    trips = indexed(figures, "timer_trip", len(TIMER_SUPPLIES), where)
-    taus = indexed(figures, "timer_tau_us", len(TIMER_SUPPLIES), where)
-    for level, supply in zip(TIMER_SUPPLIES, supplies):
-        if abs(supply - level) > 0.05:
-            raise ModelError(f"{where}: the supply stood at {supply} V for the {level:g} V level")
-    bad = [f"{level:g} V" for level, trip, tau in zip(TIMER_SUPPLIES, trips, taus) if not (0 < trip < 1 and tau > 0)]
-    if bad:
-        raise ModelError(f"{where}: trip or time constant is not physical at {', '.join(bad)}")
-    if not clear_us > 0:
-        raise ModelError(f"keeper_clear: the clear took {clear_us} us")
-    nearest = min(range(len(TIMER_SUPPLIES)), key=lambda index: abs(TIMER_SUPPLIES[index] - vdd))
-    scalars = {"timer_tau": taus[nearest] * 1e-6, "timer_clear": clear_us * 1e-6}
-    return scalars, {"timer_trip": (0, 0, TIMER_SUPPLIES[0], 0.1, [[trip] for trip in trips])}
-
-
-def fit_timer(folder, vdd):
+def fit_timer(folder):
     log = spice("benches/model/keeper_timer.sp", folder, "keeper_timer")
-    figures = parse_figures(log, "keeper_timer")
-    log = spice("benches/model/keeper_clear.sp", folder, "keeper_clear")
-    (clear_us,) = need(parse_figures(log, "keeper_clear"), ["clear_us"], "keeper_clear")
-    return timer_fit(figures, vdd, clear_us)
+    (tau_us,) = need(parse_figures(log, "keeper_timer"), ["timer_tau_us"], "keeper_timer")
+    if not tau_us > 0:
+        raise ModelError(f"keeper_timer: the timer's time constant is {tau_us} us")
+    return {"timer_tau": tau_us * 1e-6}
+
+
+INVERTER_SWEEP = sweep(0, 3.5, 0.05)
+
+
+def inverter_tables(columns):
+    """Tables of the keeper and timer inverters from the four vectors of inverter_iv, each a nested sweep of
+    the output inside the input (0 to 3.5 V in 0.05 V): the NMOS over its drain and gate, the PMOS with its
+    source at 3 V turned into vsd and vsg."""
+    count = len(INVERTER_SWEEP)
+    vectors = [grid([row[index] for row in columns], count, count, "inverter_iv") for index in range(4)]
+    tables = {}
+    for name, nmos, pmos in (("keeper", vectors[0], vectors[1]), ("timer", vectors[2], vectors[3])):
+        tables[f"{name}_nmos"] = (0, 0.05, 0, 0.05, nmos)
+        by_drain = [[pmos[gate][drain] for gate in range(count)] for drain in range(count)]
+        tables[f"{name}_pmos"] = (-0.5, 0.05, -0.5, 0.05, source_referred(by_drain))
+    return tables
+
+
+def fit_inverters(folder):
+    spice("benches/model/inverter_iv.sp", folder, "inverter_iv")
+    return inverter_tables(read_columns(folder / "inverter_iv.dat", 4))
+
+
+def fit_clear(folder):
+    spice("benches/model/clear_iv.sp", folder, "clear_iv")
+    points = sweep(0, 3.5, 0.1)
+    rows = grid([row[0] for row in read_columns(folder / "clear_iv.dat", 1)], len(points), len(points), "clear_iv")
+    return {"clear": (-0.5, 0.1, -0.5, 0.1, source_referred(sense_only(rows, round(3.0 / 0.1))))}
+
+
+KB_SWEEP = sweep(-0.3, 1.5, 0.02)
+
+
+def hold_tables(columns):
+    """The current holding KB down from the two vectors of hold_iv, each a sweep of KB (-0.3 to 1.5 V in
+    0.02 V) inside VDD (0 to 3.2 V in 0.1 V), with GATE on VDD and 0.1 V below it."""
+    vdd = sweep(0, 3.2, 0.1)
+    high, low = (grid([row[index] for row in columns], len(KB_SWEEP), len(vdd), "hold_iv") for index in range(2))
+    return {"kb_hold": (-0.3, 0.02, 0, 0.1, high), "kb_hold_low": (-0.3, 0.02, 0, 0.1, low)}
+
+
+def fit_hold(folder):
+    spice("benches/model/hold_iv.sp", folder, "hold_iv")
+    return hold_tables(read_columns(folder / "hold_iv.dat", 2))
 
 
 def fit_release(folder):
@@ -324,10 +364,9 @@ def fit(folder, path):
     scalars = fit_scalars(folder, vdd)
     release_scalars, release_tables = fit_release(folder)
     scalars.update(release_scalars)
-    timer_scalars, timer_tables = fit_timer(folder, vdd)
-    scalars.update(timer_scalars)
+    scalars.update(fit_timer(folder))
     tables = {**fit_trigger(folder), **fit_sense(folder), **fit_driver(folder, scalars["bleed_r"]),
-              **timer_tables, **release_tables, **fit_array(folder)}
+              **fit_hold(folder), **fit_clear(folder), **fit_inverters(folder), **release_tables, **fit_array(folder)}
     heading = [f"fatfet_clamp_model parameters at {corner} ({vdd:g} V, {temp:g} C), generated by scripts/model.py "
                f"from block runs on the netlists of signoff/fatfet_clamp.toml (drawn cells extracted); "
                f"regenerate with make model-corners"]
@@ -403,6 +442,20 @@ def compare_dip(model, transistors):
             "dip_mismatches": mismatches}
 
 
+def report(scalars):
+    print(f"det_tau_us = {scalars['det_tau'] * 1e6:.6g}")
+    print(f"por_tau_us = {scalars['por_tau'] * 1e6:.6g}")
+    print(f"letgo_v = {scalars['letgo']:.6g}")
+    print(f"timer_tau_us = {scalars['timer_tau'] * 1e6:.6g}")
+
+
+def compare_latch(model, transistors):
+    (model_held,) = need(model, ["held_us"], "model zap_in_ramp bench")
+    (spice_held,) = need(transistors, ["held_us"], "zap_in_ramp deck")
+    return {"latch_held_us_model": model_held, "latch_held_us_extracted": spice_held,
+            "latch_error_pct": percent(model_held, spice_held)}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("mode", choices=["fit", "check", "testbench"])
@@ -413,49 +466,61 @@ def main(argv=None):
         if args.mode == "fit":
             fit(folder / "fit", pathlib.Path(args.params or folder / "params.txt"))
             return 0
-        params = folder / "params.txt"
-        scalars = fit(folder / "fit", params)
-        print(f"det_tau_us = {scalars['det_tau'] * 1e6:.6g}")
-        print(f"por_tau_us = {scalars['por_tau'] * 1e6:.6g}")
-        print(f"letgo_v = {scalars['letgo']:.6g}")
-        print(f"timer_tau_us = {scalars['timer_tau'] * 1e6:.6g}")
-        print(f"timer_clear_us = {scalars['timer_clear'] * 1e6:.6g}")
         vdd = float(os.environ["SIGNOFF_VDD"])
-        if args.mode == "testbench":
-            figures = icarus("tests/tb_power_gating.sv", "tb_power_gating", folder, "tb_power_gating",
-                             {"PARAMS": str(params), "VDD": vdd})
-            for name, value in figures.items():
-                print(f"{name} = {value:.6g}")
-            return 0
-        return check(folder, str(params), vdd)
+        if args.mode == "check":
+            return check(folder, vdd)
+        params = folder / "params.txt"
+        report(fit(folder / "fit", params))
+        figures = icarus("tests/tb_power_gating.sv", "tb_power_gating", folder, "tb_power_gating",
+                         {"PARAMS": str(params), "VDD": vdd})
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return 0
     except ModelError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
 
-def check(folder, params, vdd):
-    """Each network on the model and on the transistors, two runs at a time, the longest first."""
-    runs = {
-        "function_extracted": lambda: spice("benches/function.sp", folder, "function_extracted"),
+def check(folder, vdd):
+    """The fit, and each network on the model and on the transistors, three runs at a time. The transistor
+    runs need no fit, so they start beside it, the longest first."""
+    params = folder / "params.txt"
+    model_params = {"PARAMS": str(params)}
+    powered_params = {"PARAMS": str(params), "VDD": vdd}
+    extracted = {
         "zap_extracted": lambda: spice("benches/hbm_powered.sp", folder, "zap_extracted"),
-        "function_model": lambda: icarus("benches/model/function_network.sv", "function_network", folder,
-                                         "function_model", {"PARAMS": params, "VDD": vdd}),
+        "function_extracted": lambda: spice("benches/function.sp", folder, "function_extracted"),
+        "latch_extracted": lambda: spice("benches/zap_in_ramp.sp", folder, "latch_extracted",
+                                         {"zap_us": LATCH_ZAP_US}),
         "dip_extracted": lambda: spice("benches/model/dip.sp", folder, "dip_extracted"),
-        "dip_model": lambda: icarus("benches/model/dip_network.sv", "dip_network", folder, "dip_model",
-                                    {"PARAMS": params, "VDD": vdd}),
-        "hbm_extracted": lambda: spice("benches/hbm.sp", folder, "hbm_extracted"),
-        "zap_model": lambda: icarus("benches/model/zap_network.sv", "zap_network", folder, "zap_model",
-                                    {"PARAMS": params, "VDD": vdd}),
-        "wake_model": lambda: icarus("benches/model/powerup_network.sv", "powerup_network", folder, "wake_model",
-                                     {"PARAMS": params, "RAMP_US": WAKE_RAMP_US}),
         "wake_extracted": lambda: spice("benches/powerup.sp", folder, "wake_extracted",
                                         {"ramp_us": WAKE_RAMP_US, "step_ns": WAKE_STEP_NS}),
-        "hbm_model": lambda: icarus("benches/model/hbm_network.sv", "hbm_network", folder, "hbm_model",
-                                    {"PARAMS": params}),
+        "hbm_extracted": lambda: spice("benches/hbm.sp", folder, "hbm_extracted"),
     }
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(run) for name, run in runs.items()}
+    models = {
+        "function_model": lambda: icarus("benches/model/function_network.sv", "function_network", folder,
+                                         "function_model", powered_params),
+        "dip_model": lambda: icarus("benches/model/dip_network.sv", "dip_network", folder, "dip_model",
+                                    powered_params),
+        "zap_model": lambda: icarus("benches/model/zap_network.sv", "zap_network", folder, "zap_model",
+                                    powered_params),
+        "latch_model": lambda: icarus("benches/model/zap_in_ramp_network.sv", "zap_in_ramp_network", folder,
+                                      "latch_model", {**model_params, "ZAP_US": LATCH_ZAP_US}),
+        "wake_model": lambda: icarus("benches/model/powerup_network.sv", "powerup_network", folder, "wake_model",
+                                     {**model_params, "RAMP_US": WAKE_RAMP_US}),
+        "hbm_model": lambda: icarus("benches/model/hbm_network.sv", "hbm_network", folder, "hbm_model",
+                                    model_params),
+    }
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=CHECK_WORKERS)
+    try:
+        fitted = pool.submit(fit, folder / "fit", params)
+        futures = {name: pool.submit(run) for name, run in extracted.items()}
+        report(fitted.result())
+        futures.update({name: pool.submit(run) for name, run in models.items()})
         done = {name: future.result() for name, future in futures.items()}
+    finally:
+        # a failed run drops the ones still waiting
+        pool.shutdown(wait=True, cancel_futures=True)
     figures = {name: value if isinstance(value, dict) else parse_figures(value, name) for name, value in done.items()}
     out = {}
 
@@ -480,6 +545,7 @@ def check(folder, params, vdd):
 
     out.update(compare_function(figures["function_model"], figures["function_extracted"]))
     out.update(compare_dip(figures["dip_model"], figures["dip_extracted"]))
+    out.update(compare_latch(figures["latch_model"], figures["latch_extracted"]))
 
     for name, value in out.items():
         print(f"{name} = {value:.6g}")

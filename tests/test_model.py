@@ -85,82 +85,50 @@ class SourceReferred(unittest.TestCase):
         self.assertEqual(model.sense_only(rows, 2), [[4.0, 2.0, 0.0], [5.0, 2.0, 0.0]])
 
 
-def timer_figures(trips=None, taus=None, supplies=None):
-    levels = model.TIMER_SUPPLIES
-    trips = trips or [0.4 + 0.02 * index for index in range(len(levels))]
-    taus = taus or [2.6 + 0.01 * index for index in range(len(levels))]
-    supplies = supplies or [level - 0.01 for level in levels]
-    figures = {}
-    for index in range(len(levels)):
-        figures[f"timer_trip_{index}"] = trips[index]
-        figures[f"timer_tau_us_{index}"] = taus[index]
-        figures[f"timer_supply_{index}"] = supplies[index]
-    return figures
+class Inverters(unittest.TestCase):
+    count = len(model.INVERTER_SWEEP)
 
+    def columns(self):
+        # vector k at input (gate) g and output (drain) d reads k + g + 10 d, the output sweeping fastest
+        points = model.INVERTER_SWEEP
+        return [[k + gate + 10 * drain for k in range(4)] for gate in points for drain in points]
 
-class Timer(unittest.TestCase):
-    def test_indexed_figures_in_order(self):
-        figures = {"trip_1": 0.5, "trip_0": 0.4, "trip_2": 0.6, "other": 9.0}
-        self.assertEqual(model.indexed(figures, "trip", 3, "case"), [0.4, 0.5, 0.6])
+    def test_nmos_over_drain_and_gate(self):
+        tables = model.inverter_tables(self.columns())
+        x0, dx, y0, dy, rows = tables["timer_nmos"]
+        self.assertEqual((x0, dx, y0, dy), (0, 0.05, 0, 0.05))
+        self.assertEqual((len(rows), len(rows[0])), (self.count, self.count))
+        self.assertAlmostEqual(rows[4][10], 2 + 0.2 + 10 * 0.5)
+        self.assertAlmostEqual(tables["keeper_nmos"][4][4][10], 0.2 + 10 * 0.5)
 
-    def test_missing_index_fails(self):
+    def test_pmos_over_vsd_and_vsg(self):
+        # vsg 0.5 V and vsd 0.2 V below a source at 3 V are gate 2.5 V and drain 2.8 V
+        x0, dx, y0, dy, rows = model.inverter_tables(self.columns())["keeper_pmos"]
+        self.assertEqual((x0, dx, y0, dy), (-0.5, 0.05, -0.5, 0.05))
+        self.assertAlmostEqual(rows[20][14], 1 + 2.5 + 10 * 2.8)
+
+    def test_short_sweep_fails(self):
         with self.assertRaises(model.ModelError):
-            model.indexed({"trip_0": 0.4, "trip_2": 0.6}, "trip", 3, "case")
+            model.inverter_tables(self.columns()[:-1])
 
-    def test_known_answer(self):
-        scalars, tables = model.timer_fit(timer_figures(), 1.2, 0.15)
-        self.assertAlmostEqual(scalars["timer_tau"] * 1e6, 2.6 + 0.05)
-        self.assertAlmostEqual(scalars["timer_clear"] * 1e6, 0.15)
-        x0, dx, y0, dy, rows = tables["timer_trip"]
-        self.assertEqual((x0, dx, y0), (0, 0, 0.7))
-        self.assertAlmostEqual(dy, 0.1)
-        self.assertEqual(len(rows), 8)
-        self.assertAlmostEqual(rows[0][0], 0.4)
-        self.assertAlmostEqual(rows[7][0], 0.54)
 
-    def test_nearest_level_from_either_side(self):
-        taus = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0]
-        below = model.timer_fit(timer_figures(taus=taus), 1.08, 0.1)[0]["timer_tau"] * 1e6
-        above = model.timer_fit(timer_figures(taus=taus), 1.12, 0.1)[0]["timer_tau"] * 1e6
-        self.assertAlmostEqual(below, 5.0)
-        self.assertAlmostEqual(above, 5.0)
-        self.assertAlmostEqual(model.timer_fit(timer_figures(taus=taus), 1.32, 0.1)[0]["timer_tau"] * 1e6, 7.0)
+class HoldTables(unittest.TestCase):
+    vdd = model.sweep(0, 3.2, 0.1)
 
-    def test_trip_outside_the_supply_fails(self):
-        for trip in (0.0, 1.2, float("nan")):
-            trips = [0.5] * len(model.TIMER_SUPPLIES)
-            trips[3] = trip
-            with self.assertRaises(model.ModelError):
-                model.timer_fit(timer_figures(trips=trips), 1.2, 0.15)
+    def columns(self):
+        return [[kb + 10 * v, kb + 10 * v - 1] for v in self.vdd for kb in model.KB_SWEEP]
 
-    def test_negative_time_constant_fails(self):
-        taus = [2.6] * len(model.TIMER_SUPPLIES)
-        taus[6] = -2.6
+    def test_rows_over_vdd_and_columns_over_kb(self):
+        tables = model.hold_tables(self.columns())
+        x0, dx, y0, dy, rows = tables["kb_hold"]
+        self.assertEqual((x0, dx, y0, dy), (-0.3, 0.02, 0, 0.1))
+        self.assertEqual((len(rows), len(rows[0])), (33, 91))
+        self.assertAlmostEqual(rows[5][15], 0.0 + 5.0)
+        self.assertAlmostEqual(tables["kb_hold_low"][4][5][15], 4.0)
+
+    def test_short_sweep_fails(self):
         with self.assertRaises(model.ModelError):
-            model.timer_fit(timer_figures(taus=taus), 1.2, 0.15)
-
-    def test_supply_off_its_level_fails(self):
-        supplies = list(model.TIMER_SUPPLIES)
-        supplies[2] = 0.7
-        with self.assertRaises(model.ModelError):
-            model.timer_fit(timer_figures(supplies=supplies), 1.2, 0.15)
-
-    def test_clear_without_time_fails(self):
-        for clear in (0.0, -0.1, float("nan")):
-            with self.assertRaises(model.ModelError):
-                model.timer_fit(timer_figures(), 1.2, clear)
-
-    def test_missing_trip_fails(self):
-        figures = timer_figures()
-        del figures["timer_trip_7"]
-        with self.assertRaises(model.ModelError):
-            model.timer_fit(figures, 1.2, 0.15)
-
-    def test_deck_log_parsed(self):
-        figures = model.parse_figures((CASES / "keeper_timer_log.txt").read_text(), "case")
-        scalars, tables = model.timer_fit(figures, 1.2, 0.144)
-        self.assertAlmostEqual(scalars["timer_tau"] * 1e6, 2.66)
-        self.assertAlmostEqual(tables["timer_trip"][4][4][0], 0.48)
+            model.hold_tables(self.columns()[:-1])
 
 
 class DriverTables(unittest.TestCase):
@@ -168,12 +136,14 @@ class DriverTables(unittest.TestCase):
     vdd = model.sweep(0, 3.2, 0.1)
 
     def columns(self):
-        # vector k at HOLD or GATE x and VDD v reads k + x + 10 v, and the arm falls through half the supply at 0.3 V
+        # vector k at HOLD or GATE x and VDD v reads k + x + 10 v; the arm falls through half the supply at
+        # DET 0.3 V, and PD at KBN 0.2 V
         rows = []
         for v in self.vdd:
             for x in self.swept:
-                row = [k + x + 10 * v for k in range(7)]
+                row = [k + x + 10 * v for k in range(9)]
                 row[3] = v if x < 0.3 else 0.0
+                row[7] = v if x < 0.2 else 0.0
                 rows.append(row)
         return rows
 
@@ -184,6 +154,23 @@ class DriverTables(unittest.TestCase):
         self.assertEqual((len(rows), len(rows[0])), (33, 41))
         self.assertAlmostEqual(rows[12][5], 6 + 0.0 + 12.0)
         self.assertAlmostEqual(tables["hold_drain"][4][12][5], 4 + 0.0 + 12.0)
+        self.assertAlmostEqual(tables["pd_rise"][4][12][5], 8 + 0.0 + 12.0)
+
+    def test_feedback_over_vsd(self):
+        # vector 1 at GATE x and VDD v reads 1 + x + 10 v, and the table adds the bleed at 1e5 ohm
+        x0, dx, y0, dy, rows = model.driver_tables(self.columns(), 1e5)["feedback"]
+        self.assertEqual((x0, dx, y0, dy), (-0.5, 0.05, 0, 0.1))
+        self.assertEqual(len(rows[0]), len(model.FEEDBACK_VSD))
+        # VDD 1.2 V and vsd 0.1 V is GATE 1.1 V
+        self.assertAlmostEqual(rows[12][12], 1.1 / 1e5 - (1 + 1.1 + 12.0))
+        # GATE below the sweep takes its lowest point
+        self.assertAlmostEqual(rows[0][-1], -0.5 / 1e5 - (1 - 0.5))
+
+    def test_trips_of_the_arm_and_the_nor(self):
+        tables = model.driver_tables(self.columns(), 1e5)
+        self.assertAlmostEqual(tables["arm_trip"][4][12][0], 0.3 - 0.05 / 2)
+        self.assertAlmostEqual(tables["nor_trip"][4][12][0], 0.2 - 0.05 / 2)
+        self.assertEqual(tables["nor_trip"][4][0][0], 0.0)
 
     def test_short_sweep_fails(self):
         with self.assertRaises(model.ModelError):
@@ -277,6 +264,18 @@ class CompareDip(unittest.TestCase):
         del figures["released_9us"]
         with self.assertRaises(model.ModelError):
             model.compare_dip(dip_figures(), figures)
+
+
+class CompareLatch(unittest.TestCase):
+    def test_held_time_against_the_transistors(self):
+        result = model.compare_latch({"held_us": 1.2, "vpeak": 1.3}, {"held_us": 1.35, "vpeak": 1.3})
+        self.assertAlmostEqual(result["latch_held_us_model"], 1.2)
+        self.assertAlmostEqual(result["latch_held_us_extracted"], 1.35)
+        self.assertAlmostEqual(result["latch_error_pct"], 100 * 0.15 / 1.35)
+
+    def test_missing_held_time_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.compare_latch({"held_us": 1.2}, {"vpeak": 1.3})
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
-driver_iv: gate driver currents and trips over a swept voltage and VDD, with KB, PD or HOLD forced
+driver_iv: gate driver currents and trips over a swept voltage and VDD, with KB, PD, HOLD or KBN forced
 .option reltol=1e-4
 
-* vsweep sets GATE, DET or HOLD in each instance, from below VSS for the junctions on GATE
+* vsweep sets GATE, DET, HOLD, KBN or PD in each instance, from below VSS for the junctions on GATE
 vvdd vdd 0 0
 vsweep sweep 0 0
 
@@ -39,6 +39,17 @@ vhold_armed sweep xarmed.hold 0
 xarmed vdd 0 0 0 0 fc_gate_driver
 earmed_kb xarmed.kb 0 vdd 0 1
 
+* KBN forced with HOLD at VSS: the NOR's trip on KBN
+vkbn sweep xkbn.kbn 0
+xkbn vdd vdd 0 0 0 fc_gate_driver
+vkbn_hold xkbn.hold 0 0
+
+* PD forced with KB on VDD and HOLD at VSS: the NOR's pull-up current into PD
+vpd sweep xpd.pd 0
+xpd vdd vdd 0 0 0 fc_gate_driver
+epd_kb xpd.kb 0 vdd 0 1
+vpd_hold xpd.hold 0 0
+
 .control
 dc vsweep -0.5 3.5 0.05 vvdd 0 3.2 0.1
 let iclear = i(vclear)
@@ -48,6 +59,8 @@ let arm = v(xarm.arm)
 let ihold = i(vhold)
 let pd_hold = v(xhold.pd)
 let ihold_armed = i(vhold_armed)
-wrdata driver_iv.dat iclear iset ikeeper arm ihold pd_hold ihold_armed
+let pd_kbn = v(xkbn.pd)
+let ipd = -i(vpd)
+wrdata driver_iv.dat iclear iset ikeeper arm ihold pd_hold ihold_armed pd_kbn ipd
 .endc
 .end

@@ -27,14 +27,11 @@ let gate_drop = vdd_1u5 - gate_1u5
 meas tran t_letgo when v(gate)=0.3 fall=1 from=1.6u
 meas tran letgo_v find v(vdd) at=t_letgo
 
-* KB is pushed below VSS through its capacitor to VDD as the rail falls, then recovers through the keeper
+* KB is pushed below VSS through its capacitor to VDD as the rail falls
 meas tran kb_1u5 find v(xdrv.kb) at=1.5u
 meas tran kb_early find v(xdrv.kb) at=1.6015u
 meas tran vdd_early find v(vdd) at=1.6015u
 let kb_coupling = (kb_early - kb_1u5)/(vdd_early - vdd_1u5)
-meas tran kb_first find v(xdrv.kb) at=1.62u
-meas tran kb_second find v(xdrv.kb) at=1.64u
-let kb_recovery = 20n/ln(kb_first/kb_second)
-print letgo_v gate_drop kb_coupling kb_recovery
+print letgo_v gate_drop kb_coupling
 .endc
 .end

@@ -1,4 +1,4 @@
-passives: resistors of the detector, bleed and sense, rail resistance, and node capacitances of the clamp and driver
+passives: resistors of the detector, bleed, sense and timer, rail resistance, and node capacitances of the clamp and driver
 .option reltol=1e-4
 .include spice/fatfet_clamp.spice
 
@@ -12,6 +12,12 @@ vbleed_gate bleed_gate 0 0.2
 xbleed 0 0 bleed_gate 0 0 fc_gate_driver
 vbleed_kb xbleed.kb 0 0
 
+* timer resistor with KB on VDD, so KBN sits on VSS, and TIMER held at 0.2 V
+vtimer_vdd timer_vdd 0 {vdd}
+xtimer timer_vdd timer_vdd 0 timer_vdd 0 fc_gate_driver
+vtimer_kb xtimer.kb timer_vdd 0
+vtimer_hold xtimer.timer 0 0.2
+
 * whole clamp for its capacitances, GATE held by a source
 * PD is held low as it is whenever GATE is high, so the pull-down's gain from VDD through the NOR stays out
 vrail rail 0 dc {vdd} ac 0
@@ -19,12 +25,15 @@ xdut rail 0 fatfet_clamp
 vhold xdut.gate 0 dc 0 ac 0
 vhold_pd xdut.xdrv.pd 0 0
 
-* SENSE, HOLD and KB of a powered, idle driver, held at their idle levels
+* SENSE, HOLD, KB, KBN, TIMERB and PD of a powered, idle driver, held at their idle levels
 vidle_vdd idle_vdd 0 dc {vdd} ac 0
 xidle idle_vdd idle_vdd 0 0 0 fc_gate_driver
 vidle_sense xidle.sense 0 dc {vdd} ac 0
 vidle_hold xidle.hold 0 dc 0 ac 0
 vidle_kb xidle.kb 0 dc {vdd} ac 0
+vidle_kbn xidle.kbn 0 dc 0 ac 0
+vidle_timerb xidle.timerb 0 dc {vdd} ac 0
+vidle_pd xidle.pd 0 dc {vdd} ac 0
 
 * sense resistor, and SENSE's coupling to VDD while the sense PMOS conducts: SENSE and HOLD held at 0 V
 vsense_vdd sense_vdd 0 dc {vdd} ac 0
@@ -37,9 +46,10 @@ op
 let r_det = v(det_vdd)/(-i(vdet_vdd))
 let r_bleed = 0.2/(-i(vbleed_gate))
 let r_sense = v(sense_vdd)/i(vsense_hold)
+let r_timer = 0.2/(-i(vtimer_hold))
 let r_vdd = @r.xdut.rvdd[resistance]
 let r_vss = @r.xdut.rvss[resistance]
-print r_det r_bleed r_sense r_vdd r_vss
+print r_det r_bleed r_sense r_timer r_vdd r_vss
 
 * capacitances at 100 MHz, GATE held at 0 V (off) and at the supply (on)
 * a printed vector loses its plot at the next analysis, so each is echoed at once
@@ -109,5 +119,25 @@ alter @vidle_kb[acmag] = 1
 ac lin 1 100meg 100meg
 let c_kb = imag(-i(vidle_kb))/(2*pi*100e6)
 echo "c_kb = $&c_kb"
+alter @vidle_kb[acmag] = 0
+alter @vidle_kbn[acmag] = 1
+ac lin 1 100meg 100meg
+let c_kbn = imag(-i(vidle_kbn))/(2*pi*100e6)
+echo "c_kbn = $&c_kbn"
+alter @vidle_kbn[acmag] = 0
+alter @vidle_timerb[acmag] = 1
+ac lin 1 100meg 100meg
+let c_timerb = imag(-i(vidle_timerb))/(2*pi*100e6)
+echo "c_timerb = $&c_timerb"
+alter @vidle_timerb[acmag] = 0
+alter @vidle_vdd[acmag] = 1
+ac lin 1 100meg 100meg
+let c_timerb_vdd = imag(i(vidle_timerb))/(2*pi*100e6)
+echo "c_timerb_vdd = $&c_timerb_vdd"
+alter @vidle_vdd[acmag] = 0
+alter @vidle_pd[acmag] = 1
+ac lin 1 100meg 100meg
+let c_pd = imag(-i(vidle_pd))/(2*pi*100e6)
+echo "c_pd = $&c_pd"
 .endc
 .end
