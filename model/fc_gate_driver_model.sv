@@ -27,6 +27,7 @@ module fc_gate_driver_model #(parameter PARAMS = "") (
   real timer_r, timer_c, kbn_c, timerb_c, timerb_vdd_c, pd_c;
   real kb_drop = 0.0, kb = 0.0, kbn = 0.0, sense = 0.0, hold = 0.0, pd = 0.0, vdd_last = 0.0;
   real timer = 0.0, timerb = 0.0;
+  bit pd_rising = 0;
 
   initial begin
     bleed_r = fc_params::scalar(PARAMS, "bleed_r");
@@ -124,6 +125,7 @@ module fc_gate_driver_model #(parameter PARAMS = "") (
     // KB while the set path is armed, against M24, and the latch sets once KB has fallen by half the supply;
     // disarmed, KB can only recover
     if (released || vdd < letgo || (keeper_set && kbn < nor_trip.value(0.0, vdd))) begin
+      pd_rising = keeper_set;
       keeper_set = 0;
       kb_drop = 0.0;
       kb = 0.0;
@@ -153,18 +155,14 @@ module fc_gate_driver_model #(parameter PARAMS = "") (
     if (hold > vdd) hold = vdd;
     if (hold < 0.0) hold = 0.0;
 
-    // PD is the NOR of HOLD and KBN; it falls at once, and rises as fast as the NOR's two PMOS in series
-    // can charge it, which takes tens of nanoseconds at half a volt
-    if (keeper_set)
-      pd = 0.0;
-    else begin
-      target = nor_gate.value(hold, vdd);
-      if (target > pd) begin
-        pd = pd + dt * pd_rise.value(pd, vdd) / pd_c;
-        if (pd > target) pd = target;
-      end
-      else
-        pd = target;
+    // PD is the NOR of HOLD and KBN; once the keeper lets go, PD rises from VSS only as fast as the NOR's two
+    // PMOS in series can charge it, which takes tens of nanoseconds at half a volt
+    target = keeper_set ? 0.0 : nor_gate.value(hold, vdd);
+    if (pd_rising && target > pd)
+      pd = pd + dt * pd_rise.value(pd, vdd) / pd_c;
+    if (!pd_rising || pd >= target) begin
+      pd = target;
+      pd_rising = 0;
     end
     vdd_last = vdd;
   endtask
