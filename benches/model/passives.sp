@@ -25,15 +25,20 @@ xdut rail 0 fatfet_clamp
 vhold xdut.gate 0 dc 0 ac 0
 vhold_pd xdut.xdrv.pd 0 0
 
-* SENSE, HOLD, KB, KBN, TIMERB and PD of a powered, idle driver, held at their idle levels
+* SENSE, HOLD and KB of a powered, idle driver, held at their idle levels
 vidle_vdd idle_vdd 0 dc {vdd} ac 0
 xidle idle_vdd idle_vdd 0 0 0 fc_gate_driver
 vidle_sense xidle.sense 0 dc {vdd} ac 0
 vidle_hold xidle.hold 0 dc 0 ac 0
 vidle_kb xidle.kb 0 dc {vdd} ac 0
-vidle_kbn xidle.kbn 0 dc 0 ac 0
-vidle_timerb xidle.timerb 0 dc {vdd} ac 0
-vidle_pd xidle.pd 0 dc {vdd} ac 0
+
+* KBN, TIMERB and PD of a second idle driver; PD is left free in the first, where HOLD drives it
+vnodes_vdd nodes_vdd 0 dc {vdd} ac 0
+xnodes nodes_vdd nodes_vdd 0 0 0 fc_gate_driver
+vnodes_kb xnodes.kb 0 dc {vdd} ac 0
+vnodes_kbn xnodes.kbn 0 dc 0 ac 0
+vnodes_timerb xnodes.timerb 0 dc {vdd} ac 0
+vnodes_pd xnodes.pd 0 dc {vdd} ac 0
 
 * sense resistor, and SENSE's coupling to VDD while the sense PMOS conducts: SENSE and HOLD held at 0 V
 vsense_vdd sense_vdd 0 dc {vdd} ac 0
@@ -120,24 +125,24 @@ ac lin 1 100meg 100meg
 let c_kb = imag(-i(vidle_kb))/(2*pi*100e6)
 echo "c_kb = $&c_kb"
 alter @vidle_kb[acmag] = 0
-alter @vidle_kbn[acmag] = 1
+alter @vnodes_kbn[acmag] = 1
 ac lin 1 100meg 100meg
-let c_kbn = imag(-i(vidle_kbn))/(2*pi*100e6)
+let c_kbn = imag(-i(vnodes_kbn))/(2*pi*100e6)
 echo "c_kbn = $&c_kbn"
-alter @vidle_kbn[acmag] = 0
-alter @vidle_timerb[acmag] = 1
+alter @vnodes_kbn[acmag] = 0
+alter @vnodes_timerb[acmag] = 1
 ac lin 1 100meg 100meg
-let c_timerb = imag(-i(vidle_timerb))/(2*pi*100e6)
+let c_timerb = imag(-i(vnodes_timerb))/(2*pi*100e6)
 echo "c_timerb = $&c_timerb"
-alter @vidle_timerb[acmag] = 0
-alter @vidle_vdd[acmag] = 1
+alter @vnodes_timerb[acmag] = 0
+alter @vnodes_vdd[acmag] = 1
 ac lin 1 100meg 100meg
-let c_timerb_vdd = imag(i(vidle_timerb))/(2*pi*100e6)
+let c_timerb_vdd = imag(i(vnodes_timerb))/(2*pi*100e6)
 echo "c_timerb_vdd = $&c_timerb_vdd"
-alter @vidle_vdd[acmag] = 0
-alter @vidle_pd[acmag] = 1
+alter @vnodes_vdd[acmag] = 0
+alter @vnodes_pd[acmag] = 1
 ac lin 1 100meg 100meg
-let c_pd = imag(-i(vidle_pd))/(2*pi*100e6)
+let c_pd = imag(-i(vnodes_pd))/(2*pi*100e6)
 echo "c_pd = $&c_pd"
 .endc
 .end
