@@ -1,4 +1,4 @@
-passives: resistors of the detector, bleed and sense, rail resistance, and node capacitances of the clamp and driver
+passives: resistors of the detector, bleed, sense and timer, rail resistance, and node capacitances of the clamp and driver
 .option reltol=1e-4
 .include spice/fatfet_clamp.spice
 
@@ -11,6 +11,12 @@ vdet_hold det_node 0 0
 vbleed_gate bleed_gate 0 0.2
 xbleed 0 0 bleed_gate 0 0 fc_gate_driver
 vbleed_kb xbleed.kb 0 0
+
+* timer resistor with KB on VDD, so KBN sits on VSS, and TIMER held at 0.2 V
+vtimer_vdd timer_vdd 0 {vdd}
+xtimer timer_vdd timer_vdd 0 timer_vdd 0 fc_gate_driver
+vtimer_kb xtimer.kb timer_vdd 0
+vtimer_hold xtimer.timer 0 0.2
 
 * whole clamp for its capacitances, GATE held by a source
 * PD is held low as it is whenever GATE is high, so the pull-down's gain from VDD through the NOR stays out
@@ -26,6 +32,14 @@ vidle_sense xidle.sense 0 dc {vdd} ac 0
 vidle_hold xidle.hold 0 dc 0 ac 0
 vidle_kb xidle.kb 0 dc {vdd} ac 0
 
+* KBN, TIMERB and PD of a second idle driver; PD is left free in the first, where HOLD drives it
+vnodes_vdd nodes_vdd 0 dc {vdd} ac 0
+xnodes nodes_vdd nodes_vdd 0 0 0 fc_gate_driver
+vnodes_kb xnodes.kb 0 dc {vdd} ac 0
+vnodes_kbn xnodes.kbn 0 dc 0 ac 0
+vnodes_timerb xnodes.timerb 0 dc {vdd} ac 0
+vnodes_pd xnodes.pd 0 dc {vdd} ac 0
+
 * sense resistor, and SENSE's coupling to VDD while the sense PMOS conducts: SENSE and HOLD held at 0 V
 vsense_vdd sense_vdd 0 dc {vdd} ac 0
 xsense sense_vdd sense_vdd 0 0 0 fc_gate_driver
@@ -37,9 +51,10 @@ op
 let r_det = v(det_vdd)/(-i(vdet_vdd))
 let r_bleed = 0.2/(-i(vbleed_gate))
 let r_sense = v(sense_vdd)/i(vsense_hold)
+let r_timer = 0.2/(-i(vtimer_hold))
 let r_vdd = @r.xdut.rvdd[resistance]
 let r_vss = @r.xdut.rvss[resistance]
-print r_det r_bleed r_sense r_vdd r_vss
+print r_det r_bleed r_sense r_timer r_vdd r_vss
 
 * capacitances at 100 MHz, GATE held at 0 V (off) and at the supply (on)
 * a printed vector loses its plot at the next analysis, so each is echoed at once
@@ -109,5 +124,25 @@ alter @vidle_kb[acmag] = 1
 ac lin 1 100meg 100meg
 let c_kb = imag(-i(vidle_kb))/(2*pi*100e6)
 echo "c_kb = $&c_kb"
+alter @vidle_kb[acmag] = 0
+alter @vnodes_kbn[acmag] = 1
+ac lin 1 100meg 100meg
+let c_kbn = imag(-i(vnodes_kbn))/(2*pi*100e6)
+echo "c_kbn = $&c_kbn"
+alter @vnodes_kbn[acmag] = 0
+alter @vnodes_timerb[acmag] = 1
+ac lin 1 100meg 100meg
+let c_timerb = imag(-i(vnodes_timerb))/(2*pi*100e6)
+echo "c_timerb = $&c_timerb"
+alter @vnodes_timerb[acmag] = 0
+alter @vnodes_vdd[acmag] = 1
+ac lin 1 100meg 100meg
+let c_timerb_vdd = imag(i(vnodes_timerb))/(2*pi*100e6)
+echo "c_timerb_vdd = $&c_timerb_vdd"
+alter @vnodes_vdd[acmag] = 0
+alter @vnodes_pd[acmag] = 1
+ac lin 1 100meg 100meg
+let c_pd = imag(-i(vnodes_pd))/(2*pi*100e6)
+echo "c_pd = $&c_pd"
 .endc
 .end
