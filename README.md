@@ -35,7 +35,7 @@ model/ holds the real-number SystemVerilog model fatfet_clamp_model, one module 
 
 ## Results
 
-The figures are from two runs on the extracted core: `signoff sim signoff/fatfet_clamp.toml hbm vftlp tlp dist_pos dist_neg detector function hbm_powered hbm_floating hbm_powering vftlp_powered zap_then_ramp zap_in_ramp supply_step --corner tt,ss_hot,ss_cold,ff_hot` on revision 89b2ddc, and `signoff sim signoff/fatfet_clamp.toml powerup standby` on revision 32d4926, whose cells are the same. The array, the trigger and the gate driver were extracted from their layouts (capacitance only, with the strap and rail resistance of the top level), and the detector and the release stage ran as schematics. The worst case is taken over tt, ss_hot, ss_cold and ff_hot, and ss_hot, ss_cold and ff_hot carry the maximum contact and via resistance (corner parameter wire). MODEL_SENTENCE Rows marked as the project's own are not in the specification. The datasheet, the comparison with the kit's core-supply clamp, Block figures, Corner crossings, the ramp map and the plots still show earlier gate drivers and stand in the pending list.
+The figures are from two runs on the extracted core: `signoff sim signoff/fatfet_clamp.toml hbm vftlp tlp dist_pos dist_neg detector function hbm_powered hbm_floating hbm_powering vftlp_powered zap_then_ramp zap_in_ramp supply_step --corner tt,ss_hot,ss_cold,ff_hot` on revision 89b2ddc, and `signoff sim signoff/fatfet_clamp.toml powerup standby` on revision 32d4926, whose cells are the same. The array, the trigger and the gate driver were extracted from their layouts (capacitance only, with the strap and rail resistance of the top level), and the detector and the release stage ran as schematics. The worst case is taken over tt, ss_hot, ss_cold and ff_hot, and ss_hot, ss_cold and ff_hot carry the maximum contact and via resistance (corner parameter wire). The real-number model was refitted to the present core with `make model-corners` on revision 48a7a15. Its HBM peak is within 0.2 to 2.1% of the transistors and its latch time within 2.9 to 8.6%, but it does not carry the kick of the gate driver yet, so model_function_current (up to 31.8%) and one check of model_dip at ss_hot miss and stand in the pending list (fatfet-clamp model, section Agreement). Rows marked as the project's own are not in the specification. The datasheet, the comparison with the kit's core-supply clamp, Block figures, Corner crossings, the ramp map and the plots still show earlier gate drivers and stand in the pending list.
 
 | Row | Extracted, tt | Extracted, worst corner | Limit |
 |---|---|---|---|

@@ -150,7 +150,7 @@ The bench model fits the parameters, runs six networks on the model in Icarus an
 
 The latch comparison takes held_us as benches/zap_in_ramp.sp defines it: the time from the zap until the clamp current last falls through 100 uA, or the whole 7 us after the zap if it is still above 100 uA at the end. The model's network carries the header that only sources (i = 0.01 ln(1 + exp(u / 0.01)) A at a drop u) and the 5 nH package inductor as an injected current, stepped implicitly because the header's slope runs to hundreds of ohms at a few hundred microamperes. The tester switch closes 5 ns after zap_us, halfway up the deck's 10 ns control ramp. With the trip and fixed clear time of revision 1bdeff5, fitted by that revision on the same extracted core and run in this network, the model held the clamp for 0.98, 0.87, 2.05 and 2.56 us at tt, ss_hot, ss_cold and ff_hot, 27%, 8%, 40% and 18% short of the transistors, which is what the device-level timer of section Gate driver corrects.
 
-The table gives `signoff sim signoff/fatfet_clamp.toml model model_testbench --corner tt,ss_hot,ss_cold,ff_hot -j 1 --out build/sim/model` on revision 4338d21, the run of `make model-corners` with JOBS=1. The array, the trigger and the gate driver are simulated on their extraction (extracted core), and fc_rc_detector and fc_release from their schematics, in the fit and in the transistor runs. model/params/ holds the parameter files of this run.
+The table gives `signoff sim signoff/fatfet_clamp.toml model model_testbench --corner tt,ss_hot,ss_cold,ff_hot -j 1 --out build/sim/model` on revision 4338d21, the run of `make model-corners` with JOBS=1, on the gate driver before its kick and its folded layout. The array, the trigger and the gate driver are simulated on their extraction (extracted core), and fc_rc_detector and fc_release from their schematics, in the fit and in the transistor runs. The run on the present driver follows the table.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -170,6 +170,22 @@ The table gives `signoff sim signoff/fatfet_clamp.toml model model_testbench --c
 | latch held, model and transistors (us) | 1.32, 1.35 | 0.92, 0.94 | 3.31, 3.44 | 2.99, 3.14 |
 | model_latch (%) | 2.7 | 1.5 | 3.9 | 4.7 |
 | model_testbench errors | 0 | 0 | 0 | 0 |
+
+On the present driver, with the kick (C5, M25, R23) and C4 at 88 x 25.4 um, `make model-corners JOBS=6` on revision 48a7a15 (extracted core) refitted model/params/, whose files are those of this run, and read the rows below. The model does not carry the kick yet. The transistors now turn the pull-down off within the first volt of the powered stress and conduct more there than the model, so model_function_current misses, and the rail's return from the dip is a fast edge that the kick sees, so one check of model_dip disagrees at ss_hot. Both stand in the pending list.
+
+| Row | tt | ss_hot | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| model_agreement (%) | 0.19 | 1.68 | 1.53 | 2.12 | 10 |
+| model_zap (%) | 6.4 | 7.2 | 8.0 | 3.5 | 10 |
+| model_wake_held (%) | 2.6 | 3.0 | 2.0 | 15.2 | 20 |
+| model_wake_current (%) | 4.7 | 5.1 | 5.3 | 8.0 | 20 |
+| model_function_gate (V) | 0.003 | 0.022 | 0.019 | 0.023 | 0.1 |
+| model_function_current (%) | 31.7 | 26.4 | 31.8 | 0.8 | 10 |
+| model_function_letgo (V) | 0.004 | 0.007 | 0.002 | 0.004 | 0.1 |
+| model_function_states | 0 | 0 | 0 | 0 | 0 |
+| model_dip | 0 | 1 | 0 | 0 | 0 |
+| model_latch (%) | 7.0 | 2.9 | 2.9 | 8.6 | 10 |
+| model_testbench errors | 0 | 0 | 0 | 0 | 0 |
 | fitted det_tau, por_tau (us) | 0.50, 5.08 | 0.41, 2.72 | 0.60, 8.08 | 0.62, 5.72 |
 | fitted let-go voltage (V) | 0.30 | 0.28 | 0.40 | 0.21 |
 | fitted timer_tau (us) | 2.68 | 2.23 | 3.20 | 3.30 |
