@@ -107,4 +107,4 @@ The benches of the whole clamp are hbm, vftlp (with a 100 ps rise for vftlp_fast
 
 Everything that is not met or not built stands in signoff/pending with its reason. The floating-rail recovery row is unmet after four recorded attempts (Design failures, Powered path against wake and supply recovery, and the record of the fourth attempt), while the floating-rail peak and turn-on rows are met since the kick, the second of the turn-on attempts. The power-up through a switch that only sources, 3 us after an unpowered zap, misses at ss_cold after its second attempt, and the keeper's latch time at ss_hot falls 0.12 us short of 2 us. The function rows are met at every corner.
 
-A clean clone of revision f95cc1b passed `.ci/run` with an empty HOME in 1170 s on 8 cores, with no other simulation running. Of that, `signoff run signoff/fatfet_clamp.toml` spent 810 s on its rows at every corner, of which the model bench's comparison with the transistors is the longest, and 318 s on its four planted faults, and the three block configurations took under a minute together. CI aims at 30 minutes.
+A clean clone of revision a160b3b passed `.ci/run` with an empty HOME in 3168 s on 8 cores, with no other simulation running. Of that, `signoff run signoff/fatfet_clamp.toml` spent 2162 s on its rows at every corner, of which the model bench, with its fit and its comparisons with the transistors at each corner, is the longest, and 900 s on its three planted faults, and the three block configurations took under two minutes together. CI aims at 30 minutes and misses that by 23 minutes, which stands in the pending list.
