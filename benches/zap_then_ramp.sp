@@ -28,13 +28,12 @@ bsupply supply supply_series i = header ? 0.01*ln(1 + exp(v(supply, supply_serie
 ssupply supply_series rail supply_on 0 fc_bench_switch
 vsupply_on supply_on 0 pwl(0 0 {close_us*1u} 0 {close_us*1u + 10n} 1)
 
-* moments for the control block, which cannot read a .param
+* switch-in moment for the control block, which cannot read a .param
 vton ton 0 {ton_us}
-vramp ramp 0 {ramp_us}
 
 * 3 us after the ramp: a keeper that the zap left set shows within the ramp, and the timer clears it within 5 us
 .tran 2n {(close_us + ramp_us + 3)*1u} uic
-.save v(ton) v(ramp) v(vdd) v(xdut.gate) v(xdut.xdrv.hold) i(vport)
+.save v(ton) v(vdd) v(xdut.gate) v(xdut.xdrv.hold) i(vport)
 
 .control
 run
